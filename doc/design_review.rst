@@ -1,0 +1,102 @@
+Design review
+=============
+
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, and the guard-ring rule check ``checks/guard_ring.py`` with its tests. Most tests therefore belong to steps that are not built yet, and the status column names the step.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - The 1 µF DC block charges with τ = 2.75 ms, which leaves every design unsettled at 20 µs, and an operating point found on the all-off state lets a dead filter read 1.
+     - The start-up bench couples the mixer branch through 10 pF. Its reference point comes from .op with .nodeset at the sized voltages and counts only when the tail current is within 10 % of its sized value and both outputs sit at least 0.5 V below vdd.
+     - The startup row at every corner and the extreme trim codes. The startup_path_removed fault must read 0.
+     - Not built yet (start-up bench).
+   * - R2
+     - high
+     - At 1 kHz the 1 µF block raises the feedback factor from 0.0909 to 0.1076, which overstates gain_dc by 1.46 dB and lets a 46.6 dB OTA pass.
+     - gain_dc is read in the loop bench as the gain from the input-pair gates to the outputs at 1 kHz, which needs no feedback factor. The AC benches use a 1 F block.
+     - An ideal 48.0 dB amplifier with the mixer branch reads 48.0 ± 0.1 dB, and a 47.9 dB amplifier fails the row.
+     - Not built yet (loop bench).
+   * - R3
+     - high
+     - Extracted devices are renumbered, so a cut by instance name moves no gate, and a loop gain that never reaches 0 dB reads as 180° of margin.
+     - The loop bench finds the devices to cut by type and gate net (including ``NET__*`` pieces) and checks their count and total width against the schematic. It cuts vinp and vinn separately with two probes in antiphase, and it exits non-zero when the loop gain starts below 0 dB or does not cross it inside the sweep.
+     - A cut net with no device, a loop of DC gain 0.5 and a crossing above the sweep must all fail. An ideal loop of A = 1000 and β = 0.0909 reads 39.2 dB. The extracted and schematic runs agree within 1 dB and 3°.
+     - Not built yet (loop bench).
+   * - R4
+     - high
+     - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
+     - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
+     - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
+     - Not built yet (sizer, closed bench).
+   * - R5
+     - high
+     - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
+     - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
+     - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
+     - Not built yet (sizer, closed bench).
+   * - R6
+     - high
+     - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.
+     - CCM1 and CCM2 (cap_cmim) bypass the CM resistors. Cc is the smallest value that keeps pm_dm at 60° or more everywhere.
+     - pm_cm at ff, -40 °C and 3.6 V at every trim code, a two-pole loop with a zero in tests/cases, and the cc_halved fault.
+     - Not built yet (loop bench, sizer).
+   * - R7
+     - medium
+     - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
+     - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB of 0.5 and 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
+     - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses.
+     - The well tie is covered now. The VSB points (gm/ID tables), the VGS comparison of M1 and M2 at ff, -40 °C and ss, 125 °C (agreement run) and the tail VSD (trim bench) are not built yet.
+   * - R8
+     - medium
+     - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.
+     - The pair is sized for σ ≤ 0.12 %. The sizer prints the predicted yield and the probability that 200 samples pass, and rejects a size whose probability is under 0.99.
+     - A sizer test that rejects the 250 µm² pair, and the match_yield row.
+     - Not built yet (sizer, matched resistor pair).
+   * - R9
+     - medium
+     - The first grids needed about 1070 bench runs, or 110 to 150 minutes on 2 cores against the 60-minute limit.
+     - The three loop rows share one grid and one set of runs, one closed-bench run gives zin, f3db, idd and noise, and the three cuts share one ngspice process a grid point at about 10 AC points a decade. The budget is 100 CPU-minutes.
+     - ``.ci/run`` prints the CPU and wall time of each step. The total is read against the budget at each review.
+     - The timing printout runs now. The shared loop grid and the single closed-bench run belong to the loop and closed benches, which are not built yet. The total can be read only once they run.
+
+Second review
+-------------
+
+A second review of the architecture read only the architecture and the specification, with nothing simulated. It found four cases that the findings above leave open. Each is given with the rule the project adopts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - ID
+     - Case
+     - Rule
+     - Status
+   * - S1
+     - Start-up is tested only with the reference already flowing. A late reference lets vdd settle with ibias at zero, M7/M8 then pull the outputs to the rail, and the start-up path must break the all-off state at full static vdd.
+     - The start-up path must work at static vdd. The start-up bench adds a run in which vdd settles with the reference at zero and the reference then rises to 20 µA, judged by the same settled criterion.
+     - Not built yet, carried in the pending row of the start-up bench.
+   * - S2
+     - No run proves start-up at 3.6 V or hot, although the latch was seen at 3.6 V. The locked startup row fixes 3.0 V and -40 °C, and a start-up device carries only about 0.45 of its -40 °C current at 125 °C.
+     - The locked row stays. The project adds its own start-up runs at 3.0 and 3.6 V and at -40 and 125 °C, in all three corners and at the extreme trim codes, and CI fails on any miss.
+     - Not built yet, carried in the pending row of the start-up bench.
+   * - S3
+     - Reading PSRR as ohms over volts per volt adds about 48 dB. The source of the f3db row is a current, which gives 2500 V/A (68 dB) at 1 MHz against a voltage gain of 10 V/V (20 dB).
+     - The signal gain of the psrr row is the dimensionless voltage gain from a differential voltage source behind 250 Ω per side. A hand-calculated test case of known supply gain checks the bench.
+     - Not built yet, carried in the pending row of the Monte Carlo bench.
+   * - S4
+     - The release rule lets a filter ship with an unmet row marked out_of_reach, and the next-release rows in the pending list would block the first release anyway.
+     - A release is cut only when signoff/pending is empty, with no out_of_reach exception. A row still unmet after three recorded attempts stays printed as unmet. The rows of the next release (mixer, folded-cascode variant, 1.2 V port) stay listed and are built before any release.
+     - Fixed in the release rule, which the README states.

@@ -1,0 +1,146 @@
+"""Input pair M1/M2"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import guard_ring
+import kit
+
+# PCell geometry of sg13_hv_pmos fingers
+COLUMN = 0.16
+COLUMN_TO_GATE = 0.11
+ACTIV_END = kit.CONT_IN_ACTIV
+POLY_END = 0.18
+
+# gate straps beyond the fingers
+STRAP = 0.45
+BAR = 0.26
+
+# clearances to the rings
+NTAP_GAP_X = 1.2
+NTAP_GAP_Y = 1.0
+PTAP_GAP = 1.0
+PORT_REACH = 1.0
+STRAP_HEIGHT = 0.8
+
+
+def pattern(units):
+    """ABBA order of the two devices' two-finger units."""
+    if units % 2:
+        raise ValueError(f"{units} units per device do not fill an ABBA pattern")
+    return ("ABBA" * units)[: 2 * units]
+
+
+def units_of(design):
+    device = design["device"]
+    fingers = int(device["fingers"])
+    if fingers % 4:
+        raise ValueError(f"{fingers} fingers per device: the ABBA pattern of two-finger units needs a multiple of 4")
+    finger_w = kit.snap(device["w_um"] / fingers)
+    if finger_w < 0.3:
+        raise ValueError(f"finger width {finger_w} um is under 0.3 um")
+    dummy = int(design["dummies"]["fingers_each_end"])
+    if dummy != 2:
+        raise ValueError("the layout draws one two-finger dummy unit at each end")
+    return fingers // 2, finger_w, device["l_um"]
+
+
+def draw(design, top):
+    layout = top.layout()
+    units, finger_w, length = units_of(design)
+    pitch = kit.snap(COLUMN + 2 * COLUMN_TO_GATE + length)
+    order = "D" + pattern(units) + "D"
+
+    # one PCell of two fingers per unit; neighbours share their source column
+    unit = kit.pcell(layout, "pmosHV", w=f"{2 * finger_w:.3f}u", l=f"{length:.3f}u", ng=2)
+    for index, _ in enumerate(order):
+        top.insert(kit.db.DCellInstArray(unit.cell_index(), kit.db.DTrans(index * 2 * pitch, 0)))
+
+    x_source = [ACTIV_END + COLUMN / 2 + index * 2 * pitch for index in range(len(order) + 1)]
+    x_drain = [ACTIV_END + COLUMN / 2 + pitch + index * 2 * pitch for index in range(len(order))]
+    gate_left = [ACTIV_END + COLUMN + COLUMN_TO_GATE + index * 2 * pitch for index in range(len(order))]
+    gate_right = [left + length + pitch for left in gate_left]
+    right = len(order) * 2 * pitch + 2 * ACTIV_END + COLUMN
+
+    # gate straps, A on top and B below, dummies on top
+    top_y = finger_w + POLY_END
+    bottom_y = -POLY_END - STRAP
+    contact_top = (top_y + STRAP / 2 - kit.CONT / 2, top_y + STRAP / 2 + kit.CONT / 2)
+    contact_bottom = (bottom_y + STRAP / 2 - kit.CONT / 2, bottom_y + STRAP / 2 + kit.CONT / 2)
+    for index, device in enumerate(order):
+        if device == "B":
+            y, (cy1, cy2) = bottom_y, contact_bottom
+        else:
+            y, (cy1, cy2) = top_y, contact_top
+        kit.rect(top, "GatPoly", gate_left[index], y, gate_right[index], y + STRAP)
+        x = x_drain[index]
+        kit.rect(top, "Cont", x - kit.CONT / 2, cy1, x + kit.CONT / 2, cy2)
+        if device == "D":
+            kit.rect(top, "Metal1", x - kit.CONT / 2 - 0.05, cy1 - 0.05, x + kit.CONT / 2 + 0.05, cy2 + 0.05)
+            kit.rect(top, "Metal1", x - COLUMN / 2, finger_w, x + COLUMN / 2, cy2 + 0.05)
+
+    # gate bars across the units of each device
+    bars = {}
+    for device, (cy1, cy2) in (("A", contact_top), ("B", contact_bottom)):
+        members = [index for index, name in enumerate(order) if name == device]
+        x1, x2 = gate_left[members[0]], gate_right[members[-1]]
+        y1, y2 = (cy1 + cy2) / 2 - BAR / 2, (cy1 + cy2) / 2 + BAR / 2
+        kit.rect(top, "Metal1", x1, y1, x2, y2)
+        bars[device] = (x1, x2, (y1 + y2) / 2)
+
+    # source and drain straps on Metal2
+    straps = {"drain_p": 0.25 * finger_w, "source": 0.5 * finger_w, "drain_n": 0.75 * finger_w}
+    if finger_w < 4 * STRAP_HEIGHT:
+        raise ValueError(f"finger width {finger_w} um leaves no room for three Metal2 straps")
+    taps = {"source": x_source + [x_drain[i] for i, name in enumerate(order) if name == "D"],
+            "drain_p": [x_drain[i] for i, name in enumerate(order) if name == "A"],
+            "drain_n": [x_drain[i] for i, name in enumerate(order) if name == "B"]}
+    for net, y in straps.items():
+        for x in taps[net]:
+            kit.via1_column(top, x, y - STRAP_HEIGHT / 2, y + STRAP_HEIGHT / 2)
+
+    # n-well ring tied to the common source
+    ntap_box = (-NTAP_GAP_X, bottom_y - NTAP_GAP_Y, right + NTAP_GAP_X, top_y + STRAP + NTAP_GAP_Y)
+    ntap_outer = guard_ring.ring(top, "ntap", *ntap_box)
+    kit.rect(top, "ThickGateOx", -0.62, bottom_y - 0.3, right + 0.62, top_y + STRAP + 0.3)
+    for x in (ntap_box[0] - guard_ring.WIDTH / 2, ntap_box[2] + guard_ring.WIDTH / 2):
+        kit.via1_column(top, x, straps["source"] - STRAP_HEIGHT / 2, straps["source"] + STRAP_HEIGHT / 2)
+
+    # substrate ring at vss
+    well = guard_ring.nwell_edge(ntap_outer)
+    ptap_outer = guard_ring.ring(top, "ptap", well[0] - PTAP_GAP, well[1] - PTAP_GAP,
+                                 well[2] + PTAP_GAP, well[3] + PTAP_GAP, net="vss")
+
+    # ports on Metal2 beyond the rings: gates to the left, source and drains to the right
+    left_edge = ptap_outer[0] - PORT_REACH
+    right_edge = ptap_outer[2] + PORT_REACH
+    for net, device in (("gate_p", "A"), ("gate_n", "B")):
+        x1, x2, y = bars[device]
+        kit.via1_row(top, x1, x2, y)
+        kit.rect(top, "Metal2", left_edge, y - BAR / 2, x2, y + BAR / 2)
+        port(top, net, left_edge, y - BAR / 2, left_edge + 0.5, y + BAR / 2)
+    for net, y in straps.items():
+        kit.rect(top, "Metal2", -NTAP_GAP_X - guard_ring.WIDTH, y - STRAP_HEIGHT / 2, right_edge, y + STRAP_HEIGHT / 2)
+        port(top, net, right_edge - 0.5, y - STRAP_HEIGHT / 2, right_edge, y + STRAP_HEIGHT / 2)
+    return ptap_outer
+
+
+def port(cell, net, x1, y1, x2, y2):
+    kit.rect(cell, "Metal2.pin", x1, y1, x2, y2)
+    kit.label(cell, "Metal2.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def main():
+    design = kit.read_design(globals().get("design", "design/input_pair.toml"))
+    layout, top = kit.new_layout("input_pair")
+    try:
+        draw(design, top)
+    except (KeyError, ValueError) as error:
+        kit.fail(f"input_pair: {error}")
+    kit.write(layout, globals().get("gds", "build/gds/input_pair.gds"))
+
+
+if __name__ == "__main__":
+    main()

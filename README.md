@@ -1,0 +1,89 @@
+# amethyst-sizer
+
+amethyst-sizer sizes, draws and signs off the baseband anti-aliasing filter of a wideband compressive-sensing receiver on IHP SG13G2. The filter is a fully differential active-RC stage around a two-stage Miller OTA with a PMOS input pair, built from sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 125 °C. Its virtual-ground inputs take the summed currents of the passive mixers. A second block, a matched rppd resistor pair, proves the mismatch flow. The design follows the active-RC filter of A Practical Implementation of the Modulated Wideband Converter Compressive Sensing Receiver Architecture (Section 4.4).
+
+The specification is locked in `signoff/aaf.limits.toml` and `signoff/rpair.limits.toml`. Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Quick start
+
+On a fresh machine, from the repository's root:
+
+```
+make
+make test
+```
+
+`make` builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+
+## What you need
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, DRC and LVS decks, ngspice models |
+| KLayout 0.30 | draws the layouts with the kit's SG13_dev PCells (`klayout -zz`) |
+| Magic, Netgen, ngspice | called by the sign-off command |
+| Python 3.11, GNU make, patch | the flow and the tests |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/aaf.toml` judges the filter and `signoff run signoff/rpair.toml` the resistor pair. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, so the block is not signed off. While you work, `signoff run signoff/aaf.toml --only drc,lvs,pex -v` gives the layout checks alone in about ten seconds.
+
+## Input pair
+
+The input pair (cell `input_pair`) holds M1 and M2 of the OTA, each an sg13_hv_pmos of 340 µm / 0.45 µm in 20 fingers. This size comes from the hand-sized schematic and is provisional until the sizer exists, as `design/input_pair.toml` says.
+
+| Port | Description |
+|---|---|
+| gate_p, gate_n | gates of M1 and M2, the virtual-ground inputs vinp and vinn in the filter |
+| drain_p, drain_n | drains of M1 and M2, to the first-stage loads |
+| source | common source, fed by the tail current source |
+| vss | ptap guard ring |
+
+Each device is split into ten two-finger units, and the units are placed in one row in the order ABBA ABBA ABBA ABBA ABBA, so both devices share one centroid. Neighbouring units share their source diffusion. A two-finger dummy unit at each end has its gates, drain and source on the common source, so LVS drops it. Gates of M1 are strapped above the row and gates of M2 below it, and three Metal2 straps across the row collect the source and the two drains. The gates leave the cell on Metal2 to the left and the source and drains to the right.
+
+The n-well of the pair is closed by an ntap ring tied to the common source, so the pair has no body effect and the tail keeps its headroom. A ptap ring at vss surrounds the well. In the sign-off run the cell is 1205.6 µm² (`input_pair.area_um2` of `signoff run signoff/aaf.toml`), and DRC, LVS and extraction pass.
+
+The schematic `build/netlist/input_pair.spice` is written by `generator/input_pair.py` from the same design file. It gives the pair's bulk as the common source, so a well tied elsewhere fails LVS.
+
+## Guard-ring rule
+
+The kit's DRC deck does not require guard rings, so the project checks them itself:
+
+```
+.venv/bin/python checks/guard_ring.py build/gds/input_pair.gds [--top CELL] [--ptap-net vss] [--ntap-net vdd]
+```
+
+Every NMOS must lie inside a closed ptap ring tied to vss. Every PMOS must lie inside a closed ntap ring in its own n-well, and that n-well must lie inside a closed ptap ring tied to vss. An ntap ring is tied to vdd, or to a net wired to a source or drain of every PMOS that it encloses, which is how the input pair's well is tied to its common source. A ring is closed when its tap diffusion has a hole, so a gap of one grid step opens it. Nets are named by the text labels on Metal1 to Metal3 (layers 8/25, 10/25 and 30/25).
+
+Each violation is printed with its place in µm, and the last line is `guard_ring: PASS`, `guard_ring: FAIL` (exit 1) or `guard_ring: ERROR` (exit 2) for a layout that cannot be judged, such as a missing or garbled GDS.
+
+| Message | Meaning |
+|---|---|
+| `nmos at (x, y): not inside a closed ptap ring` | the NMOS has no closed substrate ring |
+| `pmos at (x, y): not inside a closed ntap ring` | the PMOS has no closed ring in its own well |
+| `pmos at (x, y): n-well not inside a closed ptap ring` | the well of the PMOS has no closed substrate ring |
+| `ptap ring at (x, y): tied to NET, not to vss` | the substrate ring is on the wrong net |
+| `ntap ring at (x, y): tied to NET, not to vdd or the source of its devices` | the well ring is on the wrong net |
+
+The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) removes the ptap ring around the input pair in a copy of the project. The sign-off run's faults check builds that copy and requires this check to fail it with `n-well not inside a closed ptap ring`.
+
+## Sign-off, pending list and release
+
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter and the resistor pair are listed with no layout yet, so the sign-off run notes them as not checked.
+
+`signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
+
+## CI
+
+`.ci/run` installs the Python packages, builds from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `design/` | design files of the cells |
+| `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
+| `generator/` | schematic writers |
+| `checks/` | the project's own layout rule checks |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
+| `doc/` | the design review table |
