@@ -5,13 +5,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "checks"))
+import guard_ring  # noqa: E402
 import input_pair  # noqa: E402
 
 DESIGN = ROOT / "design" / "input_pair.toml"
+BUILT = ROOT / "build" / "gds" / "input_pair.gds"
 
 GOOD = """
 provisional = true
@@ -109,3 +113,28 @@ def test_layout_refuses_missing_design(tmp_path):
     assert result.returncode != 0
     assert "not found" in result.stdout + result.stderr
     assert not output.exists()
+
+
+def test_built_pair_is_common_centroid():
+    assert BUILT.is_file(), f"{BUILT.relative_to(ROOT)} is missing, build it with make layout"
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    l2n, _ = guard_ring.extract(layout, layout.top_cell())
+    circuit = l2n.netlist().circuit_by_name(l2n.internal_top_cell().name)
+
+    # collect finger centres by gate net
+    fingers = {}
+    for device in circuit.each_device():
+        gate = device.net_for_terminal("G").name or "unlabelled"
+        fingers.setdefault(gate, []).append(device.trans.disp.x)
+    print({net: len(places) for net, places in fingers.items()})
+
+    # 20 fingers per device, two 2-finger dummies on the common source
+    assert sorted(fingers) == ["gate_n", "gate_p", "source"]
+    assert len(fingers["gate_p"]) == len(fingers["gate_n"]) == 20
+    assert len(fingers["source"]) == 4
+    centroid = {net: sum(places) / len(places) for net, places in fingers.items()}
+    print(f"centroids: {centroid}")
+    assert abs(centroid["gate_p"] - centroid["gate_n"]) < 0.005
+    inner = fingers["gate_p"] + fingers["gate_n"]
+    assert sorted(fingers["source"])[1] < min(inner) and sorted(fingers["source"])[2] > max(inner)
