@@ -36,7 +36,8 @@ def generate(design, output):
 
 
 def draw(design, output):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
     env = {**os.environ, "KLAYOUT_PATH": str(kit)}
     command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "input_pair.py"),
                "-rd", f"design={design}", "-rd", f"gds={output}"]
