@@ -99,14 +99,14 @@ def draw(design, top):
             "drain_n": [x_drain[i] for i, name in enumerate(order) if name == "B"]}
     for net, y in straps.items():
         for x in taps[net]:
-            kit.via1_column(top, x, y - STRAP_HEIGHT / 2, y + STRAP_HEIGHT / 2)
+            kit.via1_line(top, y - STRAP_HEIGHT / 2, y + STRAP_HEIGHT / 2, x, vertical=True)
 
     # n-well ring tied to the common source
     ntap_box = (-NTAP_GAP_X, bottom_y - NTAP_GAP_Y, right + NTAP_GAP_X, top_y + STRAP + NTAP_GAP_Y)
     ntap_outer = guard_ring.ring(top, "ntap", *ntap_box)
     kit.rect(top, "ThickGateOx", -0.62, bottom_y - 0.3, right + 0.62, top_y + STRAP + 0.3)
     for x in (ntap_box[0] - guard_ring.WIDTH / 2, ntap_box[2] + guard_ring.WIDTH / 2):
-        kit.via1_column(top, x, straps["source"] - STRAP_HEIGHT / 2, straps["source"] + STRAP_HEIGHT / 2)
+        kit.via1_line(top, straps["source"] - STRAP_HEIGHT / 2, straps["source"] + STRAP_HEIGHT / 2, x, vertical=True)
 
     # substrate ring at vss
     well = guard_ring.nwell_edge(ntap_outer)
@@ -118,7 +118,7 @@ def draw(design, top):
     right_edge = ptap_outer[2] + PORT_REACH
     for net, device in (("gate_p", "A"), ("gate_n", "B")):
         x1, x2, y = bars[device]
-        kit.via1_row(top, x1, x2, y)
+        kit.via1_line(top, x1, x2, y, vertical=False)
         kit.rect(top, "Metal2", left_edge, y - BAR / 2, x2, y + BAR / 2)
         port(top, net, left_edge, y - BAR / 2, left_edge + 0.5, y + BAR / 2)
     for net, y in straps.items():

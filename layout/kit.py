@@ -98,28 +98,21 @@ def contacts(cell, x1, y1, x2, y2):
             rect(cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
 
 
-def via1_column(cell, x, y1, y2):
-    """Via1 cuts along a vertical line, with their Metal1 and Metal2 landings."""
-    centres = cut_positions(y1 + VIA1_END, y2 - VIA1_END, VIA1, VIA1_SPACE)
+def via1_line(cell, start, stop, across, vertical):
+    """Via1 cuts along a line from start to stop, with their Metal1 and Metal2 landings."""
+    centres = cut_positions(start + VIA1_END, stop - VIA1_END, VIA1, VIA1_SPACE)
     if not centres:
-        raise ValueError(f"no room for a Via1 between y = {y1} and {y2}")
-    for y in centres:
-        rect(cell, "Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-    half = VIA1 / 2 + 0.01
-    rect(cell, "Metal1", x - half, centres[0] - VIA1 / 2 - VIA1_END, x + half, centres[-1] + VIA1 / 2 + VIA1_END)
-    rect(cell, "Metal2", x - half, centres[0] - VIA1 / 2 - VIA1_END, x + half, centres[-1] + VIA1 / 2 + VIA1_END)
+        raise ValueError(f"no room for a Via1 between {start} and {stop} um")
 
+    def box(along1, along2, across1, across2):
+        return (across1, along1, across2, along2) if vertical else (along1, across1, along2, across2)
 
-def via1_row(cell, x1, x2, y):
-    """Via1 cuts along a horizontal line, with their Metal1 and Metal2 landings."""
-    centres = cut_positions(x1 + VIA1_END, x2 - VIA1_END, VIA1, VIA1_SPACE)
-    if not centres:
-        raise ValueError(f"no room for a Via1 between x = {x1} and {x2}")
-    for x in centres:
-        rect(cell, "Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+    for centre in centres:
+        rect(cell, "Via1", *box(centre - VIA1 / 2, centre + VIA1 / 2, across - VIA1 / 2, across + VIA1 / 2))
     half = VIA1 / 2 + 0.01
-    rect(cell, "Metal1", centres[0] - VIA1 / 2 - VIA1_END, y - half, centres[-1] + VIA1 / 2 + VIA1_END, y + half)
-    rect(cell, "Metal2", centres[0] - VIA1 / 2 - VIA1_END, y - half, centres[-1] + VIA1 / 2 + VIA1_END, y + half)
+    ends = (centres[0] - VIA1 / 2 - VIA1_END, centres[-1] + VIA1 / 2 + VIA1_END)
+    for metal in ("Metal1", "Metal2"):
+        rect(cell, metal, *box(*ends, across - half, across + half))
 
 
 def read_design(path):
