@@ -206,7 +206,7 @@ def check(path, top_name, ptap_net, ntap_net):
     for ring in ntap_rings:
         enclosed = [device for device in devices
                     if device.kind == "pmos" and device.well == ring.well and ring.encloses(device.gate)]
-        # the source tie must be wired, not just share a label
+        # A source tie must be wired, not only share a label
         source = enclosed and all(ring.net_id in device.terminals for device in enclosed)
         if not ring.net:
             violations.append(f"ntap ring at {ring.place}: tied to no labelled net")

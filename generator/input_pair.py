@@ -37,7 +37,7 @@ def netlist(w, l, fingers, dummy, model):
         f"XM2 drain_n gate_n source source {model} w={w:g}u l={l:g}u ng={fingers}",
     ]
 
-    # dummies shorted to the common source
+    # short the dummies to the common source
     for index in (1, 2):
         if dummy:
             lines.append(f"XMD{index} source source source source {model} w={finger_w * dummy:g}u l={l:g}u ng={dummy}")

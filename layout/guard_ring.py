@@ -42,7 +42,7 @@ def ring(cell, kind, x1, y1, x2, y2, net=None, width=WIDTH):
     frame(cell, "Metal1", x1, y1, x2, y2, width)
     frame_contacts(cell, x1, y1, x2, y2, width)
 
-    # implant or well
+    # add the implant or the well
     if kind == "ptap":
         frame(cell, "pSD", x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV, x2 - PSD_OVER_ACTIV, y2 - PSD_OVER_ACTIV,
               width + 2 * PSD_OVER_ACTIV)
@@ -61,7 +61,7 @@ def nwell_edge(outer):
 
 
 def main():
-    # an ntap ring in its n-well, inside a ptap ring, as a stand-alone cell
+    # draw an ntap ring in its n-well inside a ptap ring
     inner = float(globals().get("inner", "10"))
     path = globals().get("gds", "build/gds/guard_ring.gds")
     layout, top = kit.new_layout("guard_ring")

@@ -53,7 +53,7 @@ def draw(design, top):
     pitch = kit.snap(COLUMN + 2 * COLUMN_TO_GATE + length)
     order = "D" + pattern(units) + "D"
 
-    # one PCell of two fingers per unit; neighbours share their source column
+    # place one two-finger PCell per unit, neighbours sharing a source column
     unit = kit.pcell(layout, "pmosHV", w=f"{2 * finger_w:.3f}u", l=f"{length:.3f}u", ng=2)
     for index, _ in enumerate(order):
         top.insert(kit.db.DCellInstArray(unit.cell_index(), kit.db.DTrans(index * 2 * pitch, 0)))
@@ -64,7 +64,7 @@ def draw(design, top):
     gate_right = [left + length + pitch for left in gate_left]
     right = len(order) * 2 * pitch + 2 * ACTIV_END + COLUMN
 
-    # gate straps, A on top and B below, dummies on top
+    # strap the gates, A and the dummies above, B below
     top_y = finger_w + POLY_END
     bottom_y = -POLY_END - STRAP
     contact_top = (top_y + STRAP / 2 - kit.CONT / 2, top_y + STRAP / 2 + kit.CONT / 2)
@@ -81,7 +81,7 @@ def draw(design, top):
             kit.rect(top, "Metal1", x - kit.CONT / 2 - 0.05, cy1 - 0.05, x + kit.CONT / 2 + 0.05, cy2 + 0.05)
             kit.rect(top, "Metal1", x - COLUMN / 2, finger_w, x + COLUMN / 2, cy2 + 0.05)
 
-    # gate bars across the units of each device
+    # join the straps of each device on Metal1
     bars = {}
     for device, (cy1, cy2) in (("A", contact_top), ("B", contact_bottom)):
         members = [index for index, name in enumerate(order) if name == device]
@@ -90,7 +90,7 @@ def draw(design, top):
         kit.rect(top, "Metal1", x1, y1, x2, y2)
         bars[device] = (x1, x2, (y1 + y2) / 2)
 
-    # source and drain straps on Metal2
+    # collect source and drains on Metal2
     straps = {"drain_p": 0.25 * finger_w, "source": 0.5 * finger_w, "drain_n": 0.75 * finger_w}
     if finger_w < 4 * STRAP_HEIGHT:
         raise ValueError(f"finger width {finger_w} um leaves no room for three Metal2 straps")
@@ -101,19 +101,19 @@ def draw(design, top):
         for x in taps[net]:
             kit.via1_line(top, y - STRAP_HEIGHT / 2, y + STRAP_HEIGHT / 2, x, vertical=True)
 
-    # n-well ring tied to the common source
+    # tie the n-well ring to the common source
     ntap_box = (-NTAP_GAP_X, bottom_y - NTAP_GAP_Y, right + NTAP_GAP_X, top_y + STRAP + NTAP_GAP_Y)
     ntap_outer = guard_ring.ring(top, "ntap", *ntap_box)
     kit.rect(top, "ThickGateOx", -0.62, bottom_y - 0.3, right + 0.62, top_y + STRAP + 0.3)
     for x in (ntap_box[0] - guard_ring.WIDTH / 2, ntap_box[2] + guard_ring.WIDTH / 2):
         kit.via1_line(top, straps["source"] - STRAP_HEIGHT / 2, straps["source"] + STRAP_HEIGHT / 2, x, vertical=True)
 
-    # substrate ring at vss
+    # ring the well with substrate taps at vss
     well = guard_ring.nwell_edge(ntap_outer)
     ptap_outer = guard_ring.ring(top, "ptap", well[0] - PTAP_GAP, well[1] - PTAP_GAP,
                                  well[2] + PTAP_GAP, well[3] + PTAP_GAP, net="vss")
 
-    # ports on Metal2 beyond the rings: gates to the left, source and drains to the right
+    # bring the gates out to the left and the rest to the right, on Metal2
     left_edge = ptap_outer[0] - PORT_REACH
     right_edge = ptap_outer[2] + PORT_REACH
     for net, device in (("gate_p", "A"), ("gate_n", "B")):
