@@ -55,6 +55,13 @@ def draw(design, top):
 
     # place one two-finger PCell per unit, neighbours sharing a source column
     unit = kit.pcell(layout, "pmosHV", w=f"{2 * finger_w:.3f}u", l=f"{length:.3f}u", ng=2)
+
+    # stop if the PCell's finger pitch differs from the one the straps are drawn for
+    activ = unit.dbbox(kit.layer(layout, "Activ"))
+    expected = 2 * pitch + 2 * ACTIV_END + COLUMN
+    if abs(activ.width() - expected) > kit.GRID / 2 or abs(activ.height() - finger_w) > kit.GRID / 2:
+        raise ValueError(f"pmosHV unit is {activ.width():.3f} x {activ.height():.3f} um, "
+                         f"expected {expected:.3f} x {finger_w:.3f} um")
     for index, _ in enumerate(order):
         top.insert(kit.db.DCellInstArray(unit.cell_index(), kit.db.DTrans(index * 2 * pitch, 0)))
 
