@@ -8,9 +8,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds
 NETLISTS := build/netlist/input_pair.spice
 
-.PHONY: all venv build layout netlist check signoff test clean
+.PHONY: all venv build layout netlist tables plots accuracy check signoff test clean
 
-all: build check signoff
+all: build tables check signoff
 
 # Python packages of pyproject.toml
 venv: $(PYTHON)
@@ -37,6 +37,18 @@ build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.p
 build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml | $(PYTHON)
 	$(PYTHON) $< design/input_pair.toml $@
 
+# gm/ID tables, one ngspice run a worker on every core
+tables: build/tables/manifest.json
+
+build/tables/manifest.json: amethyst_sizer/tables.py | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.tables build/tables
+
+plots: build/tables/manifest.json
+	$(PYTHON) -m amethyst_sizer.plots build/tables build/plots
+
+accuracy: build/tables/manifest.json
+	$(PYTHON) -m amethyst_sizer.accuracy build/tables build/accuracy
+
 # project rule checks
 check: build/gds/input_pair.gds | $(PYTHON)
 	$(PYTHON) checks/guard_ring.py build/gds/input_pair.gds
@@ -48,7 +60,7 @@ signoff: build
 	signoff run signoff/rpair.toml || status=1; \
 	exit $$status
 
-test: build | $(PYTHON)
+test: build tables | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 clean:

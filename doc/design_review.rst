@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, and the guard-ring rule check ``checks/guard_ring.py`` with its tests. Most tests therefore belong to steps that are not built yet, and the status column names the step.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, the guard-ring rule check ``checks/guard_ring.py`` with its tests, and the gm/ID tables with their lookup. Most tests therefore belong to steps that are not built yet, and the status column names the step.
 
 Findings
 --------
@@ -55,9 +55,9 @@ Findings
    * - R7
      - medium
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
-     - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB of 0.5 and 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
-     - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses.
-     - The well tie is covered now. The VSB points (gm/ID tables), the VGS comparison of M1 and M2 at ff, -40 °C and ss, 125 °C (agreement run) and the tail VSD (trim bench) are not built yet.
+     - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB points up to 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
+     - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses. The lookup tests compare table points at VSB of 0.3 and 0.6 V, between the table's nodes, with direct ngspice operating points.
+     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The VGS comparison of M1 and M2 at ff, -40 °C and ss, 125 °C (agreement run) and the tail VSD (trim bench) are not built yet.
    * - R8
      - medium
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+`make` builds the gm/ID tables and every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
 
 ## What you need
 
@@ -26,6 +26,75 @@ make test
 | `signoff` | the project's sign-off command |
 
 `signoff run signoff/aaf.toml` judges the filter and `signoff run signoff/rpair.toml` the resistor pair. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, so the block is not signed off. While you work, `signoff run signoff/aaf.toml --only drc,lvs,pex -v` gives the layout checks alone in about ten seconds.
+
+## gm/ID tables
+
+The sizer works from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, which `make tables` sweeps in ngspice with the kit's `.spiceinit` and `cornerMOShv.lib`. Each device is a single 5 µm finger. The tables go to `build/tables/` (about 560 MB) and are never committed.
+
+| Axis | Points |
+|---|---|
+| corner | tt, ss, ff, sf, fs |
+| temperature | -40, 27 and 125 °C |
+| VSB | 0 to 1.0 V in steps of 0.25 V |
+| L | 0.45, 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 5 µm |
+| VDS | 0.1 to 3.6 V in steps of 0.1 V |
+| VGS | 0 to 3.6 V in steps of 25 mV |
+
+Each point stores ID, gm, gds, cgg, cgs, cgd, the white drain-noise PSD sid, the flicker PSD at 1 Hz sfl, the threshold voltage and VDSAT, all read from the operating point of the kit's PSP model. PSP reports the intrinsic gate capacitances apart from the overlaps, so cgg is stored as cgg + cgsol + cgdol + cgbov, which is the capacitance that sets fT. For the PMOS every voltage is a magnitude (VSG, VSD, VBS). One ngspice run covers one device, corner, temperature, VSB and L in its own folder under `build/tables/runs/`, with one thread, and `make tables` runs as many at once as the machine has cores. A run that fails stops the build with the path of its log.
+
+Design review R7 asked for VSB of 0.5 and 1.0 V beside 0. With only those three nodes a lookup at VSB 0.23 V near threshold missed the direct simulation by 12 % in ID, and by 2.6 % even with the threshold alignment described below, so the VSB axis has five points.
+
+On this machine (8 cores) `make tables` made 1350 runs in 76 s wall and 543 s CPU, against a CI budget of 12 CPU-minutes.
+
+### Lookup
+
+`amethyst_sizer.lookup` answers the sizer's questions. You give a device, a corner, a temperature of the grid, L in µm, VDS and VSB in V, and either a gm/ID or a VGS:
+
+```python
+from amethyst_sizer.lookup import Tables
+
+tables = Tables("build/tables")
+point = tables.lookup("sg13_hv_nmos", "ss", 125, l=1.0, vds=1.0, vsb=0.0, gm_id=10)
+print(point.vgs, point.id_w, point.gm_gds, point.ft, point.gamma, point.kf)
+```
+
+| Field | Unit | Meaning |
+|---|---|---|
+| vgs | V | gate-source voltage that gives the asked gm/ID |
+| id_w, gm_w, gds_w | A/µm, S/µm | drain current, gm and gds per µm of width |
+| cgg_w, cgs_w, cgd_w | F/µm | gate capacitances with overlaps, per µm of width |
+| gm_id, gm_gds | 1/V, 1 | |
+| ft | Hz | gm/(2π·cgg) |
+| sid_w, gamma | A²/Hz/µm, 1 | white drain-current noise per µm, and sid/(4kT·gm) |
+| sfl_w, kf | A²/Hz/µm, V²·µm²/Hz | flicker PSD at 1 Hz per µm, and the gate-referred flicker PSD at 1 Hz times W·L |
+| vth, vdsat | V | threshold voltage and saturation voltage |
+
+`tables.gm_id_range(...)` gives the least and greatest gm/ID that a lookup can reach at one L, VDS and VSB. A gm/ID lookup takes the branch from the gm/ID peak towards strong inversion. Per-µm figures hold for fingers near 5 µm wide, because narrow fingers differ in threshold and mobility.
+
+Between the nodes the lookup interpolates cubically in 1/L, VDS and VSB, and in log of every quantity that is positive. The curves of neighbouring nodes are aligned on their threshold voltage before they are blended, because a fixed VGS moves the device through weak and moderate inversion as the body effect and the short-channel threshold shift change. Temperature and corner are not interpolated. A request off the grid, outside the reachable gm/ID, or at a temperature or corner that the tables do not hold, fails with a `TableError` that names the limit, and so does a missing or garbled table.
+
+`make accuracy` compares the lookup with a direct ngspice operating point at 60 fixed-seed points spread over the grid and writes `build/accuracy/accuracy.md`. Run on the tables above, it gave these errors:
+
+| Quantity | Median | Worst |
+|---|---|---|
+| ID | 0.11 % | -1.24 % |
+| gm | 0.10 % | -0.77 % |
+| gds | 0.15 % | -1.19 % |
+| cgg | 0.06 % | +0.65 % |
+| sid | 0.11 % | -0.77 % |
+| sfl | 0.28 % | -1.84 % |
+
+The largest errors lie between the L nodes 0.6 and 0.8 µm, where the threshold changes fastest with L, and near the edge of saturation, where gds changes fastest with VDS.
+
+### Charts
+
+`make plots` draws gm/ID against ID/W, gm/gds and fT in `build/plots/`: for each device at tt and 27 °C with one curve for each L, and at L of 1 µm across the corners and temperatures, all at VDS of 1 V and VSB of 0. Three of them are kept in `doc/`, as made by `make plots`:
+
+![sg13_hv_nmos at tt and 27 °C](doc/gmid_sg13_hv_nmos_tt_27C.png)
+
+![sg13_hv_pmos at tt and 27 °C](doc/gmid_sg13_hv_pmos_tt_27C.png)
+
+![sg13_hv_nmos over corners and temperatures](doc/gmid_sg13_hv_nmos_corners.png)
 
 ## Input pair
 
@@ -74,16 +143,17 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## CI
 
-`.ci/run` installs the Python packages, builds from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+`.ci/run` installs the Python packages, builds the gm/ID tables and the layouts from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
+| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy and charts |
 | `design/` | design files of the cells |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers |
 | `checks/` | the project's own layout rule checks |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the gm/ID charts |
