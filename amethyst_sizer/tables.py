@@ -109,20 +109,23 @@ def read_raw(path):
     return {name: values[:, n].copy() for n, name in enumerate(names)}
 
 
-def sweep_values(raw, device, path):
+def sweep_values(raw, device, vsb, path):
     """Quantities of one run on the (VDS, VGS) grid, voltages as magnitudes"""
     sign = 1 if device.endswith("nmos") else -1
     shape = (len(VDS), len(VGS))
     try:
         gate = sign * raw["v(g)"]
         drain = sign * raw["v(d)"]
+        bulk = -sign * raw["v(b)"]
     except KeyError as error:
         raise TableError(f"{path} lacks {error}") from None
-    if gate.size != shape[0] * shape[1]:
+    if gate.size != shape[0] * shape[1] or drain.size != gate.size or bulk.size != gate.size:
         raise TableError(f"{path} holds {gate.size} sweep points, not {shape[0] * shape[1]}")
     if (np.abs(gate.reshape(shape) - VGS[None, :]).max() > 1e-6
             or np.abs(drain.reshape(shape) - VDS[:, None]).max() > 1e-6):
         raise TableError(f"{path} was not swept on the table's VGS and VDS grid")
+    if np.abs(bulk - vsb).max() > 1e-6:
+        raise TableError(f"{path} was not run at VSB {vsb:g} V")
     saved = {}
     for name in SAVED:
         key = next((k for k in raw if f".n{device}[{name}]" in k), None)
@@ -156,7 +159,7 @@ def run(job):
     if result.returncode != 0:
         raise TableError(f"ngspice exited {result.returncode} in {folder}; see {folder / 'run.log'}")
     raw = folder / "table.raw"
-    values = sweep_values(read_raw(raw), device, raw)
+    values = sweep_values(read_raw(raw), device, vsb, raw)
     raw.unlink()
     return job, values
 

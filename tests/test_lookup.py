@@ -65,11 +65,14 @@ def simulate(folder, device, corner, temperature, l, vds, vsb, vgs, analyses):
 
 def operating_point(folder, device, corner, temperature, l, vds, vsb, vgs):
     instance = f"@n.xm.n{device}"
-    names = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth")
+    names = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth", "vdss")
     printed = simulate(folder, device, corner, temperature, l, vds, vsb, vgs,
                        ["op", "print " + " ".join(f"{instance}[{n}]" for n in names)])
     values = {n: printed[f"{instance}[{n}]"] for n in names}
     values["cgg"] += values["cgsol"] + values["cgdol"] + values["lp_cgbov"]
+    values["cgs"] += values["cgsol"]
+    values["cgd"] += values["cgdol"]
+    values["vdsat"] = values["vdss"]
     return values
 
 
@@ -86,10 +89,22 @@ OFF_GRID = [
 def test_off_grid_point_matches_direct_operating_point(built, tmp_path, device, corner, temperature, l, vds, vsb, vgs):
     table = built.table(device, corner, temperature).at(l, vds, vsb, vgs)
     direct = operating_point(tmp_path, device, corner, temperature, l, vds, vsb, vgs)
-    for name in ("ids", "gm", "gds", "cgg", "sid", "sfl"):
+    for name in ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl", "vdsat"):
         print(f"{name}: table {table[name]:.5g}, ngspice {direct[name]:.5g}")
         assert close(table[name], direct[name], 0.02), name
     assert table["vth"] == pytest.approx(direct["vth"], abs=0.002)
+
+
+@pytest.mark.parametrize("device, corner, temperature, l, vds, vsb, gm_id", [
+    (NMOS, "ff", -40, 0.55, 2.35, 0.0, 18.0),
+    (PMOS, "sf", 27, 1.3, 0.85, 0.4, 7.5),
+])
+def test_vgs_of_a_gm_id_gives_that_gm_id_in_ngspice(built, tmp_path, device, corner, temperature, l, vds, vsb, gm_id):
+    point = built.lookup(device, corner, temperature, l=l, vds=vds, vsb=vsb, gm_id=gm_id)
+    direct = operating_point(tmp_path, device, corner, temperature, l, vds, vsb, round(point.vgs, 5))
+    print(f"{device}: VGS {point.vgs:.4f} V gives gm/ID {direct['gm'] / direct['ids']:.3f} /V in ngspice against {gm_id}")
+    assert close(direct["gm"] / direct["ids"], gm_id, 0.02)
+    assert close(direct["ids"] / tables.FINGER_WIDTH, point.id_w, 0.02)
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])

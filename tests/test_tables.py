@@ -25,11 +25,11 @@ def raw_file(path, names, rows, points=None):
     return path
 
 
-def sweep(device, names=tables.SAVED, skew=0.0):
+def sweep(device, names=tables.SAVED, skew=0.0, vsb=0.5):
     """Raw vectors of a whole run on the table's grid"""
     sign = 1 if device.endswith("nmos") else -1
     drain, gate = np.meshgrid(tables.VDS, tables.VGS, indexing="ij")
-    vectors = {"v(g)": sign * gate.ravel() + skew, "v(d)": sign * drain.ravel()}
+    vectors = {"v(g)": sign * gate.ravel() + skew, "v(d)": sign * drain.ravel(), "v(b)": np.full(gate.size, -sign * vsb)}
     for name in names:
         vectors[f"@n.xm.n{device}[{name}]"] = np.full(gate.size, 1e-15)
     return vectors
@@ -93,7 +93,7 @@ def test_truncated_raw_file_fails(tmp_path):
 
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_sweep_sums_intrinsic_and_overlap_gate_capacitance(device):
-    values = tables.sweep_values(sweep(device), device, "run.raw")
+    values = tables.sweep_values(sweep(device), device, 0.5, "run.raw")
     assert values["cgg"].shape == (len(tables.VDS), len(tables.VGS))
     assert np.allclose(values["cgg"], 4e-15, rtol=1e-12, atol=0)
     assert np.allclose(values["cgs"], 2e-15, rtol=1e-12, atol=0)
@@ -102,20 +102,21 @@ def test_sweep_sums_intrinsic_and_overlap_gate_capacitance(device):
 @pytest.mark.parametrize("vectors, message", [
     (sweep("sg13_hv_nmos", skew=0.01), "not swept on the table's VGS and VDS grid"),
     (sweep("sg13_hv_pmos"), "not swept on the table's"),
+    (sweep("sg13_hv_nmos", vsb=0.25), "not run at VSB 0.5 V"),
     (sweep("sg13_hv_nmos", names=tables.SAVED[:-1]), "lacks the model output vdss"),
-    ({"v(g)": np.zeros(10), "v(d)": np.zeros(10)}, "holds 10 sweep points"),
-    ({"v(d)": np.zeros(10)}, "lacks 'v\\(g\\)'"),
+    ({"v(g)": np.zeros(10), "v(d)": np.zeros(10), "v(b)": np.zeros(10)}, "holds 10 sweep points"),
+    ({"v(d)": np.zeros(10), "v(b)": np.zeros(10)}, "lacks 'v\\(g\\)'"),
 ])
 def test_sweep_that_is_off_the_grid_or_short_fails(vectors, message):
     with pytest.raises(TableError, match=message):
-        tables.sweep_values(vectors, "sg13_hv_nmos", "run.raw")
+        tables.sweep_values(vectors, "sg13_hv_nmos", 0.5, "run.raw")
 
 
 def test_sweep_with_a_non_finite_value_fails():
     vectors = sweep("sg13_hv_nmos")
     vectors["@n.xm.nsg13_hv_nmos[gm]"][7] = np.inf
     with pytest.raises(TableError, match="non-finite gm"):
-        tables.sweep_values(vectors, "sg13_hv_nmos", "run.raw")
+        tables.sweep_values(vectors, "sg13_hv_nmos", 0.5, "run.raw")
 
 
 # Runs

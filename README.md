@@ -42,9 +42,9 @@ The sizer works from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, which `make 
 
 Each point stores ID, gm, gds, cgg, cgs, cgd, the white drain-noise PSD sid, the flicker PSD at 1 Hz sfl, the threshold voltage and VDSAT, all read from the operating point of the kit's PSP model. PSP reports the intrinsic gate capacitances apart from the overlaps, so cgg is stored as cgg + cgsol + cgdol + cgbov, which is the capacitance that sets fT. For the PMOS every voltage is a magnitude (VSG, VSD, VBS). One ngspice run covers one device, corner, temperature, VSB and L in its own folder under `build/tables/runs/`, with one thread, and `make tables` runs as many at once as the machine has cores. A run that fails stops the build with the path of its log.
 
-Design review R7 asked for VSB of 0.5 and 1.0 V beside 0. With only those three nodes a lookup at VSB 0.23 V near threshold missed the direct simulation by 12 % in ID, and by 2.6 % even with the threshold alignment described below, so the VSB axis has five points.
+Design review R7 asked for VSB of 0.5 and 1.0 V beside 0. In a trial run with only those three nodes, the lookup missed a direct simulation by 12 % in ID at VSB 0.23 V near threshold, and by up to 2.6 % with the threshold alignment described below, so the VSB axis has five points.
 
-On this machine (8 cores) `make tables` made 1350 runs in 76 s wall and 543 s CPU, against a CI budget of 12 CPU-minutes.
+In the tables step of `.ci/run` on a clean clone on this machine (8 cores), `make tables` made the 1350 runs in 83 s wall and 617 s CPU, which is about 10 of the 12 CPU-minutes that the CI budget allows. A run takes about 0.4 s of CPU, so a 2-core machine needs about 5 minutes.
 
 ### Lookup
 
@@ -69,9 +69,9 @@ print(point.vgs, point.id_w, point.gm_gds, point.ft, point.gamma, point.kf)
 | sfl_w, kf | A²/Hz/µm, V²·µm²/Hz | flicker PSD at 1 Hz per µm, and the gate-referred flicker PSD at 1 Hz times W·L |
 | vth, vdsat | V | threshold voltage and saturation voltage |
 
-`tables.gm_id_range(...)` gives the least and greatest gm/ID that a lookup can reach at one L, VDS and VSB. A gm/ID lookup takes the branch from the gm/ID peak towards strong inversion. Per-µm figures hold for fingers near 5 µm wide, because narrow fingers differ in threshold and mobility.
+`tables.gm_id_range(...)` gives the least and greatest gm/ID that a lookup can reach at one L, VDS and VSB. A gm/ID lookup takes the branch from the gm/ID peak towards strong inversion. The tables hold 5 µm fingers only, so they do not see the model's width dependence, and per-µm figures of much narrower fingers carry that error.
 
-Between the nodes the lookup interpolates cubically in 1/L, VDS and VSB, and in log of every quantity that is positive. The curves of neighbouring nodes are aligned on their threshold voltage before they are blended, because a fixed VGS moves the device through weak and moderate inversion as the body effect and the short-channel threshold shift change. Temperature and corner are not interpolated. A request off the grid, outside the reachable gm/ID, or at a temperature or corner that the tables do not hold, fails with a `TableError` that names the limit, and so does a missing or garbled table.
+Between the nodes the lookup interpolates cubically in 1/L, VDS, VSB and VGS, on the log of each quantity wherever the neighbouring values are all positive (gm turns negative where GIDL dominates near VGS of 0). The curves of neighbouring nodes are aligned on their threshold voltage before they are blended, because a fixed VGS moves the device through weak and moderate inversion as the body effect and the short-channel threshold shift change. Temperature and corner are not interpolated. A request off the grid, outside the reachable gm/ID, or at a temperature or corner that the tables do not hold, fails with a `TableError` that names the limit, and so does a missing or garbled table.
 
 `make accuracy` compares the lookup with a direct ngspice operating point at 60 fixed-seed points spread over the grid and writes `build/accuracy/accuracy.md`. Run on the tables above, it gave these errors:
 
@@ -84,7 +84,7 @@ Between the nodes the lookup interpolates cubically in 1/L, VDS and VSB, and in 
 | sid | 0.11 % | -0.77 % |
 | sfl | 0.28 % | -1.84 % |
 
-The largest errors lie between the L nodes 0.6 and 0.8 µm, where the threshold changes fastest with L, and near the edge of saturation, where gds changes fastest with VDS.
+The worst ID, gm and sid errors of this run lie at L of 0.64 µm, between the L nodes 0.6 and 0.8 µm, where the threshold changes fastest with L. The points keep VDS at 0.6 V or more. Nearer the edge of saturation gds changes quickly with VDS, and a trial run at VDS of 0.27 to 0.55 V missed gds by up to 3.3 %.
 
 ### Charts
 
