@@ -80,7 +80,7 @@ def main():
     parser.add_argument("tables", help="folder of the tables, such as build/tables")
     parser.add_argument("folder", help="run folder, such as build/accuracy")
     parser.add_argument("--points", type=int, default=60, help="number of fixed-seed points (default 60)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     if args.points < 1 or args.workers < 1:
         parser.error("--points and --workers must be 1 or more")

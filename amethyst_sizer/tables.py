@@ -62,6 +62,8 @@ def deck(device, corner, temperature, vsb, length):
     sign = 1 if device.endswith("nmos") else -1
     instance = f"@n.xm.n{device}"
     saves = " ".join(f"{instance}[{name}]" for name in SAVED)
+
+    # ngspice evaluates OSDI devices on two threads unless num_threads says otherwise
     return "\n".join([
         f"* gm/ID table run: {device} {corner} {temperature} C, VSB {vsb:g} V, L {length:g} um",
         f".lib cornerMOShv.lib mos_{corner}",
@@ -152,7 +154,7 @@ def run(job):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(deck(device, corner, temperature, vsb, length))
-    env = {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}
+    env = {**os.environ, "PDK": KIT}
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -220,7 +222,8 @@ def build(folder, workers, devices=DEVICES, corners=CORNERS, temperatures=TEMPER
 def main():
     parser = argparse.ArgumentParser(description="Sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice into gm/ID tables.")
     parser.add_argument("folder", help="output folder, such as build/tables")
-    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="parallel ngspice runs (default: every core)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="parallel ngspice runs (default: the cores that nproc counts)")
     args = parser.parse_args()
     if args.workers < 1:
         parser.error("--workers must be 1 or more")

@@ -4,6 +4,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -282,3 +283,21 @@ def test_manifest_of_another_format_fails(copied):
     (copied / "manifest.json").write_text(json.dumps(manifest))
     with pytest.raises(TableError, match="run make tables"):
         Tables(copied)
+
+
+# Charts
+
+def test_plots_draw_four_charts_from_the_tables(built, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "amethyst_sizer.plots", str(BUILT), str(tmp_path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout, end="")
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.glob("*.png")) == [
+        "sg13_hv_nmos_corners.png", "sg13_hv_nmos_tt_27C.png", "sg13_hv_pmos_corners.png", "sg13_hv_pmos_tt_27C.png"]
+
+
+def test_plots_without_tables_fail(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "amethyst_sizer.plots", str(tmp_path / "none"), str(tmp_path / "plots")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "no gm/ID tables" in result.stderr
