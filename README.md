@@ -44,7 +44,7 @@ Each point stores ID, gm, gds, cgg, cgs, cgd, the white drain-noise PSD sid, the
 
 Design review R7 asked for VSB of 0.5 and 1.0 V beside 0. In a trial run with only those three nodes, the lookup missed a direct simulation by 12 % in ID at VSB 0.23 V near threshold, and by up to 2.6 % with the threshold alignment described below, so the VSB axis has five points.
 
-In the tables step of `.ci/run` on a clean clone on this machine (8 cores), `make tables` made the 1350 runs in 83 s wall and 617 s CPU, which is about 10 of the 12 CPU-minutes that the CI budget allows. A run takes about 0.4 s of CPU, so a 2-core machine needs about 5 minutes.
+In the tables step of `.ci/run` on a clean clone on this machine (8 cores), `make tables` made the 1350 runs in 78 s wall and 601 s CPU, which is about 10 of the 12 CPU-minutes that the CI budget allows. A run takes about 0.4 s of CPU, so a 2-core machine needs about 5 minutes.
 
 ### Lookup
 
