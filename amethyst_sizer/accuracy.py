@@ -38,7 +38,7 @@ def operating_point(job):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(tables.kit_folder() / ".spiceinit", folder / ".spiceinit")
     sign = 1 if device.endswith("nmos") else -1
-    names = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl")
+    names = tables.SAVED
     instance = f"@n.xm.n{device}"
     (folder / "op.sp").write_text("\n".join([
         f"* {device} operating point", f".lib cornerMOShv.lib mos_{corner}", f".temp {temperature}",
@@ -55,8 +55,7 @@ def operating_point(job):
             values[name.strip()[len(instance) + 1:-1]] = float(value)
     if result.returncode != 0 or set(values) != set(names):
         raise TableError(f"ngspice gave no operating point in {folder}; see {folder / 'op.log'}")
-    values["cgg"] += values["cgsol"] + values["cgdol"] + values["lp_cgbov"]
-    return values
+    return tables.figures(values)
 
 
 def summarise(biases, errors):

@@ -133,8 +133,7 @@ class Table:
         the others give NaN.
         """
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
-        if not self.l[0] * (1 - SLACK) <= l <= self.l[-1] * (1 + SLACK):
-            raise TableError(f"L of {l:g} um is outside the tables' {self.l[0]:g} to {self.l[-1]:g} um")
+        check(self.l, l, "L", "um")
         check(self.vds, vds, "VDS", "V")
         check(self.vsb, vsb, "VSB", "V")
         if strict:

@@ -137,6 +137,11 @@ def sweep_values(raw, device, vsb, path):
         if not np.all(np.isfinite(column)):
             raise TableError(f"{path} holds a non-finite {name}")
         saved[name] = column
+    return figures(saved)
+
+
+def figures(saved):
+    """Stored quantities from the saved PSP outputs"""
 
     # PSP gives intrinsic gate capacitances and the overlaps apart, so they are summed here
     return {
