@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, the guard-ring rule check ``checks/guard_ring.py`` with its tests, and the gm/ID tables with their lookup. Most tests therefore belong to steps that are not built yet, and the status column names the step.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, the guard-ring rule check ``checks/guard_ring.py`` with its tests, the gm/ID tables with their lookup, and the design equations. Most tests therefore belong to steps that are not built yet, and the status column names the step.
 
 Findings
 --------
@@ -39,13 +39,13 @@ Findings
      - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
      - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
      - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
-     - Not built yet (sizer, closed bench).
+     - The Rnoise budget and the supply booking are coded in the design equations and tested 0.1 % past each limit. The sizer and the closed bench are not built yet.
    * - R5
      - high
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
      - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
      - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
-     - Not built yet (sizer, closed bench).
+     - The design equations give the exact closed-loop corner and the centred Cf. Their tests recompute 4.51 and 5.78 MHz and match an ngspice run of an ideal integrating OTA of 120 MHz within 0.01 %. The first-order formula gives 4.41 and 5.69 MHz, about 2 % lower, so the sizer uses the exact corner. The sizer and the closed bench are not built yet.
    * - R6
      - high
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.

@@ -96,6 +96,33 @@ The worst ID, gm and sid errors of this run lie at L of 0.64 µm, between the L 
 
 ![sg13_hv_nmos over corners and temperatures](doc/gmid_sg13_hv_nmos_corners.png)
 
+## Design equations
+
+`amethyst_sizer.equations` holds the hand equations that the sizer works from. Every input is in SI units, temperatures are in °C, and amplifier gains are in dB. A negative, zero, missing or non-numeric input, or a target that no value can reach, raises an `EquationError` that names the input.
+
+| Equation | Function | Inverse | Check value |
+|---|---|---|---|
+| Rf = (2/\|cd\|)·Rm,eff (Eq. 4.6) | `feedback_resistor` | `conversion_gain` | 2.5 kΩ for \|cd\| = 0.20 and Rm,eff = 250 Ω |
+| f3dB = 1/(2π·Rf·Cf) | `corner_frequency` | `feedback_capacitor` | 7.40 MHz for 2.5 kΩ and 8.6 pF |
+| f3dB ≈ 1/(2π·(Rf·Cf + (1 + Rf/Rs)/(2π·GBW))) | `closed_loop_corner_estimate` | | 4.41 MHz for 120 MHz |
+| exact closed-loop corner | `closed_loop_corner` | `capacitor_for_corner`, `gbw_for_corner` | 4.51 and 5.78 MHz for 120 and 270 MHz |
+| Cf centred in the f3db window | `centred_capacitor`, `window_of` | `least_gbw_scale` | equal margins at both edges |
+| Rin = Rf/(1 + A0) (Eq. 4.7) | `input_resistance` | `gain_for_input_resistance` | 9.91 Ω for A0 = 48 dB |
+| \|Zin\| = \|Zf\|/\|1 + A(jω)\| | `input_impedance` | `gbw_for_input_impedance` | 92.95 Ω at 5.6 MHz for 5.6 pF and 135 MHz |
+| mixer noise 4kT·Rs (Eq. 4.9) | `mixer_noise` | | 2.04 nV/√Hz for 250 Ω at 300 K |
+| i² = 4kT·(Rnoise·((Rs + R)/(Rs·R))² + 1/R) (Eq. 4.11) | `filter_noise` | `rnoise_budget` | 2.57 pA/√Hz at 300 K for Rnoise = 0 |
+| per-node and differential PSD | `per_node_psd` | `differential_psd` | the per-node PSD is twice the differential one |
+| A0 = A1·A2 | `dc_gain`, `stage_gain` | `second_stage_gain`, `gm_for_stage_gain` | 25.4 dB + 24.5 dB = 49.9 dB |
+| Iref + Itail·(1 + k·(1 + λ·ΔV)) | `supply_current` | `tail_budget` | 0.336 mA of tail for 3.5 mA, 10 % held back, Iref 0.05 mA, k = 8 and λ·ΔV = 0.03 |
+
+Eq. 4.6 of the dissertation reads 2/(\|cd\|·Rm,eff) when it is flattened into one line, which gives 0.04 S. The dissertation's form and its 2.5 kΩ result are the ones coded.
+
+The closed-loop corner is coded twice. `closed_loop_corner_estimate` is the first-order formula of design review R5. `closed_loop_corner` solves the second-order response of an OTA of A0·ωp/(s + ωp), or of an integrator when A0 is not given, and gives the -3 dB point below the closed-loop DC gain. The 4.51 and 5.78 MHz that design review R5 expects from the closed bench for single-pole OTAs of 120 and 270 MHz are the exact corners, while the first-order formula gives 4.41 and 5.69 MHz, about 2 % lower. The window functions therefore use the exact corner. A `LoopEnd` describes one grid point by its Rf, Rs, GBW, Cf scale factor (for example 1.1 at wcs) and, optionally, A0. `centred_capacitor` returns the nominal Cf for which the least and greatest corner over the given ends sit geometrically centred in the window, so that both edges have the same margin. `least_gbw_scale` returns the least common factor on the ends' GBW for which that centred Cf still keeps a given margin.
+
+`filter_noise` is the current noise referred to each virtual-ground node, which is what the noise row limits. A noise run that drives one floating current source between the two inputs gives the differential figure, whose PSD is half the per-node PSD, because the two nodes' noise currents are independent and the floating source drives both halves.
+
+The tests recompute each check value, with its arithmetic in the comment above it. They also take each inverse round trip and step 0.1 % past each budget. The exact corner, \|Zin\| and the per-node noise relation are compared with ngspice runs of ideal elements, and those runs agree within 0.01 %.
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA, each an sg13_hv_pmos of 340 µm / 0.45 µm in 20 fingers. This size comes from the hand-sized schematic and is provisional until the sizer exists, as `design/input_pair.toml` says.
@@ -149,7 +176,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 | Folder | Contents |
 |---|---|
-| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy and charts |
+| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts and design equations |
 | `design/` | design files of the cells |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers |
