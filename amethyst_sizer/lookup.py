@@ -9,10 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from amethyst_sizer.equations import BOLTZMANN, KELVIN
 from amethyst_sizer.tables import FORMAT, QUANTITIES, TableError, table_name
-
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl")
 
 # edges are compared with this slack so that a grid value read back from JSON still counts as inside
