@@ -190,16 +190,8 @@ def check_window(low, high):
     return low, high
 
 
-def centred_capacitor(low, high, ends, gbw_scale=1.0):
-    """Nominal Cf whose least and greatest corner over the ends sit geometrically centred in the window
-
-    The product of the least and greatest corner falls with Cf, so one Cf gives
-    least·greatest = low·high, and the two edges then have equal margins.
-    """
-    low, high = check_window(low, high)
-    if not ends:
-        raise EquationError("no loop end is given")
-    positive("GBW scale", gbw_scale)
+def centre(low, high, ends, gbw_scale):
+    """Centred window of checked inputs, or None where no Cf lifts least·greatest to low·high"""
     target = math.log(low * high)
 
     def error(cf):
@@ -209,9 +201,24 @@ def centred_capacitor(low, high, ends, gbw_scale=1.0):
     largest = max(feedback_capacitor(end.rf, math.sqrt(low * high)) / end.cf_scale for end in ends)
     smallest = largest * 1e-9
     if error(smallest) <= 0:
-        raise EquationError(f"the GBW of the ends cannot centre the corner in {low:g} to {high:g} Hz with any Cf")
+        return None
     cf = brentq(error, smallest, largest, xtol=largest * 1e-14, rtol=1e-13)
     return window_of(cf, low, high, ends, gbw_scale)
+
+
+def centred_capacitor(low, high, ends, gbw_scale=1.0):
+    """Nominal Cf whose least and greatest corner over the ends sit geometrically centred in the window
+
+    The product of the least and greatest corner falls with Cf, so one Cf gives
+    least·greatest = low·high, and the two edges then have equal margins.
+    """
+    low, high = check_window(low, high)
+    if not ends:
+        raise EquationError("no loop end is given")
+    window = centre(low, high, ends, positive("GBW scale", gbw_scale))
+    if window is None:
+        raise EquationError(f"the GBW of the ends cannot centre the corner in {low:g} to {high:g} Hz with any Cf")
+    return window
 
 
 def least_gbw_scale(low, high, margin, ends):
@@ -225,11 +232,10 @@ def least_gbw_scale(low, high, margin, ends):
     if not ends:
         raise EquationError("no loop end is given")
 
+    # a GBW too low to centre the corner at all counts as a missed margin
     def spare(scale):
-        try:
-            return centred_capacitor(low, high, ends, scale).margin - margin
-        except EquationError:
-            return -1.0
+        window = centre(low, high, ends, scale)
+        return -1.0 if window is None else window.margin - margin
 
     ceiling = 1e6
     if spare(ceiling) <= 0:
@@ -237,12 +243,12 @@ def least_gbw_scale(low, high, margin, ends):
                             f"the spread of Rf·Cf over the ends alone leaves less")
     floor = 1e-6
     if spare(floor) >= 0:
-        return floor, centred_capacitor(low, high, ends, floor)
+        return floor, centre(low, high, ends, floor)
     scale = brentq(spare, floor, ceiling, rtol=1e-12)
 
     # step just above the root so that the margin is kept, not missed by rounding
     scale *= 1 + 1e-10
-    return scale, centred_capacitor(low, high, ends, scale)
+    return scale, centre(low, high, ends, scale)
 
 
 # input impedance, Eq. 4.7

@@ -8,7 +8,7 @@ import pytest
 from amethyst_sizer import equations as eq
 from amethyst_sizer.equations import EquationError, LoopEnd
 
-ROOT_300K = 300 - eq.KELVIN
+AT_300_K = 300 - eq.KELVIN
 
 
 def close(value, expected, rel):
@@ -300,18 +300,18 @@ def test_input_impedance_out_of_reach_of_a0_fails():
 
 def test_filter_noise_of_a_noiseless_amplifier():
     # sqrt(4 · 1.380649e-23 · 300 / 2500) = sqrt(6.627e-24) = 2.574 pA/rtHz
-    assert eq.filter_noise(0, 250, 2500, ROOT_300K) == pytest.approx(2.574e-12, rel=1e-3)
+    assert eq.filter_noise(0, 250, 2500, AT_300_K) == pytest.approx(2.574e-12, rel=1e-3)
 
 
 def test_filter_noise_with_rnoise():
     # 4kT at 300 K = 1.6568e-20, (2750/625000)² = 1.936e-5, 1000 · 1.936e-5 + 4e-4 = 1.976e-2,
     # sqrt(1.6568e-20 · 1.976e-2) = 18.09 pA/rtHz
-    assert eq.filter_noise(1000, 250, 2500, ROOT_300K) == pytest.approx(18.09e-12, rel=1e-3)
+    assert eq.filter_noise(1000, 250, 2500, AT_300_K) == pytest.approx(18.09e-12, rel=1e-3)
 
 
 def test_mixer_noise():
     # sqrt(4 · 1.380649e-23 · 300 · 250) = sqrt(4.142e-18) = 2.035 nV/rtHz
-    assert eq.mixer_noise(250, ROOT_300K) == pytest.approx(2.035e-9, rel=1e-3)
+    assert eq.mixer_noise(250, AT_300_K) == pytest.approx(2.035e-9, rel=1e-3)
 
 
 def test_system_noise_is_the_mixer_and_filter_sum():
@@ -367,7 +367,7 @@ def test_per_node_relation_matches_a_noise_run(tmp_path):
     printed = ngspice(tmp_path, deck)
     node, differential = printed["node"], printed["differential"]
     print(f"ngspice: per node {node * 1e12:.4f} pA/rtHz, differential {differential * 1e12:.4f} pA/rtHz")
-    assert close(node, eq.filter_noise(0, 250, 2500, ROOT_300K), 1e-4)
+    assert close(node, eq.filter_noise(0, 250, 2500, AT_300_K), 1e-4)
     assert close(node ** 2, eq.per_node_psd(differential ** 2), 1e-4)
 
 
