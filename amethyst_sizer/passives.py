@@ -1,0 +1,373 @@
+"""Kit passives"""
+
+import argparse
+import json
+import math
+import numbers
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from amethyst_sizer.tables import KIT, TableError
+from amethyst_sizer.tables import kit_folder as tables_kit_folder
+
+FORMAT = "amethyst-passives-1"
+CORNERS = ("typ", "wcs", "bcs")
+TEMPERATURES = (-40, 27, 125)
+DEVICES = ("rppd", "cmim")
+LIBRARIES = {"rppd": ("cornerRES.lib", "res"), "cmim": ("cornerCAP.lib", "cap")}
+COEFFICIENTS = {"rppd": ("rsh", "dw", "rend"), "cmim": ("carea", "cperim")}
+UNITS = {"rsh": "ohm/sq", "dw": "um", "rend": "ohm*um", "carea": "F/um^2", "cperim": "F/um"}
+FORMS = {"rppd": "R = rsh*l/(w + dw) + rend/w", "cmim": "C = carea*w*l + cperim*2*(w + l)"}
+GEOMETRIES = {
+    "rppd": tuple((w, l) for w in (0.5, 1.0, 2.0, 4.0) for l in (2.0, 10.0, 40.0)),
+    "cmim": ((5.0, 5.0), (10.0, 10.0), (20.0, 20.0), (40.0, 40.0), (70.0, 70.0), (10.0, 40.0)),
+}
+TEST_VOLTAGE = 0.01
+FREQUENCY = 1e6
+TOLERANCE = 1e-3
+
+
+class PassiveError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Extreme:
+    value: float
+    corner: str
+    temperature: int
+
+
+@dataclass(frozen=True)
+class Extremes:
+    least: Extreme
+    greatest: Extreme
+
+
+def kit_folder():
+    try:
+        return tables_kit_folder()
+    except TableError as error:
+        raise PassiveError(str(error)) from None
+
+
+def run_name(device, corner, temperature):
+    return f"{device}_{corner}_{temperature}C"
+
+
+def deck(device, corner, temperature, geometries):
+    """ngspice deck of one run: every geometry on its own source"""
+    if device not in DEVICES:
+        raise PassiveError(f"unknown passive device {device!r}; the devices are {', '.join(DEVICES)}")
+    check_corner(corner)
+    library, prefix = LIBRARIES[device]
+    lines = [
+        f"* {device} run: {corner} {temperature} C",
+        f".lib {library} {prefix}_{corner}",
+        f".temp {temperature}",
+        ".option num_threads=1",
+    ]
+
+    # add a source per geometry
+    for n, (w, l) in enumerate(geometries):
+        if device == "rppd":
+            lines += [f"v{n} p{n} 0 dc {TEST_VOLTAGE:g}", f"x{n} p{n} 0 0 rppd w={w:.10g}u l={l:.10g}u b=0"]
+        else:
+            lines += [f"v{n} p{n} 0 dc 0 ac 1", f"x{n} p{n} 0 cap_cmim w={w:.10g}u l={l:.10g}u"]
+
+    # measure and print each figure
+    lines += [".control", "set numdgt=12"]
+    if device == "rppd":
+        lines.append("op")
+        lines += [f"let rppd_{n} = -{TEST_VOLTAGE:g}/i(v{n})" for n in range(len(geometries))]
+    else:
+        lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        lines += [f"let cmim_{n} = -imag(i(v{n}))/(2*pi*{FREQUENCY:g})" for n in range(len(geometries))]
+    lines += [f"print {device}_{n}" for n in range(len(geometries))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_log(text, device, count, path):
+    """Figures that a run printed, in geometry order"""
+    printed = {}
+    for line in text.splitlines():
+        if not line.startswith(f"{device}_"):
+            continue
+        match = re.fullmatch(rf"{device}_(\d+) = (\S+)", line.strip())
+        if not match:
+            raise PassiveError(f"{path} holds an unparsed line: {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise PassiveError(f"{path} holds an unparsed line: {line.strip()!r}") from None
+        if match.group(1) in printed:
+            raise PassiveError(f"{path} prints {device}_{match.group(1)} twice")
+        printed[match.group(1)] = value
+
+    values = []
+    for n in range(count):
+        if str(n) not in printed:
+            raise PassiveError(f"{path} lacks {device}_{n}")
+        value = printed[str(n)]
+        if not math.isfinite(value) or value <= 0:
+            raise PassiveError(f"{path} gives {device}_{n} = {value}, not a positive finite figure")
+        values.append(value)
+    if len(printed) != count:
+        raise PassiveError(f"{path} prints {len(printed)} figures of {device}, not {count}")
+    return values
+
+
+def measure(device, corner, temperature, geometries, folder):
+    """Simulate one device, corner and temperature in its own folder"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck(device, corner, temperature, geometries))
+
+    # The machine's default PDK names another kit, and .spiceinit finds the OSDI models through $PDK.
+    env = {**os.environ, "PDK": KIT}
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise PassiveError(f"ngspice exited {result.returncode} in {folder}; see {log}")
+    return parse_log(log.read_text(errors="replace"), device, len(geometries), log)
+
+
+def model(device, coefficients, w, l):
+    if device == "rppd":
+        rsh, dw, rend = coefficients
+        return rsh * l / (w + dw) + rend / w
+    carea, cperim = coefficients
+    return carea * w * l + cperim * 2 * (w + l)
+
+
+def fit(device, geometries, measured):
+    """Coefficients of the model form and the worst relative residual"""
+    w, l = np.array(geometries, dtype=float).T
+    measured = np.asarray(measured, dtype=float)
+
+    # fit capacitance linearly
+    if device == "cmim":
+        basis = np.column_stack([w * l, 2 * (w + l)]) / measured[:, None]
+        coefficients = np.linalg.lstsq(basis, np.ones_like(measured), rcond=None)[0]
+
+    else:
+
+        # start resistance from dw of zero
+        basis = np.column_stack([l / w, 1 / w]) / measured[:, None]
+        rsh, rend = np.linalg.lstsq(basis, np.ones_like(measured), rcond=None)[0]
+
+        # The kit widens the drawn width twice, by 6 nm in the subcircuit and by xw again in r3_cmc,
+        # so dw is fitted rather than read off either place.
+        solution = least_squares(lambda x: model(device, x, w, l) / measured - 1, [rsh, 0.0, rend],
+                                 x_scale=[rsh, 0.01, max(abs(rend), 1.0)], xtol=1e-15, ftol=1e-15, gtol=1e-15)
+        coefficients = solution.x
+
+    residuals = model(device, coefficients, w, l) / measured - 1
+    worst = int(np.argmax(np.abs(residuals)))
+    return [float(c) for c in coefficients], float(residuals[worst]), geometries[worst]
+
+
+def build(folder):
+    """Measure both devices at every corner and temperature and write passives.json"""
+    folder = Path(folder)
+    kit = kit_folder()
+    output = folder / "passives.json"
+    output.unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    todo = [(device, corner, temperature) for device in DEVICES for corner in CORNERS for temperature in TEMPERATURES]
+    workers = min(len(todo), len(os.sched_getaffinity(0)))
+    print(f"passives: {len(todo)} ngspice runs on {workers} workers", flush=True)
+
+    # run every set
+    start = time.monotonic()
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {job: pool.submit(measure, *job, GEOMETRIES[job[0]], folder / "runs" / run_name(*job))
+                   for job in todo}
+        measured = {}
+        for job, future in futures.items():
+            measured[job] = future.result()
+            print(f"passives: ngspice ran {folder / 'runs' / run_name(*job) / 'run.sp'}", flush=True)
+
+    # fit and check each set
+    report = {"format": FORMAT, "kit": KIT, "kit_folder": str(kit),
+              "corners": list(CORNERS), "temperatures": list(TEMPERATURES)}
+    for device in DEVICES:
+        fits = {}
+        for corner in CORNERS:
+            for temperature in TEMPERATURES:
+                values = measured[(device, corner, temperature)]
+                coefficients, worst, geometry = fit(device, GEOMETRIES[device], values)
+                name = f"{device} {corner} {temperature} C"
+                print(f"passives: {name}: " + ", ".join(
+                    f"{key} {value:.6g} {UNITS[key]}" for key, value in zip(COEFFICIENTS[device], coefficients))
+                    + f", worst residual {worst:+.2e} at w {geometry[0]:g} um, l {geometry[1]:g} um", flush=True)
+                if abs(worst) > TOLERANCE:
+                    raise PassiveError(f"the {FORMS[device]} fit of {name} misses w {geometry[0]:g} um, "
+                                       f"l {geometry[1]:g} um by {worst:+.3%}, more than {TOLERANCE:.1%}")
+                fits.setdefault(corner, {})[str(temperature)] = {
+                    **dict(zip(COEFFICIENTS[device], coefficients)), "worst_residual": worst, "measured": values}
+        report[device] = {"form": FORMS[device], "library": LIBRARIES[device][0],
+                          "units": {key: UNITS[key] for key in COEFFICIENTS[device]},
+                          "geometries_um": [list(g) for g in GEOMETRIES[device]], "fits": fits}
+
+    # write the report
+    wall = time.monotonic() - start
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    report.update({"runs": len(todo), "workers": workers, "wall_s": round(wall, 2), "cpu_s": round(cpu, 2)})
+    output.write_text(json.dumps(report, indent=1) + "\n")
+    print(f"passives: wrote {output} in {wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
+    return output
+
+
+def check_corner(corner):
+    if not isinstance(corner, str) or corner not in CORNERS:
+        raise PassiveError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    return corner
+
+
+def check_temperature(temperature):
+    if (isinstance(temperature, bool) or not isinstance(temperature, numbers.Real)
+            or temperature not in TEMPERATURES):
+        raise PassiveError(f"temperature {temperature!r} is not one of the measured "
+                           f"{', '.join(str(t) for t in TEMPERATURES)} C")
+    return int(temperature)
+
+
+def positive(name, value):
+    if (isinstance(value, bool) or not isinstance(value, numbers.Real)
+            or not math.isfinite(value) or value <= 0):
+        raise PassiveError(f"{name} must be a positive finite number, not {value!r}")
+    return float(value)
+
+
+def extremes(values):
+    """Least and greatest of figures keyed by corner and temperature"""
+    if not values:
+        raise PassiveError("no figures to compare")
+    least = min(values, key=values.get)
+    greatest = max(values, key=values.get)
+    return Extremes(Extreme(values[least], *least), Extreme(values[greatest], *greatest))
+
+
+class Passives:
+    """Fitted rppd and cap_cmim figures of a passives.json"""
+
+    def __init__(self, folder):
+        path = Path(folder) / "passives.json"
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise PassiveError(f"no {path}; build it with python -m amethyst_sizer.passives {folder}") from None
+        except (OSError, UnicodeDecodeError) as error:
+            raise PassiveError(f"cannot read {path}: {error}") from None
+        except json.JSONDecodeError as error:
+            raise PassiveError(f"{path} is not valid JSON: {error}") from None
+        if not isinstance(data, dict) or data.get("format") != FORMAT:
+            found = data.get("format") if isinstance(data, dict) else type(data).__name__
+            raise PassiveError(f"{path} has format {found!r}, not {FORMAT}")
+        if data.get("kit") != KIT:
+            raise PassiveError(f"{path} was measured on kit {data.get('kit')!r}, not {KIT}")
+        self.path = path
+        self.kit_folder = data.get("kit_folder")
+        self.fits = {device: self._read_fits(data, device) for device in DEVICES}
+
+    def _read_fits(self, data, device):
+        fits = {}
+        for corner in CORNERS:
+            for temperature in TEMPERATURES:
+                try:
+                    entry = data[device]["fits"][corner][str(temperature)]
+                    values = [entry[key] for key in COEFFICIENTS[device]]
+                except (KeyError, TypeError):
+                    raise PassiveError(f"{self.path} lacks the {device} fit of {corner} {temperature} C") from None
+                for key, value in zip(COEFFICIENTS[device], values):
+                    if (isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value)
+                            or (key != "dw" and value <= 0)):
+                        raise PassiveError(f"{self.path} holds {device} {key} = {value!r} at {corner} {temperature} C")
+                fits[corner, temperature] = tuple(float(v) for v in values)
+        return fits
+
+    def corners(self):
+        return CORNERS
+
+    def temperatures(self):
+        return TEMPERATURES
+
+    def coefficients(self, device, corner, temperature):
+        """Fitted coefficients by name, in the units of UNITS"""
+        if device not in DEVICES:
+            raise PassiveError(f"unknown passive device {device!r}; the devices are {', '.join(DEVICES)}")
+        values = self.fits[device][check_corner(corner), check_temperature(temperature)]
+        return dict(zip(COEFFICIENTS[device], values))
+
+    def rppd(self, w, l, corner, temperature):
+        """Ohms of one straight rppd segment, w and l in um"""
+        w, l = positive("rppd w", w), positive("rppd l", l)
+        rsh, dw, rend = self.fits["rppd"][check_corner(corner), check_temperature(temperature)]
+        if w + dw <= 0:
+            raise PassiveError(f"rppd w {w:g} um is narrower than the kit's width offset {-dw:g} um")
+        return model("rppd", (rsh, dw, rend), w, l)
+
+    def rppd_length(self, resistance, w, corner="typ", temperature=27):
+        """Length in um of one straight rppd segment of that resistance"""
+        resistance, w = positive("rppd resistance", resistance), positive("rppd w", w)
+        rsh, dw, rend = self.fits["rppd"][check_corner(corner), check_temperature(temperature)]
+        if w + dw <= 0:
+            raise PassiveError(f"rppd w {w:g} um is narrower than the kit's width offset {-dw:g} um")
+        length = (resistance - rend / w) * (w + dw) / rsh
+        if length <= 0:
+            raise PassiveError(f"{resistance:g} ohm is no more than the {rend / w:g} ohm heads "
+                               f"of a {w:g} um wide rppd segment at {corner} {temperature} C")
+        return length
+
+    def cmim(self, w, l, corner, temperature):
+        """Farads of one cap_cmim, w and l in um"""
+        w, l = positive("cmim w", w), positive("cmim l", l)
+        coefficients = self.fits["cmim"][check_corner(corner), check_temperature(temperature)]
+        return model("cmim", coefficients, w, l)
+
+    def cmim_side(self, capacitance, corner="typ", temperature=27):
+        """Side in um of a square cap_cmim of that capacitance"""
+        capacitance = positive("cmim capacitance", capacitance)
+        carea, cperim = self.fits["cmim"][check_corner(corner), check_temperature(temperature)]
+
+        # solve the quadratic stably
+        return capacitance / (2 * cperim + math.sqrt(4 * cperim ** 2 + carea * capacitance))
+
+    def rppd_extremes(self, w, l):
+        """Least and greatest resistance of a segment over corners and temperatures"""
+        return extremes({(c, t): self.rppd(w, l, c, t) for c in CORNERS for t in TEMPERATURES})
+
+    def cmim_extremes(self, w, l):
+        """Least and greatest capacitance over corners and temperatures"""
+        return extremes({(c, t): self.cmim(w, l, c, t) for c in CORNERS for t in TEMPERATURES})
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measures the kit's rppd and cap_cmim in ngspice and fits them.")
+    parser.add_argument("folder", help="output folder, such as build/passives")
+    args = parser.parse_args()
+    try:
+        build(args.folder)
+    except PassiveError as error:
+        sys.exit(f"passives: {error}")
+
+
+if __name__ == "__main__":
+    main()
