@@ -8,9 +8,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds
 NETLISTS := build/netlist/input_pair.spice
 
-.PHONY: all venv build layout netlist tables plots accuracy check signoff test clean
+.PHONY: all venv build layout netlist tables passives sizing plots accuracy check signoff test clean
 
-all: build tables check signoff
+all: tables sizing build check signoff
 
 # Python packages of pyproject.toml
 venv: $(PYTHON)
@@ -30,11 +30,11 @@ netlist: $(NETLISTS)
 build/gds/guard_ring.gds: layout/guard_ring.py layout/kit.py
 	$(KLAYOUT) -zz -r $< -rd gds=$@
 
-build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.py design/input_pair.toml
+build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.py generator/input_pair.py design/input_pair.toml build/sizing/aaf.json
 	$(KLAYOUT) -zz -r $< -rd design=design/input_pair.toml -rd gds=$@
 
 # schematics
-build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml | $(PYTHON)
+build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) $< design/input_pair.toml $@
 
 # gm/ID tables, one ngspice run a worker on every core
@@ -42,6 +42,20 @@ tables: build/tables/manifest.json
 
 build/tables/manifest.json: amethyst_sizer/tables.py | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.tables build/tables
+
+# kit rppd and cap_cmim, measured at each corner and temperature
+passives: build/passives/passives.json
+
+build/passives/passives.json: amethyst_sizer/passives.py amethyst_sizer/tables.py | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.passives build/passives
+
+# worst-case sizing of the filter, one worker a core
+sizing: build/sizing/aaf.json
+
+SIZER := amethyst_sizer/sizer.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
+
+build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml build/tables/manifest.json build/passives/passives.json | $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.sizer design/aaf.toml --output build/sizing
 
 plots: build/tables/manifest.json
 	$(PYTHON) -m amethyst_sizer.plots build/tables build/plots
@@ -60,7 +74,7 @@ signoff: build
 	signoff run signoff/rpair.toml || status=1; \
 	exit $$status
 
-test: build tables | $(PYTHON)
+test: tables sizing build | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 clean:

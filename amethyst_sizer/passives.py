@@ -37,6 +37,26 @@ TEST_VOLTAGE = 0.01
 FREQUENCY = 1e6
 TOLERANCE = 1e-3
 
+# Kit geometry, read from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json:
+# "grid" 0.005 (line 17), rppd_minL and rppd_minW "0.50u" (lines 462, 464), rppd_maxL and rppd_maxW "1m"
+# (lines 470, 472), cmim_minLW "1.14u" (line 869) and cmim_maxC "8p" (line 872). Its cmim_maxLW "1m" (line 870)
+# binds nothing, so the largest cap_cmim side is the side of 8 pF by the PCell's own CbCapCalc
+# (utility_functions.py): 1.5e-15*(s + 0.01)^2 + 4*40e-18*(s + 0.01) = 8e-12 gives s = 72.966 um,
+# 72.965 um on the grid, under the 75 um side of the DRC rule MIM.g (5625 um^2 per device).
+GRID_NM = 5
+GRID_UM = GRID_NM / 1000
+RPPD_MIN_W_UM = 0.5
+RPPD_MAX_W_UM = 1000.0
+RPPD_MIN_L_UM = 0.5
+RPPD_MAX_L_UM = 1000.0
+CMIM_MIN_SIDE_UM = 1.14
+CMIM_MAX_C = 8e-12
+CMIM_MAX_SIDE_UM = 72.965
+MAX_SEGMENT_UM = 50.0
+
+# slack of a grid test, in grid steps, so that a value read back from JSON still counts as on the grid
+GRID_SLACK = 1e-6
+
 
 class PassiveError(ValueError):
     pass
@@ -53,6 +73,26 @@ class Extreme:
 class Extremes:
     least: Extreme
     greatest: Extreme
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """segments equal straight rppd segments of w_um by l_um in series; value_ohm at the corner and
+    temperature they were chosen for"""
+    w_um: float
+    l_um: float
+    segments: int
+    value_ohm: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """count equal cap_cmim units of w_um by l_um in parallel; value_f at the corner and temperature
+    they were chosen for"""
+    w_um: float
+    l_um: float
+    count: int
+    value_f: float
 
 
 def kit_folder():
@@ -256,6 +296,44 @@ def positive(name, value):
     return float(value)
 
 
+def grid_steps(name, value):
+    """Whole grid steps of a length in um that must lie on the kit's grid"""
+    steps = round(value / GRID_UM)
+    if abs(value / GRID_UM - steps) > GRID_SLACK:
+        raise PassiveError(f"{name} {value:.10g} um is off the kit's {GRID_UM:g} um grid")
+    return steps
+
+
+def on_grid(steps):
+    return steps * GRID_NM / 1000
+
+
+def check_count(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise PassiveError(f"{name} must be a positive whole number, not {value!r}")
+    return int(value)
+
+
+def check_range(name, value, least, greatest):
+    """A length in um within the PCell's limits and on the grid"""
+    value = positive(name, value)
+    if value < least - GRID_UM * GRID_SLACK:
+        raise PassiveError(f"{name} {value:.10g} um is under the PCell's minimum of {least:g} um")
+    if value > greatest + GRID_UM * GRID_SLACK:
+        raise PassiveError(f"{name} {value:.10g} um is over the PCell's maximum of {greatest:g} um")
+    return on_grid(grid_steps(name, value))
+
+
+def limit_steps(name, value, least, greatest):
+    """Grid steps of a caller's upper limit in um, held to the PCell's maximum"""
+    value = positive(name, value)
+    if value < least:
+        raise PassiveError(f"{name} {value:g} um is under the PCell's minimum of {least:g} um")
+
+    # a limit off the grid rounds down, so that no rounded length passes it
+    return math.floor(min(value, greatest) / GRID_UM + GRID_SLACK)
+
+
 def extremes(values):
     """Least and greatest of figures keyed by corner and temperature"""
     if not values:
@@ -349,6 +427,68 @@ class Passives:
 
         # solve the quadratic stably
         return capacitance / (2 * cperim + math.sqrt(4 * cperim ** 2 + carea * capacitance))
+
+    def resistor(self, resistance, w, corner="typ", temperature=27, max_segment_um=MAX_SEGMENT_UM):
+        """Fewest equal straight rppd segments of width w in um, each no longer than max_segment_um, in series"""
+        resistance = positive("rppd resistance", resistance)
+        w = check_range("rppd w", w, RPPD_MIN_W_UM, RPPD_MAX_W_UM)
+        longest = on_grid(limit_steps("max_segment_um", max_segment_um, RPPD_MIN_L_UM, RPPD_MAX_L_UM))
+        rsh, dw, rend = self.fits["rppd"][check_corner(corner), check_temperature(temperature)]
+
+        # The segments are joined head to head, so each one carries its own heads: rend/w of the fit is both
+        # contact heads of one rppd instance (r3_cmc rc = 35e-6/w at each end, c1 = c2 = 1 in resistors_mod.lib).
+        heads = rend / w
+        if resistance <= heads:
+            raise PassiveError(f"rppd resistance {resistance:g} ohm is no more than the {heads:g} ohm heads "
+                               f"of one {w:g} um wide segment at {corner} {temperature} C")
+
+        # take the fewest segments that the longest one allows
+        most = model("rppd", (rsh, dw, rend), w, longest)
+        segments = max(1, math.ceil(resistance / most * (1 - 1e-12)))
+        length = (resistance / segments - heads) * (w + dw) / rsh
+        l = on_grid(math.floor(length / GRID_UM + 0.5))
+        if l < RPPD_MIN_L_UM:
+            raise PassiveError(f"rppd resistance {resistance:g} ohm needs {segments} segments of at most "
+                               f"{longest:g} um at w {w:g} um, each {length:.3g} um long, under the PCell's "
+                               f"minimum length of {RPPD_MIN_L_UM:g} um")
+        return Resistor(w, l, segments, segments * model("rppd", (rsh, dw, rend), w, l))
+
+    def resistance(self, resistor, corner, temperature):
+        """Ohms of a Resistor at a corner and temperature"""
+        if not isinstance(resistor, Resistor):
+            raise PassiveError(f"rppd resistor must be a Resistor, not {type(resistor).__name__}")
+        w = check_range("rppd w", resistor.w_um, RPPD_MIN_W_UM, RPPD_MAX_W_UM)
+        l = check_range("rppd l", resistor.l_um, RPPD_MIN_L_UM, RPPD_MAX_L_UM)
+        return check_count("rppd segments", resistor.segments) * self.rppd(w, l, corner, temperature)
+
+    def capacitor(self, capacitance, corner="typ", temperature=27, max_side_um=CMIM_MAX_SIDE_UM):
+        """Fewest equal square cap_cmim units, each side no more than max_side_um, in parallel"""
+        capacitance = positive("cmim capacitance", capacitance)
+        largest = on_grid(limit_steps("max_side_um", max_side_um, CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM))
+        coefficients = self.fits["cmim"][check_corner(corner), check_temperature(temperature)]
+        least = model("cmim", coefficients, CMIM_MIN_SIDE_UM, CMIM_MIN_SIDE_UM)
+        if capacitance < least:
+            raise PassiveError(f"cmim capacitance {capacitance:g} F is under the {least:g} F of the smallest "
+                               f"unit, {CMIM_MIN_SIDE_UM:g} um square, at {corner} {temperature} C")
+
+        # take the fewest units that the largest one allows
+        most = model("cmim", coefficients, largest, largest)
+        count = max(1, math.ceil(capacitance / most * (1 - 1e-12)))
+        side = self.cmim_side(capacitance / count, corner, temperature)
+        side_um = on_grid(math.floor(side / GRID_UM + 0.5))
+        if side_um < CMIM_MIN_SIDE_UM:
+            raise PassiveError(f"cmim capacitance {capacitance:g} F needs {count} units of at most {largest:g} um "
+                               f"square, each {side:.3g} um square, under the PCell's minimum side of "
+                               f"{CMIM_MIN_SIDE_UM:g} um")
+        return Capacitor(side_um, side_um, count, count * model("cmim", coefficients, side_um, side_um))
+
+    def capacitance(self, capacitor, corner, temperature):
+        """Farads of a Capacitor at a corner and temperature"""
+        if not isinstance(capacitor, Capacitor):
+            raise PassiveError(f"cmim capacitor must be a Capacitor, not {type(capacitor).__name__}")
+        w = check_range("cmim w", capacitor.w_um, CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM)
+        l = check_range("cmim l", capacitor.l_um, CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM)
+        return check_count("cmim count", capacitor.count) * self.cmim(w, l, corner, temperature)
 
     def rppd_extremes(self, w, l):
         """Least and greatest resistance of a segment over corners and temperatures"""

@@ -1,12 +1,21 @@
 """Input pair M1/M2"""
 
+import importlib.util
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 
 import guard_ring
 import kit
+
+# Read the size with the schematic generator's own reader, so the layout and the
+# schematic always take the same device through the same checks.
+_spec = importlib.util.spec_from_file_location(
+    "input_pair_schematic", os.path.join(HERE, os.pardir, "generator", "input_pair.py"))
+schematic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(schematic)
 
 # PCell geometry of sg13_hv_pmos fingers
 COLUMN = 0.16
@@ -33,23 +42,15 @@ def pattern(units):
     return ("ABBA" * units)[: 2 * units]
 
 
-def units_of(design):
-    device = design["device"]
-    fingers = int(device["fingers"])
-    if fingers % 4:
-        raise ValueError(f"{fingers} fingers per device: the ABBA pattern of two-finger units needs a multiple of 4")
-    finger_w = kit.snap(device["w_um"] / fingers)
-    if finger_w < 0.3:
-        raise ValueError(f"finger width {finger_w} um is under 0.3 um")
-    dummy = int(design["dummies"]["fingers_each_end"])
-    if dummy != 2:
+def units_of(size):
+    if size["dummy"] != 2:
         raise ValueError("the layout draws one two-finger dummy unit at each end")
-    return fingers // 2, finger_w, device["l_um"]
+    return size["fingers"] // 2, size["finger_w"], size["l"]
 
 
-def draw(design, top):
+def draw(size, top):
     layout = top.layout()
-    units, finger_w, length = units_of(design)
+    units, finger_w, length = units_of(size)
     pitch = kit.snap(COLUMN + 2 * COLUMN_TO_GATE + length)
     order = "D" + pattern(units) + "D"
 
@@ -140,10 +141,14 @@ def port(cell, net, x1, y1, x2, y2):
 
 
 def main():
-    design = kit.read_design(globals().get("design", "design/input_pair.toml"))
+    try:
+        size = schematic.load(globals().get("design", "design/input_pair.toml"), globals().get("sizing"))
+    except schematic.SizeError as error:
+        kit.fail(str(error))
+    print(f"sized {size['fingers']} fingers of {size['finger_w']:g} um / {size['l']:g} um per device")
     layout, top = kit.new_layout("input_pair")
     try:
-        draw(design, top)
+        draw(size, top)
     except (KeyError, ValueError) as error:
         kit.fail(f"input_pair: {error}")
     kit.write(layout, globals().get("gds", "build/gds/input_pair.gds"))

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from amethyst_sizer import passives
-from amethyst_sizer.passives import Passives, PassiveError
+from amethyst_sizer.passives import Capacitor, Passives, PassiveError, Resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -277,6 +277,327 @@ def test_passives_file_that_is_not_json_fails(tmp_path):
     (tmp_path / "passives.json").write_text('{"format": "amethyst-passives-1", ')
     with pytest.raises(PassiveError, match="not valid JSON"):
         Passives(tmp_path)
+
+
+# Kit geometry
+
+SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def kit_number(text):
+    """A figure of the PCell technology file, such as "0.50u", in SI units"""
+    text = str(text)
+    if text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+@pytest.fixture(scope="module")
+def tech():
+    # a kit without its PCell technology file fails here rather than skipping the comparison
+    path = passives.kit_folder().parent / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    return json.loads(path.read_text())["techParams"]
+
+
+def test_kit_limits_match_the_pcell_technology_file(tech):
+    assert tech["grid"] == passives.GRID_UM == 0.005
+    assert kit_number(tech["rppd_minW"]) * 1e6 == pytest.approx(passives.RPPD_MIN_W_UM)
+    assert kit_number(tech["rppd_minL"]) * 1e6 == pytest.approx(passives.RPPD_MIN_L_UM)
+    assert kit_number(tech["rppd_maxW"]) * 1e6 == pytest.approx(passives.RPPD_MAX_W_UM)
+    assert kit_number(tech["rppd_maxL"]) * 1e6 == pytest.approx(passives.RPPD_MAX_L_UM)
+    assert kit_number(tech["cmim_minLW"]) * 1e6 == pytest.approx(passives.CMIM_MIN_SIDE_UM)
+    assert kit_number(tech["cmim_maxC"]) == pytest.approx(passives.CMIM_MAX_C)
+
+
+def test_largest_cmim_side_is_the_last_grid_step_under_the_pcell_maximum(tech):
+    # CbCapCalc: C = caspec*1e-12*(s + lwd)^2 + 2*2*(s + lwd)*cpspec*1e-6, lwd and s in um
+    def pcell_capacitance(side):
+        effective = side + kit_number(tech["cmim_lwd"]) * 1e6
+        return (kit_number(tech["cmim_caspec"]) * 1e-12 * effective ** 2
+                + 4 * effective * kit_number(tech["cmim_cpspec"]) * 1e-6)
+
+    largest = kit_number(tech["cmim_maxC"])
+    assert pcell_capacitance(passives.CMIM_MAX_SIDE_UM) <= largest
+    assert pcell_capacitance(passives.CMIM_MAX_SIDE_UM + passives.GRID_UM) > largest
+
+    # the DRC rule MIM.g allows 5625 um^2 per device
+    assert passives.CMIM_MAX_SIDE_UM ** 2 < tech["Mim_g"]
+
+
+# Resistors
+
+def test_resistor_of_one_segment_matches_a_hand_calculation(kit):
+    c = kit.coefficients("rppd", "typ", 27)
+    resistor = kit.resistor(10e3, 1.0)
+
+    # (10000 - 70)*1.012/260 = 38.6506 um, 38.650 um on the grid: 260*38.65/1.012 + 70 = 9999.842 ohm
+    assert (resistor.w_um, resistor.l_um, resistor.segments) == (1.0, 38.65, 1)
+    assert resistor.value_ohm == pytest.approx(c["rsh"] * 38.65 / (1.0 + c["dw"]) + c["rend"] / 1.0, rel=1e-12)
+    assert resistor.value_ohm == pytest.approx(9999.842, rel=1e-6)
+
+
+def test_resistor_of_several_segments_matches_a_hand_calculation(kit):
+    c = kit.coefficients("rppd", "typ", 27)
+    resistor = kit.resistor(50e3, 1.0)
+
+    # A 50 um segment gives 260*50/1.012 + 70 = 12915.85 ohm, and 50000/12915.85 = 3.87, so 4 segments
+    # of 12500 ohm, each with its own two heads: (12500 - 70)*1.012/260 = 48.3814 um, 48.380 um on the grid,
+    # and 4*(260*48.38/1.012 + 70) = 49998.58 ohm.
+    assert (resistor.w_um, resistor.l_um, resistor.segments) == (1.0, 48.38, 4)
+    assert resistor.value_ohm == pytest.approx(4 * (c["rsh"] * 48.38 / (1.0 + c["dw"]) + c["rend"]), rel=1e-12)
+    assert resistor.value_ohm == pytest.approx(49998.58, rel=1e-6)
+
+
+def test_resistance_at_another_corner_matches_a_hand_calculation(kit):
+    c = kit.coefficients("rppd", "wcs", 125)
+    resistor = kit.resistor(10e3, 1.0)
+
+    # wcs 125 C: 291.863*38.65/1.012 + 63.483 = 11210.24 ohm
+    assert kit.resistance(resistor, "wcs", 125) == pytest.approx(
+        c["rsh"] * 38.65 / (1.0 + c["dw"]) + c["rend"], rel=1e-12)
+    assert kit.resistance(resistor, "wcs", 125) == pytest.approx(11210.24, rel=1e-6)
+
+    # four segments at bcs -40 C: 4*(231.755*48.38/1.012 + 74.456) = 44615.2 ohm
+    assert kit.resistance(kit.resistor(50e3, 1.0), "bcs", -40) == pytest.approx(44615.2, rel=1e-5)
+
+
+def test_resistor_is_chosen_at_its_corner_and_temperature(kit):
+    # 2 um wide at wcs 125 C: a 50 um segment gives 291.863*50/2.012 + 31.74 = 7284.8 ohm, so 50000 ohm takes
+    # 7 segments of 7142.86 ohm: (7142.86 - 31.74)*2.012/291.863 = 49.021 um, 49.020 um on the grid
+    resistor = kit.resistor(50e3, 2.0, "wcs", 125)
+    assert (resistor.w_um, resistor.l_um, resistor.segments) == (2.0, 49.02, 7)
+    assert kit.resistance(resistor, "wcs", 125) == resistor.value_ohm
+
+
+@pytest.mark.parametrize("corner, temperature", [("typ", 27), ("wcs", -40), ("bcs", 125)])
+@pytest.mark.parametrize("resistance, w", [(1e3, 0.5), (10e3, 1.0), (123456.0, 0.5), (2.2e6, 3.3)])
+def test_resistor_round_trips_within_the_grid_rounding(kit, corner, temperature, resistance, w):
+    resistor = kit.resistor(resistance, w, corner, temperature)
+    c = kit.coefficients("rppd", corner, temperature)
+
+    # half a grid step of length in each segment moves the value by rsh*0.0025/(w + dw)
+    rounding = resistor.segments * c["rsh"] * passives.GRID_UM / 2 / (w + c["dw"])
+    assert kit.resistance(resistor, corner, temperature) == resistor.value_ohm
+    assert abs(resistor.value_ohm - resistance) <= rounding * (1 + 1e-9)
+    assert passives.RPPD_MIN_L_UM <= resistor.l_um <= passives.MAX_SEGMENT_UM
+    assert round(resistor.l_um / passives.GRID_UM, 9) == round(resistor.l_um / passives.GRID_UM)
+
+    # one segment fewer would be longer than the limit
+    if resistor.segments > 1:
+        assert kit.rppd_length(resistance / (resistor.segments - 1), w, corner, temperature) > passives.MAX_SEGMENT_UM
+
+
+@pytest.mark.parametrize("length, shorter, longer", [(50.5, (50, 2), (51, 1)), (49.5, (49, 2), (50, 1))])
+def test_one_micron_of_segment_limit_changes_the_segment_count(kit, length, shorter, longer):
+    # a single segment just past the limit splits in two, and one micron more takes it whole
+    resistance = kit.rppd(1.0, length, "typ", 27)
+    assert kit.resistor(resistance, 1.0, max_segment_um=shorter[0]).segments == shorter[1]
+    whole = kit.resistor(resistance, 1.0, max_segment_um=longer[0])
+    assert (whole.segments, whole.l_um) == (longer[1], length)
+
+
+def test_segment_at_the_limit_stays_whole(kit):
+    resistor = kit.resistor(kit.rppd(1.0, 50.0, "typ", 27), 1.0)
+    assert (resistor.segments, resistor.l_um) == (1, 50.0)
+
+
+def test_segment_limit_is_held_to_the_pcell_maximum_length(kit):
+    # 1500 um of 0.5 um wide rppd: 260*1500/0.512 + 140 = 761858.75 ohm; the PCell's 1000 um splits it in two
+    # of 380929.4 ohm, each with its own 140 ohm heads: (380929.4 - 140)*0.512/260 = 749.862 um, 749.86 um
+    resistor = kit.resistor(kit.rppd(0.5, 1500.0, "typ", 27), 0.5, max_segment_um=2000.0)
+    assert (resistor.segments, resistor.l_um) == (2, 749.86)
+
+
+# Capacitors
+
+def test_capacitor_of_one_unit_matches_a_hand_calculation(kit):
+    c = kit.coefficients("cmim", "typ", 27)
+    capacitor = kit.capacitor(1e-12)
+
+    # 1.5e-15*s^2 + 160e-18*s = 1e-12 gives s = 25.7666 um, 25.765 um on the grid:
+    # 1.5e-15*25.765^2 + 160e-18*25.765 = 995.753 fF + 4.122 fF = 999.875 fF
+    assert (capacitor.w_um, capacitor.l_um, capacitor.count) == (25.765, 25.765, 1)
+    assert capacitor.value_f == pytest.approx(c["carea"] * 25.765 ** 2 + c["cperim"] * 4 * 25.765, rel=1e-12)
+    assert capacitor.value_f == pytest.approx(999.875e-15, rel=1e-6)
+
+
+def test_capacitor_of_several_units_matches_a_hand_calculation(kit):
+    c = kit.coefficients("cmim", "typ", 27)
+    capacitor = kit.capacitor(20e-12)
+
+    # The largest unit, 72.965 um square, gives 1.5e-15*72.965^2 + 160e-18*72.965 = 7997.51 fF, and
+    # 20/7.99751 = 2.5, so 3 units of 6.6667 pF: 1.5e-15*s^2 + 160e-18*s = 6.6667e-12 gives s = 66.6134 um,
+    # 66.615 um on the grid, and 3*(1.5e-15*66.615^2 + 160e-18*66.615) = 3*6666.99 fF = 20000.99 fF.
+    assert (capacitor.w_um, capacitor.l_um, capacitor.count) == (66.615, 66.615, 3)
+    assert capacitor.value_f == pytest.approx(3 * (c["carea"] * 66.615 ** 2 + c["cperim"] * 4 * 66.615), rel=1e-12)
+    assert capacitor.value_f == pytest.approx(20000.99e-15, rel=1e-6)
+
+
+def test_capacitance_at_another_corner_matches_a_hand_calculation(kit):
+    c = kit.coefficients("cmim", "bcs", -40)
+
+    # bcs -40 C: 1.349687e-15*25.765^2 + 4*39.9907e-18*25.765 = 895.970 fF + 4.121 fF = 900.091 fF
+    assert kit.capacitance(kit.capacitor(1e-12), "bcs", -40) == pytest.approx(
+        c["carea"] * 25.765 ** 2 + c["cperim"] * 4 * 25.765, rel=1e-12)
+    assert kit.capacitance(kit.capacitor(1e-12), "bcs", -40) == pytest.approx(900.091e-15, rel=1e-5)
+
+
+@pytest.mark.parametrize("corner, temperature", [("typ", 27), ("wcs", -40), ("bcs", 125)])
+@pytest.mark.parametrize("capacitance", [2.4e-15, 100e-15, 1e-12, 7.9e-12, 33e-12, 250e-12])
+def test_capacitor_round_trips_within_the_grid_rounding(kit, corner, temperature, capacitance):
+    capacitor = kit.capacitor(capacitance, corner, temperature)
+    c = kit.coefficients("cmim", corner, temperature)
+
+    # half a grid step of side moves a unit by at most (2*carea*s + 4*cperim)*0.0025 with s half a step up
+    side = capacitor.w_um + passives.GRID_UM / 2
+    rounding = capacitor.count * (2 * c["carea"] * side + 4 * c["cperim"]) * passives.GRID_UM / 2
+    assert kit.capacitance(capacitor, corner, temperature) == capacitor.value_f
+    assert abs(capacitor.value_f - capacitance) <= rounding
+    assert capacitor.w_um == capacitor.l_um
+    assert passives.CMIM_MIN_SIDE_UM <= capacitor.w_um <= passives.CMIM_MAX_SIDE_UM
+    assert round(capacitor.w_um / passives.GRID_UM, 9) == round(capacitor.w_um / passives.GRID_UM)
+
+    # one unit fewer would be larger than the PCell allows
+    if capacitor.count > 1:
+        assert kit.cmim_side(capacitance / (capacitor.count - 1), corner, temperature) > passives.CMIM_MAX_SIDE_UM
+
+
+@pytest.mark.parametrize("limit", [passives.CMIM_MAX_SIDE_UM, 20.0])
+def test_capacitor_just_under_the_largest_side_is_one_unit_and_just_over_is_two(kit, limit):
+    under = kit.capacitor(kit.cmim(limit - 0.005, limit - 0.005, "typ", 27), max_side_um=limit)
+    at = kit.capacitor(kit.cmim(limit, limit, "typ", 27), max_side_um=limit)
+    over = kit.capacitor(kit.cmim(limit + 0.005, limit + 0.005, "typ", 27), max_side_um=limit)
+    assert (under.count, under.w_um) == (1, round(limit - 0.005, 3))
+    assert (at.count, at.w_um) == (1, limit)
+    assert over.count == 2
+
+
+def test_side_limit_is_held_to_the_pcell_maximum(kit):
+    side = passives.CMIM_MAX_SIDE_UM + 0.005
+    assert kit.capacitor(kit.cmim(side, side, "typ", 27), max_side_um=100.0).count == 2
+
+
+def test_smallest_capacitor_is_the_pcell_minimum_side(kit):
+    # 1.5e-15*1.14^2 + 160e-18*1.14 = 1.9494 fF + 0.1824 fF = 2.1318 fF
+    smallest = kit.cmim(1.14, 1.14, "typ", 27)
+    assert smallest == pytest.approx(2.1318e-15, rel=1e-9)
+    capacitor = kit.capacitor(smallest)
+    assert (capacitor.w_um, capacitor.count, capacitor.value_f) == (1.14, 1, smallest)
+    with pytest.raises(PassiveError, match="under the 2.1318e-15 F of the smallest unit"):
+        kit.capacitor(smallest * (1 - 1e-9))
+
+
+# Bad choices
+
+@pytest.mark.parametrize("value", [-1.0, 0, None, "10", True, math.nan, math.inf])
+def test_bad_value_of_a_choice_fails(kit, value):
+    for name, call in (("rppd resistance", lambda: kit.resistor(value, 1.0)),
+                       ("rppd w", lambda: kit.resistor(10e3, value)),
+                       ("max_segment_um", lambda: kit.resistor(10e3, 1.0, max_segment_um=value)),
+                       ("cmim capacitance", lambda: kit.capacitor(value)),
+                       ("max_side_um", lambda: kit.capacitor(1e-12, max_side_um=value))):
+        with pytest.raises(PassiveError, match=f"^{name} must be a positive finite number"):
+            call()
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda kit: kit.resistor(10e3, 0.495), r"rppd w 0.495 um is under the PCell's minimum of 0.5 um"),
+    (lambda kit: kit.resistor(10e3, 1000.005), r"rppd w 1000.005 um is over the PCell's maximum of 1000 um"),
+    (lambda kit: kit.resistor(10e3, 1.002), r"rppd w 1.002 um is off the kit's 0.005 um grid"),
+    (lambda kit: kit.resistor(10e3, 1.0, max_segment_um=0.495), r"max_segment_um 0.495 um is under"),
+    (lambda kit: kit.capacitor(1e-12, max_side_um=1.135), r"max_side_um 1.135 um is under"),
+])
+def test_geometry_outside_the_pcell_fails(kit, call, message):
+    with pytest.raises(PassiveError, match=message):
+        call(kit)
+
+
+@pytest.mark.parametrize("resistance", [100.0, 140.0])
+def test_resistance_that_the_heads_alone_exceed_fails(kit, resistance):
+    # the two heads of a 0.5 um wide segment are 70/0.5 = 140 ohm
+    with pytest.raises(PassiveError, match=f"rppd resistance {resistance:g} ohm is no more than the 140 ohm heads"):
+        kit.resistor(resistance, 0.5)
+
+
+def test_resistance_under_the_shortest_segment_fails(kit):
+    # 150 ohm at w 0.5 um: (150 - 140)*0.512/260 = 0.0197 um, under the 0.5 um minimum
+    with pytest.raises(PassiveError, match="rppd resistance 150 ohm needs 1 segments .* minimum length of 0.5 um"):
+        kit.resistor(150.0, 0.5)
+
+
+def test_segment_limit_that_leaves_no_segment_count_fails(kit):
+    # w 4 um, at most 0.5 um: 1 segment of 67.2 ohm would be 0.767 um long, 2 of 33.6 ohm 0.248 um each
+    with pytest.raises(PassiveError, match="needs 2 segments of at most 0.5 um"):
+        kit.resistor(67.2, 4.0, max_segment_um=0.5)
+
+
+def test_capacitance_under_the_smallest_unit_fails(kit):
+    with pytest.raises(PassiveError, match=r"cmim capacitance 2e-15 F is under the 2.1318e-15 F of the smallest unit"):
+        kit.capacitor(2e-15)
+
+
+def test_side_limit_that_leaves_no_unit_count_fails(kit):
+    # units of at most 1.2 um give 2.3520 fF; 3 fF takes 2 units of 1.5 fF, each under the 1.14 um side
+    with pytest.raises(PassiveError, match="needs 2 units of at most 1.2 um"):
+        kit.capacitor(3e-15, max_side_um=1.2)
+
+
+@pytest.mark.parametrize("call", [
+    lambda kit: kit.resistor(10e3, 1.0, "nokit"),
+    lambda kit: kit.resistance(Resistor(1.0, 10.0, 1, 2639.17), "nokit", 27),
+    lambda kit: kit.capacitor(1e-12, "nokit"),
+    lambda kit: kit.capacitance(Capacitor(20.0, 20.0, 1, 603.2e-15), "nokit", 27),
+])
+def test_choice_at_an_unknown_corner_fails(kit, call):
+    with pytest.raises(PassiveError, match="unknown corner 'nokit'"):
+        call(kit)
+
+
+@pytest.mark.parametrize("call", [
+    lambda kit: kit.resistor(10e3, 1.0, "typ", 26),
+    lambda kit: kit.resistance(Resistor(1.0, 10.0, 1, 2639.17), "typ", "27"),
+    lambda kit: kit.capacitor(1e-12, "typ", 25.0),
+    lambda kit: kit.capacitance(Capacitor(20.0, 20.0, 1, 603.2e-15), "typ", None),
+])
+def test_choice_at_an_unmeasured_temperature_fails(kit, call):
+    with pytest.raises(PassiveError, match="not one of the measured"):
+        call(kit)
+
+
+@pytest.mark.parametrize("resistor, message", [
+    ((1.0, 10.0, 1, 2639.17), "rppd resistor must be a Resistor, not tuple"),
+    (Capacitor(20.0, 20.0, 1, 603.2e-15), "rppd resistor must be a Resistor, not Capacitor"),
+    (Resistor(1.0, 10.0, 0, 2639.17), "rppd segments must be a positive whole number, not 0"),
+    (Resistor(1.0, 10.0, 2.0, 2639.17), "rppd segments must be a positive whole number, not 2.0"),
+    (Resistor(1.0, 10.0, True, 2639.17), "rppd segments must be a positive whole number, not True"),
+    (Resistor(0.45, 10.0, 1, 2639.17), "rppd w 0.45 um is under the PCell's minimum"),
+    (Resistor(1.0, 0.45, 1, 2639.17), "rppd l 0.45 um is under the PCell's minimum"),
+    (Resistor(1.0, 10.001, 1, 2639.17), "rppd l 10.001 um is off the kit's 0.005 um grid"),
+    (Resistor(1.0, "10", 1, 2639.17), "rppd l must be a positive finite number"),
+])
+def test_resistance_of_a_bad_resistor_fails(kit, resistor, message):
+    with pytest.raises(PassiveError, match=message):
+        kit.resistance(resistor, "typ", 27)
+
+
+@pytest.mark.parametrize("capacitor, message", [
+    (None, "cmim capacitor must be a Capacitor, not NoneType"),
+    (Capacitor(20.0, 20.0, 0, 603.2e-15), "cmim count must be a positive whole number, not 0"),
+    (Capacitor(1.1, 20.0, 1, 603.2e-15), "cmim w 1.1 um is under the PCell's minimum"),
+    (Capacitor(20.0, 72.97, 1, 603.2e-15), "cmim l 72.97 um is over the PCell's maximum of 72.965 um"),
+    (Capacitor(20.002, 20.0, 1, 603.2e-15), "cmim w 20.002 um is off the kit's 0.005 um grid"),
+])
+def test_capacitance_of_a_bad_capacitor_fails(kit, capacitor, message):
+    with pytest.raises(PassiveError, match=message):
+        kit.capacitance(capacitor, "typ", 27)
+
+
+def test_choices_are_frozen(kit):
+    resistor, capacitor = kit.resistor(10e3, 1.0), kit.capacitor(1e-12)
+    with pytest.raises(AttributeError):
+        resistor.segments = 2
+    with pytest.raises(AttributeError):
+        capacitor.count = 2
 
 
 # Failing runs
