@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds
 NETLISTS := build/netlist/input_pair.spice
 
-.PHONY: all venv build layout netlist tables passives sizing plots accuracy check signoff test clean
+.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check signoff test clean
 
 all: tables sizing build check signoff
 
@@ -49,12 +49,19 @@ passives: build/passives/passives.json
 build/passives/passives.json: amethyst_sizer/passives.py amethyst_sizer/tables.py | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.passives build/passives
 
+# drain junction capacitance of sg13_hv_nmos and sg13_hv_pmos at each corner and temperature
+junctions: build/junctions/junctions.json
+
+build/junctions/junctions.json: amethyst_sizer/junctions.py amethyst_sizer/tables.py | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.junctions build/junctions
+
 # worst-case sizing of the filter, one worker a core
 sizing: build/sizing/aaf.json
 
 SIZER := amethyst_sizer/sizer.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
+KIT_FIGURES := build/tables/manifest.json build/passives/passives.json build/junctions/junctions.json
 
-build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml build/tables/manifest.json build/passives/passives.json | $(PYTHON)
+build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml $(KIT_FIGURES) | $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.sizer design/aaf.toml --output build/sizing
 
 plots: build/tables/manifest.json

@@ -16,7 +16,6 @@ PMOS = "sg13_hv_pmos"
 VGS_AXIS = np.round(np.arange(0, 721) * 0.005, 6)
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl", "vth", "vdsat")
 EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl")
-PASSIVE_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 
 # the ID column is searched from here up, clear of the GIDL floor near VGS of 0
 VGS_FLOOR = 0.2
@@ -149,9 +148,12 @@ class Slices:
 
 def kit_gate_resistance():
     """Gate sheet resistance (ohm/sq) and gate contact count of each sg13_hv device, read from the kit"""
-    folder = kit_folder() / "models"
-    parameters = (folder / "sg13g2_moshv_parm.lib").read_text()
-    models = (folder / "sg13g2_moshv_mod.lib").read_text()
+    try:
+        folder = kit_folder() / "models"
+        parameters = (folder / "sg13g2_moshv_parm.lib").read_text()
+        models = (folder / "sg13g2_moshv_mod.lib").read_text()
+    except (TableError, OSError) as error:
+        raise ModelError(f"cannot read the kit's sg13_hv models: {error}") from None
     result = {}
     for device, model in ((NMOS, "sg13g2_hv_nmos_psp"), (PMOS, "sg13g2_hv_pmos_psp")):
         block = re.search(rf"^\.model\s+{model}\s+psp103va\b(.*?)(?=^\.model|\Z)", parameters, re.M | re.S)
@@ -202,15 +204,17 @@ class Conditions:
 
 @dataclass(frozen=True)
 class Point:
+    """One grid point; passive names the rppd and cap_cmim corner that goes with the process corner"""
     corner: str
     vdd: float
     temperature: int
     trim_tail: int
     trim_icm: int
+    passive: str = "typ"
 
     @property
     def passive_corner(self):
-        return PASSIVE_CORNERS[self.corner]
+        return self.passive
 
     def label(self):
         return (f"{self.corner}/{self.passive_corner}, {self.vdd:g} V, {self.temperature} C, "
@@ -219,7 +223,7 @@ class Point:
 
 @dataclass
 class Circuit:
-    """Sizes of the filter; passives is a callable giving every R and C by name at a corner and temperature"""
+    """Sizes of the filter, with callables that value every R and C and every drain junction at a corner"""
     m1: Device
     m3: Device
     m5: Device
@@ -230,6 +234,7 @@ class Circuit:
     passives: object
     conditions: Conditions
     gate: dict = field(default_factory=dict)
+    junctions: object = None
 
 
 # operating point
@@ -338,6 +343,13 @@ def operating_point(circuit, slices, point):
         "M7": device_op(s7, circuit.m7, vdd - vcm, vsg7),
         "MCM": device_op(s_icm, icm, vsg7, vsg_ref),
     }
+
+    # drain junctions, reverse biased by VDS since every bulk sits at its source
+    sized = {"MR": reference, "MT": tail, "M1": circuit.m1, "M3": circuit.m3, "M5": circuit.m5, "M7": circuit.m7, "MCM": icm}
+    for name, op in ops.items():
+        device = sized[name]
+        op.values["cdb"] = 0.0 if circuit.junctions is None else circuit.junctions.drain_capacitance(
+            device.type, device.w, device.fingers, corner, temperature, op.vds)
     return OperatingPoint(point, ops, passive, vcm, circuit.conditions, vdd)
 
 
@@ -436,8 +448,12 @@ class Small:
             for quantity in ("gm", "gds", "cgg", "cgd", "sid", "sfl"):
                 setattr(self, quantity + key[1:], stack(ops, lambda op: op.devices[name].values[quantity]))
             setattr(self, "rg" + key[1:], stack(ops, lambda op: gate.get(name, 0.0)))
+        for name in ("M1", "M3", "M5", "M7"):
+            setattr(self, "cdb" + name[1:], stack(ops, lambda op: op.devices[name].values.get("cdb", 0.0)))
         self.gds_tail = stack(ops, lambda op: op.devices["MT"].gds)
         self.gds_cm = stack(ops, lambda op: op.devices["MCM"].gds)
+        self.cdb_tail = stack(ops, lambda op: op.devices["MT"].values.get("cdb", 0.0))
+        self.cdb_cm = stack(ops, lambda op: op.devices["MCM"].values.get("cdb", 0.0))
         for name in ("rf", "cf", "rz", "cc", "rcm1", "ccm1", "rcm2", "ccm2"):
             setattr(self, name, stack(ops, lambda op: op.passive[name]))
         self.rs = stack(ops, lambda op: op.conditions.rs)
@@ -463,12 +479,13 @@ def differential(small, rs=True, gate_at_input=True, gm1=True):
             net.source(O1, None, IN, None, small.gm1)
     else:
         net.branch(O1, None, c=small.cgd1)
-    net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1, c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5)
+    net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
+               c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
     net.branch(O1, OUT, c=small.cgd5)
     net.branch(O1, X, g=1 / small.rz)
     net.branch(X, OUT, c=small.cc)
     net.source(OUT, None, O1, None, small.gm5)
-    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7)
+    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
     return net
 
 
@@ -481,10 +498,10 @@ def common_mode(small, cut):
     net.branch(S, O1, g=small.gds1)
     net.branch(IN, S, c=small.cgg1 - small.cgd1)
     net.branch(IN, O1, c=small.cgd1)
-    net.branch(S, None, g=small.gds_tail / 2)
+    net.branch(S, None, g=small.gds_tail / 2, c=small.cdb_tail / 2)
     if cut != "m3":
         net.source(O1, None, J1, None, small.gm3)
-    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5)
+    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
     net.branch(J1, None, c=small.cgg3 - small.cgd3)
     net.branch(O1, J1, g=1 / small.rcm1, c=small.ccm1 + small.cgd3)
     net.source(OUT, None, O1, None, small.gm5)
@@ -493,8 +510,8 @@ def common_mode(small, cut):
     net.branch(X, OUT, c=small.cc)
     if cut != "m7":
         net.source(OUT, None, J2, None, small.gm7)
-    net.branch(OUT, None, g=small.gds5 + small.gds7, c=small.cl)
-    net.branch(J2, None, g=small.gds_cm / 2, c=small.cgg7 - small.cgd7)
+    net.branch(OUT, None, g=small.gds5 + small.gds7, c=small.cl + small.cdb5 + small.cdb7)
+    net.branch(J2, None, g=small.gds_cm / 2, c=small.cgg7 - small.cgd7 + small.cdb_cm / 2)
     net.branch(OUT, J2, g=1 / small.rcm2, c=small.ccm2 + small.cgd7)
     return net
 
@@ -525,7 +542,7 @@ def phase_margin(frequencies, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
         return Margin(math.nan, math.nan, f"loop gain starts at {20 * math.log10(magnitude[0]):.1f} dB")
-    if abs(phase[0]) > 90:
+    if abs(phase[0]) > 135:
         return Margin(math.nan, math.nan, f"loop gain starts with {phase[0]:.0f} degrees, which is positive feedback")
     below = np.nonzero(magnitude < 1)[0]
     if not len(below):
@@ -537,17 +554,20 @@ def phase_margin(frequencies, loop):
     return Margin(180 + angle, crossover)
 
 
-LOOP_FREQUENCIES = sweep(LOOP_START, 2e10, 40)
+LOOP_FREQUENCIES = sweep(LOOP_START, 2e10, 20)
+LOOPS = ("dm", "cm1", "cm2")
 
 
-def loop_margins(small):
-    """Differential and both common-mode phase margins at every point"""
-    dm = return_ratio(differential(small, gm1=False), LOOP_FREQUENCIES, O1, IN, small.gm1)
-    cm1 = return_ratio(common_mode(small, "m3"), LOOP_FREQUENCIES, O1, J1, small.gm3)
-    cm2 = return_ratio(common_mode(small, "m7"), LOOP_FREQUENCIES, OUT, J2, small.gm7)
-    return ([phase_margin(LOOP_FREQUENCIES, row) for row in dm],
-            [phase_margin(LOOP_FREQUENCIES, row) for row in cm1],
-            [phase_margin(LOOP_FREQUENCIES, row) for row in cm2])
+def loop_margins(small, loops=LOOPS):
+    """Phase margins of the differential loop and of both common-mode loops at every point, by name"""
+    result = {}
+    if "dm" in loops:
+        result["dm"] = return_ratio(differential(small, gm1=False), LOOP_FREQUENCIES, O1, IN, small.gm1)
+    if "cm1" in loops:
+        result["cm1"] = return_ratio(common_mode(small, "m3"), LOOP_FREQUENCIES, O1, J1, small.gm3)
+    if "cm2" in loops:
+        result["cm2"] = return_ratio(common_mode(small, "m7"), LOOP_FREQUENCIES, OUT, J2, small.gm7)
+    return {name: [phase_margin(LOOP_FREQUENCIES, row) for row in loop] for name, loop in result.items()}
 
 
 def open_loop(small, frequencies):
@@ -556,13 +576,6 @@ def open_loop(small, frequencies):
     omega = 2j * np.pi * np.asarray(frequencies)
     rhs = np.zeros((small.count, len(frequencies), 4), dtype=complex)
     rhs[..., O1] = -small.gm1[:, None] + omega[None, :] * small.cgd1[:, None]
-    return net.solve(frequencies, rhs)[..., OUT]
-
-
-def transimpedance(small, frequencies):
-    net = differential(small)
-    rhs = np.zeros((small.count, 4))
-    rhs[:, IN] = 1
     return net.solve(frequencies, rhs)[..., OUT]
 
 
@@ -582,35 +595,29 @@ def corner(small, reference=REFERENCE_FREQUENCY, low=1e6, high=1e8):
     target = np.abs(net.solve([reference], rhs)[:, 0, OUT]) / math.sqrt(2)
     magnitude = np.abs(net.solve(frequencies, rhs)[..., OUT])
     result = np.full(small.count, math.nan)
+    low_bound = np.full(small.count, math.nan)
+    high_bound = np.full(small.count, math.nan)
     for index in range(small.count):
         crossings = np.nonzero(magnitude[index] < target[index])[0]
-        if not len(crossings) or crossings[0] == 0:
-            continue
-        k = crossings[0]
+        if len(crossings) and crossings[0] > 0:
+            low_bound[index], high_bound[index] = frequencies[crossings[0] - 1], frequencies[crossings[0]]
+    found = np.isfinite(low_bound)
+    if not found.any():
+        return result
 
-        def excess(frequency):
-            y = net.g[index] + 2j * math.pi * frequency * net.c[index]
-            return abs(np.linalg.solve(y, rhs[index].astype(complex))[OUT]) - target[index]
-
-        result[index] = bisect(excess, frequencies[k - 1], frequencies[k])
+    # bisect every point at once on the log of frequency
+    rhs_found = rhs[found].astype(complex)
+    g, c = net.g[found], net.c[found]
+    low, high = low_bound[found], high_bound[found]
+    for _ in range(40):
+        middle = np.sqrt(low * high)
+        y = g + 2j * np.pi * middle[:, None, None] * c
+        value = np.abs(np.linalg.solve(y, rhs_found[..., None])[:, OUT, 0])
+        above = value > target[found]
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    result[found] = np.sqrt(low * high)
     return result
-
-
-def bisect(function, low, high, steps=40):
-    f_low = function(low)
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        value = function(middle)
-        if (value > 0) == (f_low > 0):
-            low, f_low = middle, value
-        else:
-            high = middle
-        if high / low < 1 + 1e-7:
-            break
-    return math.sqrt(low * high)
-
-
-NOISE_SOURCES = ("Rf", "M1", "M3", "RCM1", "Rz", "M5", "M7", "RCM2")
 
 
 def noise(small, low, high, points=61):

@@ -77,8 +77,7 @@ class Extremes:
 
 @dataclass(frozen=True)
 class Resistor:
-    """segments equal straight rppd segments of w_um by l_um in series; value_ohm at the corner and
-    temperature they were chosen for"""
+    """Equal straight rppd segments in series, valued at the corner and temperature they were chosen for"""
     w_um: float
     l_um: float
     segments: int
@@ -87,8 +86,7 @@ class Resistor:
 
 @dataclass(frozen=True)
 class Capacitor:
-    """count equal cap_cmim units of w_um by l_um in parallel; value_f at the corner and temperature
-    they were chosen for"""
+    """Equal square cap_cmim units in parallel, valued at the corner and temperature they were chosen for"""
     w_um: float
     l_um: float
     count: int

@@ -9,16 +9,17 @@ import resource
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from amethyst_sizer import equations, model
-from amethyst_sizer.equations import BOLTZMANN, KELVIN, EquationError
+from amethyst_sizer.equations import BOLTZMANN, EquationError
+from amethyst_sizer.junctions import JunctionError, Junctions
 from amethyst_sizer.lookup import Tables
 from amethyst_sizer.model import NMOS, PMOS, Circuit, Conditions, Device, ModelError, Point, Slices, Trim
-from amethyst_sizer.passives import Capacitor, PassiveError, Passives, Resistor
+from amethyst_sizer.passives import PassiveError, Passives, Resistor
 from amethyst_sizer.tables import TableError
 
 FORMAT = "amethyst-sizing-1"
@@ -40,7 +41,6 @@ GAIN_FREQUENCY = 1e3
 WIDTH_GRID_UM = 0.01
 MIN_FINGER_UM = 0.3
 SLOW = {"corner": "ss", "temperature": 125, "trim_tail": 0}
-FAST = {"corner": "ff", "temperature": -40, "trim_tail": 3}
 DEVICE_NAMES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM", "MS")
 
 
@@ -135,6 +135,8 @@ def load_design(path):
         at = f"{where} [devices.{name}]"
         if spec is None:
             raise SizingError(f"{where} lacks [devices.{name}]")
+        if not isinstance(spec, dict):
+            raise SizingError(f"{where} gives devices.{name} = {spec!r}, not a table")
         if name in ("M1", "M3", "M7", "MR"):
             parsed[name] = {"gm_id": entry(spec, "gm_id", at), "l": entry(spec, "l_um", at)}
         if name == "M1":
@@ -171,7 +173,7 @@ def load_design(path):
     margins = data.get("margins", {})
     margin = {key: entry(margins, key, f"{where} [margins]") for key in
               ("noise_fraction", "f3db_edge_fraction", "phase_deg", "gain_db", "zin_fraction", "idd_fraction",
-               "headroom_v", "gate_noise_fraction")}
+               "headroom_v", "gate_noise_fraction", "slow_gbw_mhz")}
     return Design(str(path), entry(conditions, "iref_ua", f"{where} [conditions]") * 1e-6,
                   entry(conditions, "rm_eff_ohm", f"{where} [conditions]"),
                   entry(conditions, "conversion_gain", f"{where} [conditions]"),
@@ -198,15 +200,30 @@ def load_limits(path):
                 raise SizingError(f"limits file {path} gives row {name} a limit of {value!r}")
         if low is None and high is None:
             raise SizingError(f"limits file {path} gives row {name} no limit")
+        if low is not None and high is not None and not low < high:
+            raise SizingError(f"limits file {path} gives row {name} a min of {low} that is not under its max of {high}")
         limits[name] = {"min": low, "max": high, "unit": row.get("unit", ""), "at": row.get("at", {})}
     limits["other"] = [name for name in rows if name not in ROWS]
+
+    # passive corner of each process corner
+    passive = {}
+    for corner in data.get("corner", []):
+        process, res, cap = corner.get("process"), corner.get("res", "typ"), corner.get("cap", "typ")
+        if res != cap:
+            raise SizingError(f"limits file {path} pairs process {process} with res {res} and cap {cap}; "
+                              "the sizer takes rppd and cap_cmim at one corner")
+        if process in passive and passive[process] != res:
+            raise SizingError(f"limits file {path} pairs process {process} with two passive corners")
+        passive[process] = res
+    limits["passive"] = {corner: passive.get(corner, "typ") for corner in CORNERS}
     return limits
 
 
 # grid
 
-def grid():
-    return [Point(c, v, t, a, b) for c in CORNERS for v in SUPPLIES for t in TEMPERATURES for a in CODES for b in CODES]
+def grid(limits):
+    return [Point(c, v, t, a, b, limits["passive"][c])
+            for c in CORNERS for v in SUPPLIES for t in TEMPERATURES for a in CODES for b in CODES]
 
 
 def applies(limits, row, point):
@@ -292,11 +309,14 @@ class Choice:
 
 
 class Sizer:
-    def __init__(self, design, limits, tables, kit, workers=1, log=print):
+    def __init__(self, design, limits, tables, kit, junctions=None, workers=1, log=print):
         self.design, self.limits, self.tables, self.kit = design, limits, tables, kit
+        self.junctions = junctions
         self.workers = workers
         self.log = log
-        self.points = grid()
+        self.points = grid(limits)
+        nominal = replace(design.nominal, passive=limits["passive"][design.nominal.corner])
+        self.design = design = replace(design, nominal=nominal)
         self.slices = Slices(tables)
         self.gate = model.kit_gate_resistance()
         self.conditions = Conditions(design.iref, design.rm_eff, design.load)
@@ -306,7 +326,10 @@ class Sizer:
 
         # mirror unit finger from the reference
         spec = design.devices["MR"]
-        width, _ = diode_width(tables, PMOS, design.nominal, spec["l"], spec["gm_id"], design.iref)
+        try:
+            width, _ = diode_width(tables, PMOS, design.nominal, spec["l"], spec["gm_id"], design.iref)
+        except TableError as error:
+            raise SizingError(f"MR: {error}") from None
         self.mirror_finger = snap(width / spec["fingers"])
         if self.mirror_finger < MIN_FINGER_UM:
             raise SizingError(f"the reference's fingers come out at {self.mirror_finger:.2f} um, under {MIN_FINGER_UM} um")
@@ -366,10 +389,11 @@ class Sizer:
             if i5 is None:
                 vgs3 = self.tables.lookup(NMOS, nominal.corner, nominal.temperature, l=m3.l, vds=1.0,
                                           gm_id=design.devices["M3"]["gm_id"]).vgs
-                i5 = self.tables.lookup(NMOS, nominal.corner, nominal.temperature, l=m5.l, vds=vds["M7"] + 0.5,
+                i5 = self.tables.lookup(NMOS, nominal.corner, nominal.temperature, l=m5.l, vds=nominal.vdd - vds["M7"],
                                         vgs=vgs3).id_w * m5.w
             m7 = self.sized("M7", PMOS, i5 - i_cm / 2, vds["M7"])
-            circuit = Circuit(m1, m3, m5, m7, reference, tail, icm, passives, self.conditions, self.gate_resistances(m1, m3, m5, m7))
+            circuit = Circuit(m1, m3, m5, m7, reference, tail, icm, passives, self.conditions,
+                              self.gate_resistances(m1, m3, m5, m7), self.junctions)
             op = model.operating_point(circuit, self.slices, nominal)
             vds = {"M1": op.devices["M1"].vds, "M7": op.devices["M7"].vds}
             i_tail, i_cm, i5 = op.i_tail, op.i_cm, op.devices["M5"].ids
@@ -377,13 +401,19 @@ class Sizer:
 
     def sized(self, name, device, current, vds):
         spec = self.design.devices[name]
-        width, _ = width_at(self.tables, device, self.design.nominal, spec["l"], spec["gm_id"], current, vds)
+        try:
+            width, _ = width_at(self.tables, device, self.design.nominal, spec["l"], spec["gm_id"], current, vds)
+        except TableError as error:
+            raise SizingError(f"{name}: {error}") from None
         count, finger = fingers_for(width, self.design.finger_width, spec.get("multiple", 1))
         return Device(device, spec["l"], count, finger)
 
     def sized_diode(self, name, device, current):
         spec = self.design.devices[name]
-        width, _ = diode_width(self.tables, device, self.design.nominal, spec["l"], spec["gm_id"], current)
+        try:
+            width, _ = diode_width(self.tables, device, self.design.nominal, spec["l"], spec["gm_id"], current)
+        except TableError as error:
+            raise SizingError(f"{name}: {error}") from None
         count, finger = fingers_for(width, self.design.finger_width, spec.get("multiple", 1))
         return Device(device, spec["l"], count, finger)
 
@@ -429,7 +459,6 @@ class Sizer:
 
     # the search
     def size(self):
-        design, margins = self.design, self.design.margins
         self.start()
         try:
             choice = self.first_choice()
@@ -461,7 +490,7 @@ class Sizer:
 
     def noise_met(self, choice):
         evaluation = self.evaluation(choice)
-        evaluation.set_loops(choice)
+        evaluation.set_loops(choice, {"rest"})
         worst = evaluation.worst("noise")
         self.log(f"sizer: tail of {choice.tail_fingers} fingers gives {worst.value:.2f} pA/rtHz at {worst.label}")
         return evaluation.row_margin("noise") >= self.design.margins["noise_fraction"]
@@ -493,7 +522,7 @@ class Sizer:
                                               f"no operating point with a tail of {high} fingers: {error}")])
                 evaluation = self.evaluation(trial)
                 idd = evaluation.worst("idd")
-                if idd.value > self.limits["idd"]["max"]:
+                if idd.value > self.limits["idd"]["max"] * (1 - self.design.margins["idd_fraction"]):
                     noise = evaluation.worst("noise")
                     raise Infeasible([Failure("noise", noise.label, f"the best figure is {noise.value:.2f} pA/rtHz "
                                               f"with a tail of {high} fingers, where idd already reaches {idd.value:.3f} mA")])
@@ -513,9 +542,11 @@ class Sizer:
             self.log(f"sizer: M5 of {choice.m5_fingers} fingers has no operating point: {error}")
             return False, choice
         loops = evaluation.choose_loops(choice)
-        failures = [f for f in evaluation.failures() if f.row in ("pm_dm", "pm_cm", "f3db", "gain_dc", "zin", "headroom")]
+        failures = [f for f in evaluation.failures() if f.row in ("pm_dm", "pm_cm", "f3db", "gain_dc", "zin", "headroom", "gbw")]
+        verdict = "meets the loop rows" if not failures else "misses " + ", ".join(sorted({f.row for f in failures}))
         self.log(f"sizer: M5 of {choice.m5_fingers} fingers gives Cc {loops.cc * 1e12:.3f} pF, Cf {loops.cf * 1e12:.3f} pF, "
-                 f"f3db margin {evaluation.window_margin() * 100:.1f} %, idd {evaluation.worst('idd').value:.3f} mA")
+                 f"f3db margin {evaluation.window_margin() * 100:.1f} %, idd {evaluation.worst('idd').value:.3f} mA, "
+                 f"and {verdict}")
         return not failures, loops
 
     def with_m5(self, choice, fingers):
@@ -586,11 +617,13 @@ class Evaluation:
         self.choice = None
 
     def passive_values(self, name, item):
-        return np.array([self.sizer.kit.resistance(item, p.passive_corner, p.temperature) if isinstance(item, Resistor)
-                         else self.sizer.kit.capacitance(item, p.passive_corner, p.temperature) for p in self.points])
+        kit = self.sizer.kit
+        measure = kit.resistance if isinstance(item, Resistor) else kit.capacitance
+        values = {key: measure(item, *key) for key in {(p.passive_corner, p.temperature) for p in self.points}}
+        return np.array([values[p.passive_corner, p.temperature] for p in self.points])
 
-    def set_loops(self, choice):
-        """Set Cc, CCM1, CCM2 and Cf, as kit geometry, and compute every figure"""
+    def set_loops(self, choice, need=("loops", "corner", "rest")):
+        """Set Cc, CCM1, CCM2 and Cf, as kit geometry, and compute the figures"""
         kit = self.sizer.kit
         geometry = {"cc": kit.capacitor(choice.cc), "ccm1": kit.capacitor(choice.ccm1),
                     "ccm2": kit.capacitor(choice.ccm2), "cf": kit.capacitor(choice.cf)}
@@ -598,7 +631,7 @@ class Evaluation:
             setattr(self.small, name, self.passive_values(name, item))
         self.circuit.passives = self.circuit.passives.replaced(**geometry)
         self.choice = choice
-        self.figures = compute(self.small, self.ops)
+        self.figures = compute(self.small, self.ops, need)
 
     def margins_only(self, choice, need):
         kit = self.sizer.kit
@@ -612,25 +645,32 @@ class Evaluation:
         ladder = self.design.ccm_ladder
         current = Choice(choice.tail_fingers, choice.m5_fingers, choice.cc, ladder[-1], ladder[-1], choice.cf)
         for _ in range(2):
-            for name, figure in (("ccm1", "pm_cm1"), ("ccm2", "pm_cm2")):
+            for name, loop in (("ccm1", "cm1"), ("ccm2", "cm2")):
                 for value in ladder:
                     trial = Choice(**{**current.__dict__, name: value})
-                    if np.nanmin(self.margins_only(trial, {"loops"})[figure]) >= target:
+                    margins = self.margins_only(trial, {loop})["pm_" + loop]
+                    if np.all(np.isfinite(margins)) and np.min(margins) >= target:
                         current = trial
                         break
                 else:
                     current = Choice(**{**current.__dict__, name: ladder[-1]})
             current = Choice(**{**current.__dict__, "cc": self.least_cc(current, target)})
             current = Choice(**{**current.__dict__, "cf": self.centred_cf(current)})
+
+        # take Cc last, since the new Cf moves the differential margin a little
+        current = Choice(**{**current.__dict__, "cc": self.least_cc(current, target)})
         self.set_loops(current)
         return current
 
     def least_cc(self, choice, target):
         def met(cc):
-            figures = self.margins_only(Choice(**{**choice.__dict__, "cc": cc}), {"loops"})
+            figures = self.margins_only(Choice(**{**choice.__dict__, "cc": cc}), {"dm"})
             return np.all(np.isfinite(figures["pm_dm"])) and np.nanmin(figures["pm_dm"]) >= target
 
-        low, high = 0.02e-12, 0.05e-12
+        # bracket from the last value, which is usually close
+        low, high = choice.cc / 1.2, choice.cc * 1.2
+        while met(low) and low > 0.01e-12:
+            low, high = low / 1.5, low
         while not met(high):
             low, high = high, high * 1.5
             if high > 20e-12:
@@ -667,7 +707,7 @@ class Evaluation:
         return math.sqrt(low * high)
 
     def window_margin(self):
-        corner = self.figures["f3db"]
+        corner = np.where(self.mask("f3db"), self.figures["f3db"], np.nan)
         low_edge, high_edge = self.limits["f3db"]["min"] * 1e6, self.limits["f3db"]["max"] * 1e6
         return min(np.nanmin(corner) / low_edge - 1, 1 - np.nanmax(corner) / high_edge)
 
@@ -677,9 +717,12 @@ class Evaluation:
 
     def values(self, row):
         figures = self.figures
-        return {"gain_dc": figures["gain_dc"], "zin": figures["zin"], "noise": figures["noise"] * 1e12,
-                "pm_dm": figures["pm_dm"], "pm_cm": np.minimum(figures["pm_cm1"], figures["pm_cm2"]),
-                "f3db": figures["f3db"] / 1e6, "idd": figures["idd"] * 1e3}[row]
+        if row == "pm_cm":
+            return np.minimum(figures["pm_cm1"], figures["pm_cm2"])
+        scale = {"gain_dc": ("gain_dc", 1), "zin": ("zin", 1), "noise": ("noise", 1e12), "pm_dm": ("pm_dm", 1),
+                 "f3db": ("f3db", 1e-6), "idd": ("idd", 1e3)}
+        name, factor = scale[row]
+        return figures[name] * factor
 
     def worst(self, row):
         values = np.where(self.mask(row), self.values(row), np.nan)
@@ -714,8 +757,11 @@ class Evaluation:
         for error in self.figures["errors"]:
             failures.append(Failure(error[0], error[1], error[2]))
         for row in ROWS:
-            values = np.where(self.mask(row), self.values(row), np.nan)
-            if np.any(np.isnan(values[self.mask(row)])):
+            mask = self.mask(row)
+            missing = np.nonzero(mask & ~np.isfinite(self.values(row)))[0]
+            if len(missing):
+                failures.append(Failure(row, self.points[missing[0]].label(),
+                                        f"no figure at {len(missing)} of its points"))
                 continue
             margin = self.row_margin(row)
             if margin < required[row] - 1e-12:
@@ -723,6 +769,11 @@ class Evaluation:
                 failures.append(Failure(row, worst.label, f"the best figure is {worst.value:.4g} {self.limits[row]['unit']}, "
                                                           f"a margin of {format_margin(row, margin)} against the "
                                                           f"{format_margin(row, required[row])} kept"))
+        if "gbw" in self.figures:
+            gbw = self.slow_gbw()
+            if gbw.value < margins["slow_gbw_mhz"]:
+                failures.append(Failure("gbw", gbw.label, f"GBW of {gbw.value:.0f} MHz at the slow end of the window, "
+                                                          f"under {margins['slow_gbw_mhz']:.0f} MHz"))
         headroom = self.headroom()
         for name, (value, label) in headroom.items():
             if value < margins["headroom_v"]:
@@ -733,6 +784,13 @@ class Evaluation:
                 failures.append(Failure("gate_resistance", label, f"{name} has gate-resistance noise of "
                                                                   f"{value * 100:.1f} % of its channel noise"))
         return failures
+
+    def slow_gbw(self):
+        """Least GBW in MHz at the slow end of the window"""
+        slow = [i for i, p in enumerate(self.points) if p.corner == SLOW["corner"]
+                and p.temperature == SLOW["temperature"] and p.trim_tail == SLOW["trim_tail"]]
+        index = min(slow, key=lambda i: self.figures["gbw"][i])
+        return Worst(float(self.figures["gbw"][index] / 1e6), index, self.points[index].label())
 
     def headroom(self):
         """Least VDS minus VDSAT of each device over the grid, and where"""
@@ -768,14 +826,14 @@ def compute(small, ops, need=("loops", "corner", "rest")):
     """Every predicted figure at every grid point"""
     figures = {"errors": []}
     points = [op.point for op in ops]
-    if "loops" in need:
-        dm, cm1, cm2 = model.loop_margins(small)
-        for name, margins in (("pm_dm", dm), ("pm_cm1", cm1), ("pm_cm2", cm2)):
-            figures[name] = np.array([m.degrees for m in margins])
-            figures[name + "_crossover"] = np.array([m.crossover for m in margins])
-            for point, margin in zip(points, margins):
-                if margin.error:
-                    figures["errors"].append(("pm_dm" if name == "pm_dm" else "pm_cm", point.label(), f"{name}: {margin.error}"))
+    loops = [name for name in model.LOOPS if "loops" in need or name in need]
+    for name, margins in model.loop_margins(small, loops).items():
+        figure = "pm_" + name
+        figures[figure] = np.array([m.degrees for m in margins])
+        figures[figure + "_crossover"] = np.array([m.crossover for m in margins])
+        for point, margin in zip(points, margins):
+            if margin.error:
+                figures["errors"].append(("pm_dm" if name == "dm" else "pm_cm", point.label(), f"{figure}: {margin.error}"))
     if "corner" in need:
         figures["f3db"] = model.corner(small)
     if "rest" in need:
@@ -889,7 +947,8 @@ def point_evaluation(sizer, evaluation, points):
 def trim_table(sizer, evaluation):
     """Output common mode and tail VSD at every pair of trim codes, at the three corners of the lock"""
     corners = (("tt", 3.3, 27), ("ss", 3.0, 125), ("ff", 3.6, -40))
-    points = [Point(c, v, t, a, b) for c, v, t in corners for a in range(4) for b in range(4)]
+    passive = sizer.limits["passive"]
+    points = [Point(c, v, t, a, b, passive[c]) for c, v, t in corners for a in range(4) for b in range(4)]
     ops = sizer.operating_points(evaluation.circuit, points)
     return [(op.point, op.vcm, op.devices["MT"].vds, op.devices["MT"].vds - op.devices["MT"].vdsat) for op in ops]
 
@@ -932,13 +991,15 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
             "pm_dm": f"{design.margins['phase_deg']:.0f} deg", "pm_cm": f"{design.margins['phase_deg']:.0f} deg",
             "gain_dc": f"{design.margins['gain_db']:.1f} dB", "zin": f"{design.margins['zin_fraction'] * 100:.0f} %",
             "idd": f"{design.margins['idd_fraction'] * 100:.0f} %"}
+    pairs = ", ".join(f"{limits['passive'][c]} at {c}" for c in CORNERS)
     lines = [
         "# Filter sizing",
         "",
         f"Written by `amethyst_sizer/sizer.py` from `{design.path}` and `signoff/aaf.limits.toml` (`make sizing`). "
         "Do not edit; run `make sizing` again.",
         "",
-        f"The grid holds {len(evaluation.points)} points: corners {', '.join(CORNERS)} (res and cap wcs at ss, bcs at ff), "
+        f"The grid holds {len(evaluation.points)} points: corners {', '.join(CORNERS)} "
+        f"(res and cap {pairs}), "
         f"{', '.join(f'{v:g}' for v in SUPPLIES)} V, {', '.join(str(t) for t in TEMPERATURES)} C and trim codes 0 and 3 of each trim. "
         "Each row is judged at every corner, on its own supplies, temperatures and codes.",
         "",
@@ -980,6 +1041,16 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
     for name, value in split.items():
         lines.append(f"| {name} | {value[index] * 1e24:.2f} | {value[index] / total * 100:.1f} % |")
 
+    gbw = evaluation.slow_gbw()
+    least = min(evaluation.headroom().items(), key=lambda item: item[1][0])
+    gate = max(evaluation.gate_noise().items(), key=lambda item: item[1][0])
+    lines += ["", "## Design rules", "", "| Rule | Kept | Predicted | Where |", "|---|---|---|---|",
+              f"| GBW at the slow end of the window | ≥ {design.margins['slow_gbw_mhz']:g} MHz | {gbw.value:.0f} MHz | {gbw.label} |",
+              f"| VDS - VDSAT of every device | ≥ {design.margins['headroom_v'] * 1e3:.0f} mV | "
+              f"{least[1][0] * 1e3:.0f} mV ({least[0]}) | {least[1][1]} |",
+              f"| gate-resistance noise of every device | < {design.margins['gate_noise_fraction'] * 100:g} % of channel noise | "
+              f"{gate[1][0] * 100:.2f} % ({gate[0]}) | {gate[1][1]} |"]
+
     lines += ["", "## Headroom", "", "Least VDS minus VDSAT of each device over the grid.", "",
               "| Device | VDS - VDSAT | Where |", "|---|---|---|"]
     for name, (value, label) in evaluation.headroom().items():
@@ -1008,8 +1079,7 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
 
     lines += ["", "## Run", "",
               f"{seconds['wall_s']:.1f} s wall and {seconds['cpu_s']:.1f} s CPU on {seconds['workers']} workers "
-              f"({seconds['cores']} cores). Drain and source junction capacitances are not in the gm/ID tables, "
-              "so the model leaves them out.", ""]
+              f"({seconds['cores']} cores).", ""]
     return "\n".join(lines)
 
 
@@ -1025,6 +1095,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/aaf.limits.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
+    parser.add_argument("--junctions", default="build/junctions")
     parser.add_argument("--output", default="build/sizing")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
@@ -1037,7 +1108,8 @@ def main(argv=None):
     try:
         design = load_design(args.design)
         limits = load_limits(args.limits)
-        sizer = Sizer(design, limits, Tables(args.tables), Passives(args.passives), workers=max(1, args.workers))
+        sizer = Sizer(design, limits, Tables(args.tables), Passives(args.passives), Junctions(args.junctions),
+                      workers=max(1, args.workers))
         choice, evaluation = sizer.size()
         sizer.start()
         try:
@@ -1052,7 +1124,7 @@ def main(argv=None):
             print(f"sizer: {failure}", file=sys.stderr)
         print("sizer: no sizing meets every row with its margin; nothing written", file=sys.stderr)
         return 1
-    except (SizingError, TableError, PassiveError, EquationError, ModelError) as error:
+    except (SizingError, TableError, PassiveError, JunctionError, EquationError, ModelError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
     print(f"sizer: wrote {output / 'aaf.json'} and {output / 'aaf.md'} in {seconds['wall_s']:.1f} s wall, "

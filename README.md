@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds the gm/ID tables and every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter, builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
 
 ## What you need
 
@@ -123,9 +123,66 @@ The closed-loop corner is coded twice. `closed_loop_corner_estimate` is the firs
 
 The tests recompute each check value, with its arithmetic in the comment above it. They also take each inverse round trip and step 0.1 % past each budget. The exact corner, \|Zin\| and the per-node noise relation are compared with ngspice runs of ideal elements, and those runs agree within 0.01 %.
 
+## Sizer
+
+`make sizing` sizes the OTA and the filter for the worst case over the corner grid and writes `build/sizing/aaf.json` and the report `build/sizing/aaf.md`. It reads the design file `design/aaf.toml` and the limits of `signoff/aaf.limits.toml`, and it works from the gm/ID tables and from two measurements of the kit that `make` runs first:
+
+| Step | Output | What it measures |
+|---|---|---|
+| `make passives` | `build/passives/passives.json` | rppd and cap_cmim at the typ, wcs and bcs corners and -40, 27 and 125 °C, fitted as R = rsh·l/(w + dw) + rend/w and C = carea·w·l + cperim·2·(w + l) |
+| `make junctions` | `build/junctions/junctions.json` | drain junction capacitance of sg13_hv_nmos and sg13_hv_pmos at each corner and temperature over 0 to 3.6 V of reverse bias, fitted on the kit's own drain area and perimeter formulas |
+
+The design file gives gm/ID and L for the devices that set their own bias (M1, M3, M7 and the reference MR), L for M5, which mirrors M3 and so takes its VGS, the trim steps, the CM resistors and the margins that the sizer keeps. Every L must be one of the tables' lengths. MT and MCM are built from fingers of the reference, so the tail and ICM currents are whole multiples of 5 µA, and each trim adds binary-weighted legs of one unit finger count. A limit is never typed into the design file. The sizer reads it from the limits file.
+
+### Grid and model
+
+The grid holds 180 points: tt, ss, ff, sf and fs (res and cap at wcs for ss and at bcs for ff, typ otherwise), 3.0, 3.3 and 3.6 V, -40, 27 and 125 °C, and codes 0 and 3 of each trim. Each row is judged at every corner on its own supplies, temperatures and codes from the limits file.
+
+At each point the operating point is solved from the reference down. MR carries 20 µA, MT and MCM mirror it at their own VSD, M3 takes half the tail current as a diode through RCM1, M5 sits at VGS3 with VDS at the output common mode, and M7 carries I5 - ICM/2. The output common mode vdd - VSG7 - ICM·RCM2/2 is solved by bracketing, and the input common mode equals it. Every device, the input pair included, has VSB of 0.
+
+The small-signal model is the differential half circuit and the common-mode half circuit of the whole filter, with every table capacitance, the drain junctions, Cc and Rz, both CM networks, Rf and Cf to the opposite input, the 250 Ω mixer branch and the 1 pF load. It predicts:
+
+| Figure | How |
+|---|---|
+| A1, A2, gain_dc | gain from the input-pair gates to the outputs at 1 kHz, with the filter network as the load |
+| GBW | 5.6 MHz times that gain at 5.6 MHz |
+| pm_dm, pm_cm | return ratios of gm1 (differential loop), gm3 (first-stage CM loop) and gm7 (second-stage CM loop), at the first 0 dB crossing; a loop that starts below 0 dB or never crosses is a failure |
+| f3db | where the closed-loop transimpedance falls 3 dB below its value at 100 kHz |
+| \|Zin\| | impedance into the pin at 5.6 MHz, without the mixer branch |
+| noise | per-node input-referred current noise, averaged over 100 kHz to 5.6 MHz, from the white and flicker noise of every device, the gate resistance of every device and the thermal noise of every resistor |
+| idd | Iref + Itail + 2·I5 at 3.6 V and both trims at code 3 |
+
+### Search
+
+The sizer follows design review R4 to R7:
+
+1. The tail takes the fewest fingers that keep the noise row 10 % under its limit at every point, and the supply current may not pass its 10 % reserve on the way.
+2. M5 takes the fewest fingers for which the loops and the -3 dB window keep their margins. For each M5, CCM1 and CCM2 are the smallest values of a ladder that keep their CM loop at 60° or more, Cc is the smallest value that keeps pm_dm at 60° or more everywhere, and Cf centres the least and greatest corner in the window with equal margins.
+3. The whole grid is then judged: every row with its margin, GBW of at least 200 MHz at ss, wcs, 125 °C and tail code 0, VDS at least 50 mV above VDSAT for every device, and gate-resistance noise under 5 % of the channel noise. Fingers are at most 5 µm wide, on the 10 nm grid and never under 0.3 µm, and the input pair's finger count is a multiple of 4 for its ABBA layout.
+
+When no choice meets every row, the sizer prints each failing row with the point where it fails and the best figure reached, exits with 1 and writes nothing. A sizing from an earlier run is deleted first, so a stale one never stays behind.
+
+### Predicted figures
+
+`make sizing` on this machine (8 cores) took 30.9 s wall and 57.1 s CPU, and predicted these worst figures over the grid:
+
+| Row | Limit | Predicted worst | Where | Margin kept |
+|---|---|---|---|---|
+| gain_dc | ≥ 48 dB | 49.38 dB | ff/bcs, 3.0 V, 125 °C, tail 0, ICM 0 | 1.0 dB |
+| zin | ≤ 100 Ω | 29.9 Ω | ss/wcs, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
+| noise | ≤ 23.2 pA/√Hz | 20.80 pA/√Hz | fs/typ, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
+| pm_dm | ≥ 50° | 60.05° | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 60° |
+| pm_cm | ≥ 50° | 64.25° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 3 | 60° |
+| f3db | 5.6 to 11 MHz | 6.20 to 9.81 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 4 % at each edge |
+| idd | ≤ 3.5 mA | 2.60 mA | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 10 % |
+
+The sizing it wrote has an input pair of 84 fingers of 4.81 µm / 0.5 µm per device at 144 µA each, a tail of 56 fingers (280 µA at code 0), M5 of 8 fingers of 5 µm / 0.5 µm at 822 µA, Cc of 0.344 pF with Rz of 294 Ω, Cf of 7.48 pF and CCM1 and CCM2 of 0.1 pF. The input-pair noise is about three quarters of the total at the slow point, and the M3 loads give most of the rest. The report also gives the figures at tt, 3.3 V and 27 °C, the noise split by device, the headroom of every device at its worst point and the output common mode and tail VSD at every pair of trim codes.
+
+The start-up, trim_range, psrr, offset and area rows are not predicted. The model has no large-signal or mismatch figures, and the report gives the output common mode at each code in place of the trim range. Wiring capacitance is not in the model, so the extracted filter will load its nodes somewhat more than predicted.
+
 ## Input pair
 
-The input pair (cell `input_pair`) holds M1 and M2 of the OTA, each an sg13_hv_pmos of 340 µm / 0.45 µm in 20 fingers. This size comes from the hand-sized schematic and is provisional until the sizer exists, as `design/input_pair.toml` says.
+The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.81 µm / 0.5 µm.
 
 | Port | Description |
 |---|---|
@@ -134,9 +191,9 @@ The input pair (cell `input_pair`) holds M1 and M2 of the OTA, each an sg13_hv_p
 | source | common source, fed by the tail current source |
 | vss | ptap guard ring |
 
-Each device is split into ten two-finger units, and the units are placed in one row in the order ABBA ABBA ABBA ABBA ABBA, so both devices share one centroid. Neighbouring units share their source diffusion. A two-finger dummy unit at each end has its gates, drain and source on the common source, so LVS drops it. Gates of M1 are strapped above the row and gates of M2 below it, and three Metal2 straps across the row collect the source and the two drains. The gates leave the cell on Metal2 to the left and the source and drains to the right.
+Each device is split into two-finger units (42 with the present sizing), and the units are placed in one row in the order ABBA ABBA and so on, so both devices share one centroid. The finger count must therefore be a multiple of 4, and a finger must be wide enough for the three Metal2 straps. Neighbouring units share their source diffusion. A two-finger dummy unit at each end has its gates, drain and source on the common source, so LVS drops it. Gates of M1 are strapped above the row and gates of M2 below it, and three Metal2 straps across the row collect the source and the two drains. The gates leave the cell on Metal2 to the left and the source and drains to the right.
 
-The n-well of the pair is closed by an ntap ring tied to the common source, so the pair has no body effect and the tail keeps its headroom. A ptap ring at vss surrounds the well. In the sign-off run the cell is 1205.6 µm² (`input_pair.area_um2` of `signoff run signoff/aaf.toml`), and DRC, LVS and extraction pass.
+The n-well of the pair is closed by an ntap ring tied to the common source, so the pair has no body effect and the tail keeps its headroom. A ptap ring at vss surrounds the well. With the present sizing the cell is 2207.2 µm² (`input_pair.area_um2` of `signoff run signoff/aaf.toml --only drc,lvs,pex`), and DRC, LVS and extraction pass.
 
 The schematic `build/netlist/input_pair.spice` is written by `generator/input_pair.py` from the same design file. It gives the pair's bulk as the common source, so a well tied elsewhere fails LVS.
 
@@ -170,13 +227,13 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the gm/ID tables and the layouts from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+`.ci/run` installs the Python packages, builds the gm/ID tables, the sizing and the layouts from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts and design equations |
+| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, and the sizer |
 | `design/` | design files of the cells |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers |
