@@ -425,23 +425,17 @@ class Sizer:
         return result
 
     # passive geometry
-    def resistor(self, value, width):
-        return self.kit.resistor(value, width)
-
-    def capacitor(self, value):
-        return self.kit.capacitor(value)
-
     def passive_set(self, choice, gm5):
-        design = self.design.passives
-        return PassiveSet(self.kit, {
-            "rf": self.resistor(self.rf, design["rppd_width_um"]),
-            "cf": self.capacitor(choice.cf),
-            "rz": self.resistor(design["rz_times_gm5"] / gm5, design["rz_width_um"]),
-            "cc": self.capacitor(choice.cc),
-            "rcm1": self.resistor(design["rcm1_ohm"], design["rcm_width_um"]),
-            "ccm1": self.capacitor(choice.ccm1),
-            "rcm2": self.resistor(design["rcm2_ohm"], design["rcm_width_um"]),
-            "ccm2": self.capacitor(choice.ccm2),
+        design, kit = self.design.passives, self.kit
+        return PassiveSet(kit, {
+            "rf": kit.resistor(self.rf, design["rppd_width_um"]),
+            "cf": kit.capacitor(choice.cf),
+            "rz": kit.resistor(design["rz_times_gm5"] / gm5, design["rz_width_um"]),
+            "cc": kit.capacitor(choice.cc),
+            "rcm1": kit.resistor(design["rcm1_ohm"], design["rcm_width_um"]),
+            "ccm1": kit.capacitor(choice.ccm1),
+            "rcm2": kit.resistor(design["rcm2_ohm"], design["rcm_width_um"]),
+            "ccm2": kit.capacitor(choice.ccm2),
         })
 
     # operating points of one tail and second stage, kept
@@ -616,7 +610,7 @@ class Evaluation:
         self.figures = {}
         self.choice = None
 
-    def passive_values(self, name, item):
+    def passive_values(self, item):
         kit = self.sizer.kit
         measure = kit.resistance if isinstance(item, Resistor) else kit.capacitance
         values = {key: measure(item, *key) for key in {(p.passive_corner, p.temperature) for p in self.points}}
@@ -628,7 +622,7 @@ class Evaluation:
         geometry = {"cc": kit.capacitor(choice.cc), "ccm1": kit.capacitor(choice.ccm1),
                     "ccm2": kit.capacitor(choice.ccm2), "cf": kit.capacitor(choice.cf)}
         for name, item in geometry.items():
-            setattr(self.small, name, self.passive_values(name, item))
+            setattr(self.small, name, self.passive_values(item))
         self.circuit.passives = self.circuit.passives.replaced(**geometry)
         self.choice = choice
         self.figures = compute(self.small, self.ops, need)
@@ -636,7 +630,7 @@ class Evaluation:
     def margins_only(self, choice, need):
         kit = self.sizer.kit
         for name in ("cc", "ccm1", "ccm2", "cf"):
-            setattr(self.small, name, self.passive_values(name, kit.capacitor(getattr(choice, name))))
+            setattr(self.small, name, self.passive_values(kit.capacitor(getattr(choice, name))))
         return compute(self.small, self.ops, need)
 
     def choose_loops(self, choice):
@@ -647,24 +641,24 @@ class Evaluation:
         for _ in range(2):
             for name, loop in (("ccm1", "cm1"), ("ccm2", "cm2")):
                 for value in ladder:
-                    trial = Choice(**{**current.__dict__, name: value})
+                    trial = replace(current, **{name: value})
                     margins = self.margins_only(trial, {loop})["pm_" + loop]
                     if np.all(np.isfinite(margins)) and np.min(margins) >= target:
                         current = trial
                         break
                 else:
-                    current = Choice(**{**current.__dict__, name: ladder[-1]})
-            current = Choice(**{**current.__dict__, "cc": self.least_cc(current, target)})
-            current = Choice(**{**current.__dict__, "cf": self.centred_cf(current)})
+                    current = replace(current, **{name: ladder[-1]})
+            current = replace(current, cc=self.least_cc(current, target))
+            current = replace(current, cf=self.centred_cf(current))
 
         # take Cc last, since the new Cf moves the differential margin a little
-        current = Choice(**{**current.__dict__, "cc": self.least_cc(current, target)})
+        current = replace(current, cc=self.least_cc(current, target))
         self.set_loops(current)
         return current
 
     def least_cc(self, choice, target):
         def met(cc):
-            figures = self.margins_only(Choice(**{**choice.__dict__, "cc": cc}), {"dm"})
+            figures = self.margins_only(replace(choice, cc=cc), {"dm"})
             return np.all(np.isfinite(figures["pm_dm"])) and np.nanmin(figures["pm_dm"]) >= target
 
         # bracket from the last value, which is usually close
@@ -690,7 +684,7 @@ class Evaluation:
         low_edge, high_edge = self.limits["f3db"]["min"] * 1e6, self.limits["f3db"]["max"] * 1e6
 
         def imbalance(cf):
-            corner = self.margins_only(Choice(**{**choice.__dict__, "cf": cf}), {"corner"})["f3db"]
+            corner = np.where(self.mask("f3db"), self.margins_only(replace(choice, cf=cf), {"corner"})["f3db"], np.nan)
             return (np.nanmin(corner) / low_edge - 1) - (1 - np.nanmax(corner) / high_edge)
 
         low, high = 1e-12, 20e-12
