@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from amethyst_sizer.equations import BOLTZMANN, KELVIN
 from amethyst_sizer.tables import FORMAT, QUANTITIES, TableError, table_name
-EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl")
+EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "sid", "sfl")
 
 # edges are compared with this slack so that a grid value read back from JSON still counts as inside
 SLACK = 1e-9
@@ -33,6 +33,7 @@ class Point:
     cgg_w: float
     cgs_w: float
     cgd_w: float
+    cdg_w: float
     sid_w: float
     sfl_w: float
     vth: float
@@ -178,7 +179,7 @@ class Table:
         per_width = {name: values[name] / self.width for name in EXTENSIVE}
         return Point(self.device, self.corner, self.temperature, l, vds, vsb, vgs,
                      id_w=per_width["ids"], gm_w=per_width["gm"], gds_w=per_width["gds"],
-                     cgg_w=per_width["cgg"], cgs_w=per_width["cgs"], cgd_w=per_width["cgd"],
+                     cgg_w=per_width["cgg"], cgs_w=per_width["cgs"], cgd_w=per_width["cgd"], cdg_w=per_width["cdg"],
                      sid_w=per_width["sid"], sfl_w=per_width["sfl"],
                      vth=values["vth"], vdsat=values["vdsat"])
 

@@ -14,8 +14,8 @@ from amethyst_sizer.tables import TableError, kit_folder
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 VGS_AXIS = np.round(np.arange(0, 721) * 0.005, 6)
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl", "vth", "vdsat")
-EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "sid", "sfl", "vth", "vdsat")
+EXTENSIVE = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "sid", "sfl")
 
 # the ID column is searched from here up, clear of the GIDL floor near VGS of 0
 VGS_FLOOR = 0.2
@@ -413,6 +413,10 @@ class Network:
             if minus is not None:
                 self.g[:, node, minus] -= sign * gm
 
+    def transcapacitance(self, drain, gate, capacitance):
+        """Current -jw·capacitance·v(gate) leaving the drain, the charge part of a saturated device's gm"""
+        self.c[:, drain, gate] -= capacitance
+
     def matrix(self, frequencies):
         omega = 2j * np.pi * np.asarray(frequencies, dtype=float)
         return self.g[:, None] + omega[None, :, None, None] * self.c[:, None]
@@ -445,7 +449,7 @@ class Small:
         self.temperature = stack(ops, lambda op: op.point.temperature + KELVIN)
         for name in ("M1", "M3", "M5", "M7"):
             key = name.lower()
-            for quantity in ("gm", "gds", "cgg", "cgd", "sid", "sfl"):
+            for quantity in ("gm", "gds", "cgg", "cgd", "cdg", "sid", "sfl"):
                 setattr(self, quantity + key[1:], stack(ops, lambda op: op.devices[name].values[quantity]))
             setattr(self, "rg" + key[1:], stack(ops, lambda op: gate.get(name, 0.0)))
         for name in ("M1", "M3", "M5", "M7"):
@@ -477,6 +481,7 @@ def differential(small, rs=True, gate_at_input=True, gm1=True):
         net.branch(IN, O1, c=small.cgd1)
         if gm1:
             net.source(O1, None, IN, None, small.gm1)
+            net.transcapacitance(O1, IN, small.cdg1 - small.cgd1)
     else:
         net.branch(O1, None, c=small.cgd1)
     net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
@@ -485,6 +490,7 @@ def differential(small, rs=True, gate_at_input=True, gm1=True):
     net.branch(O1, X, g=1 / small.rz)
     net.branch(X, OUT, c=small.cc)
     net.source(OUT, None, O1, None, small.gm5)
+    net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
     net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
     return net
 
@@ -495,33 +501,38 @@ def common_mode(small, cut):
     net.branch(IN, None, g=1 / small.rs)
     net.branch(IN, OUT, g=1 / small.rf, c=small.cf)
     net.source(S, O1, S, IN, small.gm1)
+    net.transcapacitance(O1, IN, small.cdg1 - small.cgd1)
     net.branch(S, O1, g=small.gds1)
     net.branch(IN, S, c=small.cgg1 - small.cgd1)
     net.branch(IN, O1, c=small.cgd1)
     net.branch(S, None, g=small.gds_tail / 2, c=small.cdb_tail / 2)
     if cut != "m3":
         net.source(O1, None, J1, None, small.gm3)
+        net.transcapacitance(O1, J1, small.cdg3 - small.cgd3)
     net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
     net.branch(J1, None, c=small.cgg3 - small.cgd3)
     net.branch(O1, J1, g=1 / small.rcm1, c=small.ccm1 + small.cgd3)
     net.source(OUT, None, O1, None, small.gm5)
+    net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
     net.branch(O1, OUT, c=small.cgd5)
     net.branch(O1, X, g=1 / small.rz)
     net.branch(X, OUT, c=small.cc)
     if cut != "m7":
         net.source(OUT, None, J2, None, small.gm7)
+        net.transcapacitance(OUT, J2, small.cdg7 - small.cgd7)
     net.branch(OUT, None, g=small.gds5 + small.gds7, c=small.cl + small.cdb5 + small.cdb7)
     net.branch(J2, None, g=small.gds_cm / 2, c=small.cgg7 - small.cgd7 + small.cdb_cm / 2)
     net.branch(OUT, J2, g=1 / small.rcm2, c=small.ccm2 + small.cgd7)
     return net
 
 
-def return_ratio(net, frequencies, node, control, gm):
-    """Return ratio of a transconductance gm·v(control) leaving node, replaced by a unit source"""
+def return_ratio(net, frequencies, node, control, gm, cm):
+    """Return ratio of a device current (gm - jw·cm)·v(control) leaving node, replaced by a unit source"""
     rhs = np.zeros((net.g.shape[0], net.g.shape[1]))
     rhs[:, node] = -1
     voltages = net.solve(frequencies, rhs)
-    return -gm[:, None] * voltages[..., control]
+    omega = 2 * np.pi * np.asarray(frequencies)
+    return -(gm[:, None] - 1j * omega[None, :] * cm[:, None]) * voltages[..., control]
 
 
 def sweep(start, stop, per_decade):
@@ -562,12 +573,49 @@ def loop_margins(small, loops=LOOPS):
     """Phase margins of the differential loop and of both common-mode loops at every point, by name"""
     result = {}
     if "dm" in loops:
-        result["dm"] = return_ratio(differential(small, gm1=False), LOOP_FREQUENCIES, O1, IN, small.gm1)
+        result["dm"] = return_ratio(differential(small, gm1=False), LOOP_FREQUENCIES, O1, IN, small.gm1,
+                                    small.cdg1 - small.cgd1)
     if "cm1" in loops:
-        result["cm1"] = return_ratio(common_mode(small, "m3"), LOOP_FREQUENCIES, O1, J1, small.gm3)
+        result["cm1"] = return_ratio(common_mode(small, "m3"), LOOP_FREQUENCIES, O1, J1, small.gm3,
+                                     small.cdg3 - small.cgd3)
     if "cm2" in loops:
-        result["cm2"] = return_ratio(common_mode(small, "m7"), LOOP_FREQUENCIES, OUT, J2, small.gm7)
+        result["cm2"] = return_ratio(common_mode(small, "m7"), LOOP_FREQUENCIES, OUT, J2, small.gm7,
+                                     small.cdg7 - small.cgd7)
     return {name: [phase_margin(LOOP_FREQUENCIES, row) for row in loop] for name, loop in result.items()}
+
+
+def injected_loop(small, frequencies):
+    """Loop gain -v(in)/v(gate) read through a voltage source in series with each input-pair gate
+
+    This is what a loop bench with series probes at the gates reads. It differs from the return
+    ratio of gm1 where the gate capacitance is not much larger in impedance than the input node.
+    """
+    gate, branch = 4, 5
+    net = Network(small.count, 6)
+    net.branch(IN, None, g=1 / small.rs)
+    net.cross(IN, OUT, g=1 / small.rf, c=small.cf)
+    net.branch(gate, None, c=small.cgg1 - small.cgd1)
+    net.branch(gate, O1, c=small.cgd1)
+    net.source(O1, None, gate, None, small.gm1)
+    net.transcapacitance(O1, gate, small.cdg1 - small.cgd1)
+    net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
+               c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
+    net.branch(O1, OUT, c=small.cgd5)
+    net.branch(O1, X, g=1 / small.rz)
+    net.branch(X, OUT, c=small.cc)
+    net.source(OUT, None, O1, None, small.gm5)
+    net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
+    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
+
+    # probe source from the input node to the gate, with its current as the last unknown
+    net.g[:, gate, branch] += 1
+    net.g[:, IN, branch] -= 1
+    net.g[:, branch, gate] += 1
+    net.g[:, branch, IN] -= 1
+    rhs = np.zeros((small.count, 6))
+    rhs[:, branch] = 1
+    voltages = net.solve(frequencies, rhs)
+    return -voltages[..., IN] / voltages[..., gate]
 
 
 def open_loop(small, frequencies):
@@ -575,7 +623,8 @@ def open_loop(small, frequencies):
     net = differential(small, gate_at_input=False)
     omega = 2j * np.pi * np.asarray(frequencies)
     rhs = np.zeros((small.count, len(frequencies), 4), dtype=complex)
-    rhs[..., O1] = -small.gm1[:, None] + omega[None, :] * small.cgd1[:, None]
+    transcapacitance = small.cdg1 - small.cgd1
+    rhs[..., O1] = -(small.gm1[:, None] - omega[None, :] * transcapacitance[:, None]) + omega[None, :] * small.cgd1[:, None]
     return net.solve(frequencies, rhs)[..., OUT]
 
 

@@ -30,7 +30,6 @@ CODES = (0, 3)
 ROWS = ("gain_dc", "zin", "noise", "pm_dm", "pm_cm", "f3db", "idd")
 UNPREDICTED = {
     "startup": "judged by the start-up bench; the sizer has no large-signal model",
-    "trim_range": "not predicted yet; the report gives the output common mode at every trim code",
     "psrr": "a mismatch figure, judged by the Monte Carlo bench",
     "offset": "a mismatch figure, judged by the Monte Carlo bench",
     "area": "a layout figure, read from LVS",
@@ -189,11 +188,11 @@ def load_limits(path):
     for row in data.get("spec", []):
         if isinstance(row, dict) and "name" in row:
             rows[row["name"]] = row
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise SizingError(f"limits file {path} has no row {missing[0]}")
     limits = {}
-    for name in ROWS:
-        row = rows.get(name)
-        if row is None:
-            raise SizingError(f"limits file {path} has no row {name}")
+    for name, row in rows.items():
         low, high = row.get("min"), row.get("max")
         for value in (low, high):
             if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
@@ -202,7 +201,8 @@ def load_limits(path):
             raise SizingError(f"limits file {path} gives row {name} no limit")
         if low is not None and high is not None and not low < high:
             raise SizingError(f"limits file {path} gives row {name} a min of {low} that is not under its max of {high}")
-        limits[name] = {"min": low, "max": high, "unit": row.get("unit", ""), "at": row.get("at", {})}
+        limits[name] = {"min": low, "max": high, "unit": row.get("unit", ""), "at": row.get("at", {}),
+                        "stretch": bool(row.get("stretch", False))}
     limits["other"] = [name for name in rows if name not in ROWS]
 
     # passive corner of each process corner
@@ -841,17 +841,21 @@ def compute(small, ops, need=("loops", "corner", "rest")):
         figures["noise_split"] = split
         figures["noise"] = np.sqrt(sum(split.values()))
         figures["idd"] = np.array([op.idd for op in ops])
+    if "injected" in need:
+        loop = model.injected_loop(small, model.LOOP_FREQUENCIES)
+        figures["pm_dm_injected"] = np.array([model.phase_margin(model.LOOP_FREQUENCIES, row).degrees for row in loop])
     return figures
 
 
 # sizing file and report
 
-def device_entry(device, role, current=None, gm_id=None):
+def device_entry(device, role, current=None, op=None):
     entry = {"type": device.type, "role": role, "w_um": round(device.w, 4), "l_um": device.l,
              "fingers": device.fingers, "finger_w_um": round(device.finger_width, 4)}
     entry["id_ua"] = round(current * 1e6, 4) if current is not None else 0.0
-    if gm_id is not None:
-        entry["gm_id"] = round(gm_id, 3)
+    if op is not None:
+        entry.update(gm_id=round(op.gm / op.ids, 3), gm_us=round(op.gm * 1e6, 3), vgs_v=round(op.vgs, 4),
+                     vds_v=round(op.vds, 4), vdsat_v=round(op.vdsat, 4))
     return entry
 
 
@@ -891,9 +895,8 @@ def sizing(sizer, choice, evaluation, nominal):
     for name, twin, device in (("M1", "M2", circuit.m1), ("M3", "M4", circuit.m3),
                                ("M5", "M6", circuit.m5), ("M7", "M8", circuit.m7)):
         for label in (name, twin):
-            devices[label] = device_entry(device, roles[name], ops[name].ids, ops[name].gm / ops[name].ids)
-    devices["MR"] = device_entry(circuit.reference, "reference diode, drain and gate at ibias", ops["MR"].ids,
-                                 ops["MR"].gm / ops["MR"].ids)
+            devices[label] = device_entry(device, roles[name], ops[name].ids, ops[name])
+    devices["MR"] = device_entry(circuit.reference, "reference diode, drain and gate at ibias", ops["MR"].ids, ops["MR"])
     for name, trim, code, role in (("MT", circuit.tail, design.nominal.trim_tail, "tail"),
                                    ("MCM", circuit.icm, design.nominal.trim_icm, "ICM source")):
         split = trim_split(trim, code, ops[name].ids)
@@ -934,7 +937,7 @@ def point_evaluation(sizer, evaluation, points):
     """Every figure at a few extra points, with the loops of the sizing"""
     ops = sizer.operating_points(evaluation.circuit, points)
     extra = Evaluation(sizer, evaluation.circuit, ops)
-    extra.set_loops(evaluation.choice)
+    extra.set_loops(evaluation.choice, ("loops", "corner", "rest", "injected"))
     return extra
 
 
@@ -947,6 +950,24 @@ def trim_table(sizer, evaluation):
     return [(op.point, op.vcm, op.devices["MT"].vds, op.devices["MT"].vds - op.devices["MT"].vdsat) for op in ops]
 
 
+def trim_reach(sizer, evaluation):
+    """Least upward and downward output common-mode reach from the nominal codes over the trim_range row's grid"""
+    limits, nominal = sizer.limits, sizer.design.nominal
+    codes = [(a, b) for a in range(4) for b in range(4)]
+    corners = [(c, v, t) for c in CORNERS for v in SUPPLIES for t in TEMPERATURES
+               if applies(limits, "trim_range", Point(c, v, t, nominal.trim_tail, nominal.trim_icm))]
+    points = [Point(c, v, t, a, b, limits["passive"][c]) for c, v, t in corners for a, b in codes]
+    ops = sizer.operating_points(evaluation.circuit, points)
+    worst = None
+    for index, (c, v, t) in enumerate(corners):
+        levels = {(op.point.trim_tail, op.point.trim_icm): op.vcm for op in ops[index * 16:(index + 1) * 16]}
+        middle = levels[nominal.trim_tail, nominal.trim_icm]
+        reach = min(max(levels.values()) - middle, middle - min(levels.values()))
+        if worst is None or reach < worst[0]:
+            worst = (reach, f"{c}/{limits['passive'][c]}, {v:g} V, {t} C")
+    return worst
+
+
 def write_outputs(folder, sizer, choice, evaluation, seconds):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -954,6 +975,11 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
     nominal = point_evaluation(sizer, evaluation, [design.nominal])
     devices, passives = sizing(sizer, choice, evaluation, nominal.ops[0])
     rows = summary(sizer, evaluation)
+    if "trim_range" in sizer.limits["other"]:
+        reach, where = trim_reach(sizer, evaluation)
+        limit = sizer.limits["trim_range"]
+        rows["trim_range"] = {"limit_min": limit["min"], "limit_max": None, "unit": limit["unit"], "worst": reach * 1e3,
+                              "at": where, "margin": reach * 1e3 - limit["min"], "stretch": True}
     figures_nominal = figure_table(nominal.figures, 0)
     trims = trim_table(sizer, evaluation)
     circuit = evaluation.circuit
@@ -971,7 +997,9 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
             "icm": {"base_fingers": circuit.icm.base.fingers, "leg_unit_fingers": circuit.icm.unit.fingers},
             "finger_current_ua": sizer.finger_current * 1e6,
         },
-        "predicted": {"worst": rows, "nominal": figures_nominal},
+        "predicted": {"worst": rows, "nominal": {**figures_nominal, "output_cm_v": nominal.ops[0].vcm,
+                                                 "tail_vsd_v": nominal.ops[0].devices["MT"].vds,
+                                                 "pm_dm_injected_deg": nominal.figures["pm_dm_injected"][0]}},
         "run": seconds,
     }
     (folder / "aaf.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
@@ -1005,6 +1033,11 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
     for row, entry in rows.items():
         limit = " to ".join(f"{v:g}" for v in (entry["limit_min"], entry["limit_max"]) if v is not None)
         sense = "≥ " if entry["limit_max"] is None else ("≤ " if entry["limit_min"] is None else "")
+        if row == "trim_range":
+            lines.append(f"| {row} (stretch) | ≥ {entry['limit_min']:g} {entry['unit']} | {entry['worst']:.0f} | "
+                         f"{entry['at']}, from codes {design.nominal.trim_tail} and {design.nominal.trim_icm} | "
+                         f"{entry['margin']:+.0f} {entry['unit']} | not required of the sizing |")
+            continue
         if row == "f3db":
             low = np.nanmin(np.where(evaluation.mask(row), evaluation.values(row), np.nan))
             high = np.nanmax(np.where(evaluation.mask(row), evaluation.values(row), np.nan))
@@ -1014,7 +1047,8 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
         lines.append(f"| {row} | {sense}{limit} {entry['unit']} | {value} | {entry['at']} | "
                      f"{format_margin(row, entry['margin'])} | {kept[row]} |")
     for name in limits["other"]:
-        lines.append(f"| {name} | | not predicted | | | {UNPREDICTED.get(name, 'not predicted')} |")
+        if name not in rows:
+            lines.append(f"| {name} | | not predicted | | | {UNPREDICTED.get(name, 'not predicted')} |")
 
     lines += ["", f"## Nominal point ({design.nominal.label()})", "", "| Figure | Value |", "|---|---|"]
     units = {"a1_db": "dB", "a2_db": "dB", "gain_dc_db": "dB", "gbw_mhz": "MHz", "pm_dm_deg": "deg", "pm_cm1_deg": "deg",

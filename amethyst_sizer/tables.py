@@ -26,9 +26,9 @@ VGS = np.round(np.arange(0, 145) * VGS_STEP, 6)
 VDS = np.round(np.arange(1, 37) * VDS_STEP, 6)
 
 # operating-point outputs of the kit's PSP model, saved at each sweep point
-SAVED = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth", "vdss")
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl", "vth", "vdsat")
-FORMAT = 1
+SAVED = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth", "vdss")
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "sid", "sfl", "vth", "vdsat")
+FORMAT = 2
 
 
 class TableError(RuntimeError):
@@ -143,11 +143,13 @@ def sweep_values(raw, device, vsb, path):
 def figures(saved):
     """Stored quantities from the saved PSP outputs"""
 
-    # PSP gives intrinsic gate capacitances and the overlaps apart, so they are summed here
+    # PSP gives intrinsic gate capacitances and the overlaps apart, so they are summed here. cdg carries the
+    # drain-side overlap too, so that cdg - cgd is the intrinsic transcapacitance alone.
     return {
         "ids": saved["ids"], "gm": saved["gm"], "gds": saved["gds"],
         "cgg": saved["cgg"] + saved["cgsol"] + saved["cgdol"] + saved["lp_cgbov"],
         "cgs": saved["cgs"] + saved["cgsol"], "cgd": saved["cgd"] + saved["cgdol"],
+        "cdg": saved["cdg"] + saved["cgdol"],
         "sid": saved["sid"], "sfl": saved["sfl"], "vth": saved["vth"], "vdsat": saved["vdss"],
     }
 

@@ -39,25 +39,25 @@ Findings
      - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
      - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
      - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
-     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.80 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. The closed bench and the agreement run on noise are not built yet.
+     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.79 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. The closed bench and the agreement run on noise are not built yet.
    * - R5
      - high
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
      - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
      - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
-     - The design equations give the exact closed-loop corner and match an ngspice run of an ideal integrating OTA of 120 MHz within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.20 to 9.81 MHz (10.7 % at each edge) with Cf of 7.48 pF and 418 MHz at the slow end. The closed bench is not built yet.
+     - The design equations give the exact closed-loop corner and match an ngspice run of an ideal integrating OTA of 120 MHz within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.16 to 9.90 MHz (10.0 % at each edge) with Cf of 7.21 pF and 331 MHz at the slow end. The closed bench is not built yet.
    * - R6
      - high
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.
      - CCM1 and CCM2 (cap_cmim) bypass the CM resistors. Cc is the smallest value that keeps pm_dm at 60° or more everywhere.
      - pm_cm at ff, -40 °C and 3.6 V at every trim code, a two-pole loop with a zero in tests/cases, and the cc_halved fault.
-     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. The present sizing predicts 60.05° for pm_dm and 64.25° for pm_cm at ff, -40 °C and 3.6 V. The loop bench and the cc_halved fault are not built yet.
+     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. The present sizing predicts 60.04° for pm_dm and 62.45° for pm_cm at ff, -40 °C and 3.6 V. The loop bench and the cc_halved fault are not built yet.
    * - R7
      - medium
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
      - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB points up to 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
      - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses. The lookup tests compare table points at VSB of 0.3 and 0.6 V, between the table's nodes, with direct ngspice operating points.
-     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 119 mV, at ff, 3.0 V and 125 °C. The VGS comparison of M1 and M2 (agreement run) and the tail VSD of the trim bench are not built yet.
+     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 95 mV, at ff, 3.0 V, 125 °C and ICM code 0, the top CM code. The VGS comparison of M1 and M2 (agreement run) and the tail VSD of the trim bench are not built yet.
    * - R8
      - medium
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.

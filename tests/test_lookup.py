@@ -66,13 +66,14 @@ def simulate(folder, device, corner, temperature, l, vds, vsb, vgs, analyses):
 
 def operating_point(folder, device, corner, temperature, l, vds, vsb, vgs):
     instance = f"@n.xm.n{device}"
-    names = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth", "vdss")
+    names = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol", "lp_cgbov", "sid", "sfl", "vth", "vdss")
     printed = simulate(folder, device, corner, temperature, l, vds, vsb, vgs,
                        ["op", "print " + " ".join(f"{instance}[{n}]" for n in names)])
     values = {n: printed[f"{instance}[{n}]"] for n in names}
     values["cgg"] += values["cgsol"] + values["cgdol"] + values["lp_cgbov"]
     values["cgs"] += values["cgsol"]
     values["cgd"] += values["cgdol"]
+    values["cdg"] += values["cgdol"]
     values["vdsat"] = values["vdss"]
     return values
 
@@ -90,7 +91,7 @@ OFF_GRID = [
 def test_off_grid_point_matches_direct_operating_point(built, tmp_path, device, corner, temperature, l, vds, vsb, vgs):
     table = built.table(device, corner, temperature).at(l, vds, vsb, vgs)
     direct = operating_point(tmp_path, device, corner, temperature, l, vds, vsb, vgs)
-    for name in ("ids", "gm", "gds", "cgg", "cgs", "cgd", "sid", "sfl", "vdsat"):
+    for name in ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "sid", "sfl", "vdsat"):
         print(f"{name}: table {table[name]:.5g}, ngspice {direct[name]:.5g}")
         assert close(table[name], direct[name], 0.02), name
     assert table["vth"] == pytest.approx(direct["vth"], abs=0.002)

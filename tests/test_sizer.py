@@ -34,10 +34,10 @@ OFF_GRID = Point("tt", 3.3, 27, 0, 0)
 
 BASE = {
     "temperature": 300.0,
-    "gm1": 1e-3, "gds1": 5e-6, "cgg1": 1e-18, "cgd1": 1e-18, "sid1": 0.0, "sfl1": 0.0, "rg1": 0.0,
-    "gm3": 1e-3, "gds3": 5e-6, "cgg3": 1e-18, "cgd3": 1e-18, "sid3": 0.0, "sfl3": 0.0, "rg3": 0.0,
-    "gm5": 5e-3, "gds5": 20e-6, "cgg5": 1e-18, "cgd5": 1e-18, "sid5": 0.0, "sfl5": 0.0, "rg5": 0.0,
-    "gm7": 5e-3, "gds7": 20e-6, "cgg7": 1e-18, "cgd7": 1e-18, "sid7": 0.0, "sfl7": 0.0, "rg7": 0.0,
+    "gm1": 1e-3, "gds1": 5e-6, "cgg1": 1e-18, "cgd1": 1e-18, "cdg1": 1e-18, "sid1": 0.0, "sfl1": 0.0, "rg1": 0.0,
+    "gm3": 1e-3, "gds3": 5e-6, "cgg3": 1e-18, "cgd3": 1e-18, "cdg3": 1e-18, "sid3": 0.0, "sfl3": 0.0, "rg3": 0.0,
+    "gm5": 5e-3, "gds5": 20e-6, "cgg5": 1e-18, "cgd5": 1e-18, "cdg5": 1e-18, "sid5": 0.0, "sfl5": 0.0, "rg5": 0.0,
+    "gm7": 5e-3, "gds7": 20e-6, "cgg7": 1e-18, "cgd7": 1e-18, "cdg7": 1e-18, "sid7": 0.0, "sfl7": 0.0, "rg7": 0.0,
     "cdb1": 0.0, "cdb3": 0.0, "cdb5": 0.0, "cdb7": 0.0, "cdb_tail": 0.0, "cdb_cm": 0.0,
     "gds_tail": 1e-6, "gds_cm": 1e-6,
     "rf": 2500.0, "cf": 1e-18, "rz": 200.0, "cc": 1e-18, "rcm1": 50e3, "ccm1": 1e-18, "rcm2": 20e3, "ccm2": 1e-18,
@@ -269,7 +269,8 @@ def test_return_ratio_of_the_differential_loop_with_cc_alone():
     # T = 9.09e-5 · (5e-3 - 62.8e-6j)/((1.794 + 34.45j)e-8) = 0.052 - 1.317j, |T| = 1.318 at -87.7 deg
     caps = {name: 0.0 for name in ("cgg1", "cgd1", "cgg3", "cgd3", "cgg5", "cgd5", "cgg7", "cgd7", "cf", "ccm1", "ccm2", "cl")}
     small = amplifier(cc=1e-12, **caps)
-    ratio = model.return_ratio(model.differential(small, gm1=False), [1e7], model.O1, model.IN, small.gm1)[0, 0]
+    ratio = model.return_ratio(model.differential(small, gm1=False), [1e7], model.O1, model.IN, small.gm1,
+                               small.cdg1 - small.cgd1)[0, 0]
     admittance = 1 / (200 + 1 / (2j * math.pi * 1e7 * 1e-12))
     load = 90e-6 + 1 / 2750
     expected = 1e-3 * 250 / 2750 * (5e-3 - admittance) / (30e-6 * load + admittance * (30e-6 + load + 5e-3))

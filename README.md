@@ -40,7 +40,7 @@ The sizer works from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, which `make 
 | VDS | 0.1 to 3.6 V in steps of 0.1 V |
 | VGS | 0 to 3.6 V in steps of 25 mV |
 
-Each point stores ID, gm, gds, cgg, cgs, cgd, the white drain-noise PSD sid, the flicker PSD at 1 Hz sfl, the threshold voltage and VDSAT, all read from the operating point of the kit's PSP model. PSP reports the intrinsic gate capacitances apart from the overlaps, so cgg is stored as cgg + cgsol + cgdol + cgbov, which is the capacitance that sets fT. For the PMOS every voltage is a magnitude (VSG, VSD, VBS). One ngspice run covers one device, corner, temperature, VSB and L in its own folder under `build/tables/runs/`, with one thread, and `make tables` runs as many at once as the machine has cores. A run that fails stops the build with the path of its log.
+Each point stores ID, gm, gds, cgg, cgs, cgd, the drain-gate transcapacitance cdg, the white drain-noise PSD sid, the flicker PSD at 1 Hz sfl, the threshold voltage and VDSAT, all read from the operating point of the kit's PSP model. PSP reports the intrinsic gate capacitances apart from the overlaps, so cgg is stored as cgg + cgsol + cgdol + cgbov, which is the capacitance that sets fT. cgd and cdg both carry the drain overlap, so cdg - cgd is the intrinsic transcapacitance that delays a saturated device's gm at high frequency. For the PMOS every voltage is a magnitude (VSG, VSD, VBS). One ngspice run covers one device, corner, temperature, VSB and L in its own folder under `build/tables/runs/`, with one thread, and `make tables` runs as many at once as the machine has cores. A run that fails stops the build with the path of its log.
 
 Design review R7 asked for VSB of 0.5 and 1.0 V beside 0. In a trial run with only those three nodes, the lookup missed a direct simulation by 12 % in ID at VSB 0.23 V near threshold, and by up to 2.6 % with the threshold alignment described below, so the VSB axis has five points.
 
@@ -62,7 +62,7 @@ print(point.vgs, point.id_w, point.gm_gds, point.ft, point.gamma, point.kf)
 |---|---|---|
 | vgs | V | gate-source voltage that gives the asked gm/ID |
 | id_w, gm_w, gds_w | A/µm, S/µm | drain current, gm and gds per µm of width |
-| cgg_w, cgs_w, cgd_w | F/µm | gate capacitances with overlaps, per µm of width |
+| cgg_w, cgs_w, cgd_w, cdg_w | F/µm | gate capacitances and the drain-gate transcapacitance with overlaps, per µm of width |
 | gm_id, gm_gds | 1/V, 1 | |
 | ft | Hz | gm/(2π·cgg) |
 | sid_w, gamma | A²/Hz/µm, 1 | white drain-current noise per µm, and sid/(4kT·gm) |
@@ -140,7 +140,7 @@ The grid holds 180 points: tt, ss, ff, sf and fs (res and cap at wcs for ss and 
 
 At each point the operating point is solved from the reference down. MR carries 20 µA, MT and MCM mirror it at their own VSD, M3 takes half the tail current as a diode through RCM1, M5 sits at VGS3 with VDS at the output common mode, and M7 carries I5 - ICM/2. The output common mode vdd - VSG7 - ICM·RCM2/2 is solved by bracketing, and the input common mode equals it. Every device, the input pair included, has VSB of 0.
 
-The small-signal model is the differential half circuit and the common-mode half circuit of the whole filter, with every table capacitance, the drain junctions, Cc and Rz, both CM networks, Rf and Cf to the opposite input, the 250 Ω mixer branch and the 1 pF load. It predicts:
+The small-signal model is the differential half circuit and the common-mode half circuit of the whole filter, with every table capacitance, the transcapacitance of each amplifying device, the drain junctions, Cc and Rz, both CM networks, Rf and Cf to the opposite input, the 250 Ω mixer branch and the 1 pF load. It predicts:
 
 | Figure | How |
 |---|---|
@@ -164,25 +164,43 @@ When no choice meets every row, the sizer prints each failing row with the point
 
 ### Predicted figures
 
-`make sizing` on this machine (8 cores) took 30.9 s wall and 57.1 s CPU, and predicted these worst figures over the grid:
+`make sizing` on this machine (8 cores) took 36.1 s wall and 64.0 s CPU, and predicted these worst figures over the grid:
 
 | Row | Limit | Predicted worst | Where | Margin kept |
 |---|---|---|---|---|
-| gain_dc | ≥ 48 dB | 49.38 dB | ff/bcs, 3.0 V, 125 °C, tail 0, ICM 0 | 1.0 dB |
-| zin | ≤ 100 Ω | 29.9 Ω | ss/wcs, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
-| noise | ≤ 23.2 pA/√Hz | 20.80 pA/√Hz | fs/typ, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
-| pm_dm | ≥ 50° | 60.05° | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 60° |
-| pm_cm | ≥ 50° | 64.25° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 3 | 60° |
-| f3db | 5.6 to 11 MHz | 6.20 to 9.81 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 4 % at each edge |
-| idd | ≤ 3.5 mA | 2.60 mA | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 10 % |
+| gain_dc | ≥ 48 dB | 49.48 dB | ff/bcs, 3.0 V, 125 °C, tail 0, ICM 0 | 1.0 dB |
+| zin | ≤ 100 Ω | 38.0 Ω | ss/wcs, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
+| noise | ≤ 23.2 pA/√Hz | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
+| pm_dm | ≥ 50° | 60.04° | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 60° |
+| pm_cm | ≥ 50° | 62.45° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 0 | 60° |
+| f3db | 5.6 to 11 MHz | 6.16 to 9.90 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 4 % at each edge |
+| idd | ≤ 3.5 mA | 2.58 mA | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 10 % |
+| trim_range (stretch) | ≥ 100 mV | 105 mV | ff/bcs, 3.0 V, -40 °C | not required |
 
-The sizing it wrote has an input pair of 84 fingers of 4.81 µm / 0.5 µm per device at 144 µA each, a tail of 56 fingers (280 µA at code 0), M5 of 8 fingers of 5 µm / 0.5 µm at 822 µA, Cc of 0.344 pF with Rz of 294 Ω, Cf of 7.48 pF and CCM1 and CCM2 of 0.1 pF. The input-pair noise is about three quarters of the total at the slow point, and the M3 loads give most of the rest. The report also gives the figures at tt, 3.3 V and 27 °C, the noise split by device, the headroom of every device at its worst point and the output common mode and tail VSD at every pair of trim codes.
+The sizing it wrote has an input pair of 84 fingers of 4.82 µm / 0.5 µm per device at 144 µA each, a tail of 56 fingers (280 µA at code 0), M5 of 8 fingers of 5 µm / 0.5 µm at 820 µA, Cc of 0.468 pF with Rz of 294 Ω, Cf of 7.21 pF, CCM1 of 0.1 pF and CCM2 of 0.2 pF. ICM is 15 µA at code 0 and rises by 10 µA a code, which with RCM2 of 23 kΩ moves the output common mode by about 105 mV a code. GBW at the slow end of the window is 331 MHz, and the tail keeps 95 mV above VDSAT at its worst point (ff, 3.0 V, 125 °C, ICM code 0). The input-pair noise is about three quarters of the total at the slow point, and the M3 loads give most of the rest. The report also gives the figures at tt, 3.3 V and 27 °C, the noise split by device, the headroom of every device at its worst point and the output common mode and tail VSD at every pair of trim codes.
 
-The start-up, trim_range, psrr, offset and area rows are not predicted. The model has no large-signal or mismatch figures, and the report gives the output common mode at each code in place of the trim range. Wiring capacitance is not in the model, so the extracted filter will load its nodes somewhat more than predicted.
+### Check against ngspice
+
+`tests/test_nominal_point.py` simulates the sized filter in ngspice at tt, 3.3 V, 27 °C and codes 1 and 1, with the kit's transistors and ideal R and C of the sized values, and compares it with the sizer's figures at that point. In the run of the sizing above it gave:
+
+| Figure | Sizer | ngspice |
+|---|---|---|
+| output common mode | 2.1863 V | 2.1862 V |
+| tail current | 287.73 µA | 287.72 µA |
+| -3 dB corner | 7.811 MHz | 7.817 MHz |
+| \|Zin\| at 5.6 MHz | 24.50 Ω | 24.37 Ω |
+| noise per node | 16.24 pA/√Hz | 16.33 pA/√Hz |
+| gain_dc | 53.83 dB | 53.81 dB |
+| GBW | 493.2 MHz | 496.0 MHz |
+| margin read through series gate probes | 79.7° | 82.3° |
+
+A loop bench with series probes at the gates reads a larger margin than the return ratio of gm1 (70.1° at this point), because the input-pair gate capacitance loads the probe. The sizer keeps its 60° on the return ratio, which is the smaller of the two, and its probe margin is 2.6° below the simulated one.
+
+The start-up, psrr, offset and area rows are not predicted, because the model has no large-signal or mismatch figures. The trim_range stretch row is predicted from the output common mode at all 16 pairs of codes on that row's supplies and temperatures, and it does not gate the sizing. Wiring capacitance is not in the model, so the extracted filter will load its nodes somewhat more than predicted.
 
 ## Input pair
 
-The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.81 µm / 0.5 µm.
+The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
 
 | Port | Description |
 |---|---|
@@ -193,7 +211,7 @@ The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the siz
 
 Each device is split into two-finger units (42 with the present sizing), and the units are placed in one row in the order ABBA ABBA and so on, so both devices share one centroid. The finger count must therefore be a multiple of 4, and a finger must be wide enough for the three Metal2 straps. Neighbouring units share their source diffusion. A two-finger dummy unit at each end has its gates, drain and source on the common source, so LVS drops it. Gates of M1 are strapped above the row and gates of M2 below it, and three Metal2 straps across the row collect the source and the two drains. The gates leave the cell on Metal2 to the left and the source and drains to the right.
 
-The n-well of the pair is closed by an ntap ring tied to the common source, so the pair has no body effect and the tail keeps its headroom. A ptap ring at vss surrounds the well. With the present sizing the cell is 2207.2 µm² (`input_pair.area_um2` of `signoff run signoff/aaf.toml --only drc,lvs,pex`), and DRC, LVS and extraction pass.
+The n-well of the pair is closed by an ntap ring tied to the common source, so the pair has no body effect and the tail keeps its headroom. A ptap ring at vss surrounds the well. With the present sizing the cell is 2208.8 µm² (`input_pair.area_um2` of `signoff run signoff/aaf.toml --only drc,lvs,pex`), and DRC, LVS and extraction pass.
 
 The schematic `build/netlist/input_pair.spice` is written by `generator/input_pair.py` from the same design file. It gives the pair's bulk as the common source, so a well tied elsewhere fails LVS.
 
