@@ -593,7 +593,7 @@ def test_sizing_holds_every_passive_as_kit_geometry(built):
 
 def test_sizing_meets_every_row_with_its_margin(built):
     worst = built["predicted"]["worst"]
-    assert set(worst) == set(sizer.ROWS)
+    assert set(worst) == {*sizer.ROWS, "trim_range"}
     assert worst["noise"]["margin"] >= DESIGN.margins["noise_fraction"]
     assert worst["f3db"]["margin"] >= DESIGN.margins["f3db_edge_fraction"]
     assert worst["pm_dm"]["worst"] >= DESIGN.margins["phase_deg"]
@@ -603,4 +603,15 @@ def test_sizing_meets_every_row_with_its_margin(built):
 def test_report_names_every_row(built):
     text = SIZING.with_name("aaf.md").read_text()
     for row in (*sizer.ROWS, *LIMITS["other"]):
-        assert re.search(rf"^\| {row} \|", text, re.M), row
+        assert re.search(rf"^\| {row}( \(stretch\))? \|", text, re.M), row
+
+
+def test_trim_range_is_one_icm_step_across_half_of_rcm2(built, passives):
+    # one ICM code moves the output common mode by its step times RCM2/2, here 10 uA times half of
+    # 23 kohm at bcs and -40 C (about 20.5 kohm), so about 102 mV; the tail code adds a few mV
+    icm_step = built["trims"]["icm"]["leg_unit_fingers"] * built["trims"]["finger_current_ua"] * 1e-6
+    geometry = built["passives"]["RCM2"]
+    rcm2 = geometry["segments"] * passives.rppd(geometry["w_um"], geometry["l_um"], "bcs", -40)
+    reach = built["predicted"]["worst"]["trim_range"]
+    assert reach["at"].startswith("ff/bcs")
+    assert reach["worst"] == pytest.approx(icm_step * rcm2 / 2 * 1e3, rel=0.1)
