@@ -7,8 +7,6 @@ import numbers
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from amethyst_sizer.tables import CORNERS, DEVICES, KIT, TEMPERATURES, TableError, read_raw
-from amethyst_sizer.tables import kit_folder as tables_kit_folder
+from amethyst_sizer.measure import kit_folder as shared_kit_folder
+from amethyst_sizer.measure import measured_temperature, one_of, read_report, run_deck, whole
+from amethyst_sizer.measure import positive as shared_positive
 
 FORMAT = "amethyst-junctions-1"
 MODEL_LIBRARY = "sg13g2_moshv_mod.lib"
@@ -55,10 +55,7 @@ class JunctionError(ValueError):
 
 
 def kit_folder():
-    try:
-        return tables_kit_folder()
-    except TableError as error:
-        raise JunctionError(str(error)) from None
+    return shared_kit_folder(JunctionError)
 
 
 def run_name(device, corner, temperature):
@@ -189,21 +186,9 @@ def parse_raw(raw, device, count, voltages, path):
 
 def measure(device, corner, temperature, geometries, folder, reverse_v=None):
     """Simulate one device, corner and temperature in its own folder and return cjd in F, one row a voltage"""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(device, corner, temperature, geometries, reverse_v))
-
-    # The machine's default PDK names another kit, and .spiceinit finds the OSDI models through $PDK.
-    env = {**os.environ, "PDK": KIT}
-    log = folder / "run.log"
-    raw = folder / "run.raw"
+    raw = Path(folder) / "run.raw"
     raw.unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise JunctionError(f"ngspice exited {result.returncode} in {folder}; see {log}")
+    log = run_deck(folder, deck(device, corner, temperature, geometries, reverse_v), JunctionError)
     try:
         values = read_raw(raw)
     except TableError as error:
@@ -311,23 +296,15 @@ def build(folder):
 # input checks
 
 def check_device(device):
-    if not isinstance(device, str) or device not in DEVICES:
-        raise JunctionError(f"unknown device {device!r}; the devices are {', '.join(DEVICES)}")
-    return device
+    return one_of("device", device, DEVICES, JunctionError)
 
 
 def check_corner(corner):
-    if not isinstance(corner, str) or corner not in CORNERS:
-        raise JunctionError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
-    return corner
+    return one_of("corner", corner, CORNERS, JunctionError)
 
 
 def check_temperature(temperature):
-    if (isinstance(temperature, bool) or not isinstance(temperature, numbers.Real)
-            or temperature not in TEMPERATURES):
-        raise JunctionError(f"temperature {temperature!r} is not one of the measured "
-                            f"{', '.join(str(t) for t in TEMPERATURES)} C")
-    return int(temperature)
+    return measured_temperature(temperature, TEMPERATURES, JunctionError)
 
 
 def check_voltage(reverse_v):
@@ -340,16 +317,11 @@ def check_voltage(reverse_v):
 
 
 def positive(name, value):
-    if (isinstance(value, bool) or not isinstance(value, numbers.Real)
-            or not math.isfinite(value) or value <= 0):
-        raise JunctionError(f"{name} must be a positive finite number, not {value!r}")
-    return float(value)
+    return shared_positive(name, value, JunctionError)
 
 
 def check_count(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise JunctionError(f"{name} must be a positive whole number, not {value!r}")
-    return int(value)
+    return whole(name, value, JunctionError)
 
 
 def finite(value):
@@ -360,20 +332,7 @@ class Junctions:
     """Fitted drain junction capacitance of a junctions.json"""
 
     def __init__(self, folder):
-        path = Path(folder) / "junctions.json"
-        try:
-            data = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise JunctionError(f"no {path}; build it with python -m amethyst_sizer.junctions {folder}") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise JunctionError(f"cannot read {path}: {error}") from None
-        except json.JSONDecodeError as error:
-            raise JunctionError(f"{path} is not valid JSON: {error}") from None
-        if not isinstance(data, dict) or data.get("format") != FORMAT:
-            found = data.get("format") if isinstance(data, dict) else type(data).__name__
-            raise JunctionError(f"{path} has format {found!r}, not {FORMAT}")
-        if data.get("kit") != KIT:
-            raise JunctionError(f"{path} was measured on kit {data.get('kit')!r}, not {KIT}")
+        path, data = read_report(folder, "junctions.json", FORMAT, "amethyst_sizer.junctions", JunctionError)
         self.path = path
         self.kit_folder = data.get("kit_folder")
 

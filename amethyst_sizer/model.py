@@ -204,7 +204,7 @@ class Conditions:
 
 @dataclass(frozen=True)
 class Point:
-    """One grid point; passive names the rppd and cap_cmim corner that goes with the process corner"""
+    """One grid point, with the rppd and cap_cmim corner that goes with its process corner"""
     corner: str
     vdd: float
     temperature: int
@@ -468,22 +468,28 @@ class Small:
 IN, O1, X, OUT = range(4)
 # and of the common-mode half circuit
 S, J1, J2 = 4, 5, 6
+# and of the probed gate
+GATE, PROBE = 4, 5
 
 
-def differential(small, rs=True, gate_at_input=True, gm1=True):
-    """Differential half circuit, with the input-pair gate either on the input node or driven apart"""
-    net = Network(small.count, 4)
+def differential(small, rs=True, gate="input", gm1=True):
+    """Differential half circuit, with the input-pair gate on the input node, driven apart, or behind a probe source
+
+    With the probe, the gate is node GATE and the probe's current the last unknown, PROBE.
+    """
+    net = Network(small.count, 6 if gate == "probe" else 4)
     if rs:
         net.branch(IN, None, g=1 / small.rs)
     net.cross(IN, OUT, g=1 / small.rf, c=small.cf)
-    if gate_at_input:
-        net.branch(IN, None, c=small.cgg1 - small.cgd1)
-        net.branch(IN, O1, c=small.cgd1)
-        if gm1:
-            net.source(O1, None, IN, None, small.gm1)
-            net.transcapacitance(O1, IN, small.cdg1 - small.cgd1)
-    else:
+    if gate == "driven":
         net.branch(O1, None, c=small.cgd1)
+    else:
+        node = IN if gate == "input" else GATE
+        net.branch(node, None, c=small.cgg1 - small.cgd1)
+        net.branch(node, O1, c=small.cgd1)
+        if gm1:
+            net.source(O1, None, node, None, small.gm1)
+            net.transcapacitance(O1, node, small.cdg1 - small.cgd1)
     net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
                c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
     net.branch(O1, OUT, c=small.cgd5)
@@ -492,6 +498,11 @@ def differential(small, rs=True, gate_at_input=True, gm1=True):
     net.source(OUT, None, O1, None, small.gm5)
     net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
     net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
+
+    # probe source from the input node to the gate
+    if gate == "probe":
+        for row, column, value in ((GATE, PROBE, 1), (IN, PROBE, -1), (PROBE, GATE, 1), (PROBE, IN, -1)):
+            net.g[:, row, column] += value
     return net
 
 
@@ -548,7 +559,7 @@ class Margin:
 
 
 def phase_margin(frequencies, loop):
-    """Phase margin at the first 0 dB crossing of a return ratio; an error where none is decided"""
+    """Phase margin at the first 0 dB crossing of a return ratio, or an error where none is decided"""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
@@ -590,37 +601,15 @@ def injected_loop(small, frequencies):
     This is what a loop bench with series probes at the gates reads. It differs from the return
     ratio of gm1 where the gate capacitance is not much larger in impedance than the input node.
     """
-    gate, branch = 4, 5
-    net = Network(small.count, 6)
-    net.branch(IN, None, g=1 / small.rs)
-    net.cross(IN, OUT, g=1 / small.rf, c=small.cf)
-    net.branch(gate, None, c=small.cgg1 - small.cgd1)
-    net.branch(gate, O1, c=small.cgd1)
-    net.source(O1, None, gate, None, small.gm1)
-    net.transcapacitance(O1, gate, small.cdg1 - small.cgd1)
-    net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
-               c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
-    net.branch(O1, OUT, c=small.cgd5)
-    net.branch(O1, X, g=1 / small.rz)
-    net.branch(X, OUT, c=small.cc)
-    net.source(OUT, None, O1, None, small.gm5)
-    net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
-    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
-
-    # probe source from the input node to the gate, with its current as the last unknown
-    net.g[:, gate, branch] += 1
-    net.g[:, IN, branch] -= 1
-    net.g[:, branch, gate] += 1
-    net.g[:, branch, IN] -= 1
     rhs = np.zeros((small.count, 6))
-    rhs[:, branch] = 1
-    voltages = net.solve(frequencies, rhs)
-    return -voltages[..., IN] / voltages[..., gate]
+    rhs[:, PROBE] = 1
+    voltages = differential(small, gate="probe").solve(frequencies, rhs)
+    return -voltages[..., IN] / voltages[..., GATE]
 
 
 def open_loop(small, frequencies):
     """OTA gain from the input-pair gates to the outputs, with the filter network as its load"""
-    net = differential(small, gate_at_input=False)
+    net = differential(small, gate="driven")
     omega = 2j * np.pi * np.asarray(frequencies)
     rhs = np.zeros((small.count, len(frequencies), 4), dtype=complex)
     transcapacitance = small.cdg1 - small.cgd1

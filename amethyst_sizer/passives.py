@@ -7,8 +7,6 @@ import numbers
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -18,8 +16,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from amethyst_sizer.tables import KIT, TableError
-from amethyst_sizer.tables import kit_folder as tables_kit_folder
+from amethyst_sizer.tables import KIT
+from amethyst_sizer.measure import kit_folder as shared_kit_folder
+from amethyst_sizer.measure import measured_temperature, one_of, read_report, run_deck, whole
+from amethyst_sizer.measure import positive as shared_positive
 
 FORMAT = "amethyst-passives-1"
 CORNERS = ("typ", "wcs", "bcs")
@@ -94,10 +94,7 @@ class Capacitor:
 
 
 def kit_folder():
-    try:
-        return tables_kit_folder()
-    except TableError as error:
-        raise PassiveError(str(error)) from None
+    return shared_kit_folder(PassiveError)
 
 
 def run_name(device, corner, temperature):
@@ -169,19 +166,7 @@ def parse_log(text, device, count, path):
 
 def measure(device, corner, temperature, geometries, folder):
     """Simulate one device, corner and temperature in its own folder"""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(device, corner, temperature, geometries))
-
-    # The machine's default PDK names another kit, and .spiceinit finds the OSDI models through $PDK.
-    env = {**os.environ, "PDK": KIT}
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise PassiveError(f"ngspice exited {result.returncode} in {folder}; see {log}")
+    log = run_deck(folder, deck(device, corner, temperature, geometries), PassiveError)
     return parse_log(log.read_text(errors="replace"), device, len(geometries), log)
 
 
@@ -274,24 +259,15 @@ def build(folder):
 
 
 def check_corner(corner):
-    if not isinstance(corner, str) or corner not in CORNERS:
-        raise PassiveError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
-    return corner
+    return one_of("corner", corner, CORNERS, PassiveError)
 
 
 def check_temperature(temperature):
-    if (isinstance(temperature, bool) or not isinstance(temperature, numbers.Real)
-            or temperature not in TEMPERATURES):
-        raise PassiveError(f"temperature {temperature!r} is not one of the measured "
-                           f"{', '.join(str(t) for t in TEMPERATURES)} C")
-    return int(temperature)
+    return measured_temperature(temperature, TEMPERATURES, PassiveError)
 
 
 def positive(name, value):
-    if (isinstance(value, bool) or not isinstance(value, numbers.Real)
-            or not math.isfinite(value) or value <= 0):
-        raise PassiveError(f"{name} must be a positive finite number, not {value!r}")
-    return float(value)
+    return shared_positive(name, value, PassiveError)
 
 
 def grid_steps(name, value):
@@ -307,9 +283,7 @@ def on_grid(steps):
 
 
 def check_count(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise PassiveError(f"{name} must be a positive whole number, not {value!r}")
-    return int(value)
+    return whole(name, value, PassiveError)
 
 
 def check_range(name, value, least, greatest):
@@ -345,20 +319,7 @@ class Passives:
     """Fitted rppd and cap_cmim figures of a passives.json"""
 
     def __init__(self, folder):
-        path = Path(folder) / "passives.json"
-        try:
-            data = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise PassiveError(f"no {path}; build it with python -m amethyst_sizer.passives {folder}") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise PassiveError(f"cannot read {path}: {error}") from None
-        except json.JSONDecodeError as error:
-            raise PassiveError(f"{path} is not valid JSON: {error}") from None
-        if not isinstance(data, dict) or data.get("format") != FORMAT:
-            found = data.get("format") if isinstance(data, dict) else type(data).__name__
-            raise PassiveError(f"{path} has format {found!r}, not {FORMAT}")
-        if data.get("kit") != KIT:
-            raise PassiveError(f"{path} was measured on kit {data.get('kit')!r}, not {KIT}")
+        path, data = read_report(folder, "passives.json", FORMAT, "amethyst_sizer.passives", PassiveError)
         self.path = path
         self.kit_folder = data.get("kit_folder")
         self.fits = {device: self._read_fits(data, device) for device in DEVICES}

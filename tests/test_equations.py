@@ -7,6 +7,7 @@ import pytest
 
 from amethyst_sizer import equations as eq
 from amethyst_sizer.equations import EquationError, LoopEnd
+from printed import printed
 
 AT_300_K = 300 - eq.KELVIN
 
@@ -22,15 +23,7 @@ def ngspice(folder, deck):
     print(f"running ngspice in {folder}")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and value.split():
-            try:
-                printed[name.strip()] = float(value.split()[0])
-            except ValueError:
-                pass
-    return printed
+    return printed(result.stdout)
 
 
 # feedback resistor

@@ -13,6 +13,7 @@ import pytest
 from amethyst_sizer import tables
 from amethyst_sizer.lookup import Tables
 from amethyst_sizer.tables import TableError
+from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "tables"
@@ -53,15 +54,7 @@ def simulate(folder, device, corner, temperature, l, vds, vsb, vgs, analyses):
     result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     assert result.returncode == 0, result.stdout + result.stderr
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition("=")
-        if equals:
-            try:
-                printed[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return printed
+    return printed(result.stdout)
 
 
 def operating_point(folder, device, corner, temperature, l, vds, vsb, vgs):

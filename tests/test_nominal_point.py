@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
@@ -127,22 +128,15 @@ def simulated(tmp_path_factory):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and value.split():
-            try:
-                printed[name.strip()] = float(value.split()[0])
-            except ValueError:
-                pass
+    values = printed(result.stdout)
     for name in ("vcm", "vtail", "idd", "itail", "i5", "f3db", "zin56", "gain1k", "gain56", "crossover", "phase"):
-        assert name in printed, f"ngspice printed no {name}: {result.stdout[-2000:]}"
+        assert name in values, f"ngspice printed no {name}: {result.stdout[-2000:]}"
 
     # per-node PSD is twice the differential one, averaged over the band
     spectrum = np.loadtxt(folder / "noise.txt")
     frequency, density = spectrum[:, 0], spectrum[:, 1]
-    printed["noise"] = np.sqrt(2 * np.trapezoid(density ** 2, frequency) / (frequency[-1] - frequency[0]))
-    return sizing, printed
+    values["noise"] = np.sqrt(2 * np.trapezoid(density ** 2, frequency) / (frequency[-1] - frequency[0]))
+    return sizing, values
 
 
 def test_operating_point(simulated):
