@@ -58,7 +58,7 @@ build/junctions/junctions.json: amethyst_sizer/junctions.py amethyst_sizer/table
 # worst-case sizing of the filter, one worker a core
 sizing: build/sizing/aaf.json
 
-SIZER := amethyst_sizer/sizer.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
+SIZER := amethyst_sizer/sizer.py amethyst_sizer/design_input.py amethyst_sizer/search.py amethyst_sizer/evaluation.py amethyst_sizer/report.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
 KIT_FIGURES := build/tables/manifest.json build/passives/passives.json build/junctions/junctions.json
 
 build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml $(KIT_FIGURES) | $(PYTHON)

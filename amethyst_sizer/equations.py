@@ -154,7 +154,11 @@ class LoopEnd:
 
 @dataclass(frozen=True)
 class Window:
-    """A nominal Cf with the least and greatest corner it gives over the loop ends"""
+    """A nominal Cf with the least and greatest corner it gives over the loop ends
+
+    Each margin is a fraction of its own edge: least/low - 1 at the low edge and
+    1 - greatest/high at the high edge.
+    """
     cf: float
     least: float
     greatest: float
@@ -167,7 +171,7 @@ class Window:
 
     @property
     def margin_high(self):
-        return self.high / self.greatest - 1
+        return 1 - self.greatest / self.high
 
     @property
     def margin(self):
@@ -191,14 +195,15 @@ def check_window(low, high):
 
 
 def centre(low, high, ends, gbw_scale):
-    """Centred window of checked inputs, or None where no Cf lifts least·greatest to low·high"""
-    target = math.log(low * high)
+    """Centred window of checked inputs, or None where no Cf lifts least/low + greatest/high to 2"""
 
     def error(cf):
         window = window_of(cf, low, high, ends, gbw_scale)
-        return math.log(window.least * window.greatest) - target
+        return window.least / low + window.greatest / high - 2
 
-    largest = max(feedback_capacitor(end.rf, math.sqrt(low * high)) / end.cf_scale for end in ends)
+    # every corner sits at or below the harmonic mean of the edges here, so the sum is at most 2
+    harmonic = 2 / (1 / low + 1 / high)
+    largest = max(feedback_capacitor(end.rf, harmonic) / end.cf_scale for end in ends)
     smallest = largest * 1e-9
     if error(smallest) <= 0:
         return None
@@ -207,10 +212,10 @@ def centre(low, high, ends, gbw_scale):
 
 
 def centred_capacitor(low, high, ends, gbw_scale=1.0):
-    """Nominal Cf whose least and greatest corner over the ends sit geometrically centred in the window
+    """Nominal Cf whose least and greatest corner over the ends have equal margins to the window's edges
 
-    The product of the least and greatest corner falls with Cf, so one Cf gives
-    least·greatest = low·high, and the two edges then have equal margins.
+    The margins least/low - 1 and 1 - greatest/high are equal where
+    least/low + greatest/high = 2. That sum falls as Cf rises, so one Cf gives it.
     """
     low, high = check_window(low, high)
     if not ends:
@@ -225,7 +230,8 @@ def least_gbw_scale(low, high, margin, ends):
     """Least factor on every end's GBW for which the centred Cf keeps the margin at both edges
 
     Returns the factor and the centred window. The margin grows with GBW towards the
-    spread of Rf·Cf alone, so a margin beyond that spread fails.
+    margin m that the spread s of Rf·Cf alone leaves, (1 - m)/(1 + m) = s·low/high,
+    so a margin beyond that fails.
     """
     low, high = check_window(low, high)
     margin = non_negative("margin", margin)

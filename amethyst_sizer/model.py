@@ -520,7 +520,10 @@ def common_mode(small, cut):
     if cut != "m3":
         net.source(O1, None, J1, None, small.gm3)
         net.transcapacitance(O1, J1, small.cdg3 - small.cgd3)
-    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
+    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb3)
+
+    # the pair's well is its common source, so M1's drain junction moves with the source in common mode
+    net.branch(O1, S, c=small.cdb1)
     net.branch(J1, None, c=small.cgg3 - small.cgd3)
     net.branch(O1, J1, g=1 / small.rcm1, c=small.ccm1 + small.cgd3)
     net.source(OUT, None, O1, None, small.gm5)

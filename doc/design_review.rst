@@ -51,7 +51,7 @@ Findings
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.
      - CCM1 and CCM2 (cap_cmim) bypass the CM resistors. Cc is the smallest value that keeps pm_dm at 60° or more everywhere.
      - pm_cm at ff, -40 °C and 3.6 V at every trim code, a two-pole loop with a zero in tests/cases, and the cc_halved fault.
-     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. The present sizing predicts 60.04° for pm_dm and 62.45° for pm_cm at ff, -40 °C and 3.6 V. The loop bench and the cc_halved fault are not built yet.
+     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. The present sizing predicts 60.04° for pm_dm and 62.99° for pm_cm at ff, -40 °C and 3.6 V. Both CM return ratios are checked against hand values at 1 kHz, and at tt, 3.3 V and 27 °C the three margins agree with Tian probes in ngspice within 3° (pm_cm1 70.9° against 73.4°). The loop bench and the cc_halved fault are not built yet.
    * - R7
      - medium
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.

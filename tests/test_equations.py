@@ -1,6 +1,7 @@
 """Design equation tests"""
 
 import math
+import re
 import subprocess
 
 import pytest
@@ -163,19 +164,25 @@ MIDDLE = LoopEnd(rf=2500, rs=250, gbw=300e6)
 
 
 def test_centred_capacitor_gives_equal_margins_at_both_edges():
-    # least·greatest = 5.6 MHz · 11 MHz, so least/5.6 MHz = 11 MHz/greatest
+    # least/5.6 MHz - 1 = 1 - greatest/11 MHz, so least/5.6 MHz + greatest/11 MHz = 2
     window = eq.centred_capacitor(5.6e6, 11e6, [SLOW, FAST])
-    print(f"Cf {window.cf * 1e12:.3f} pF, corners {window.least / 1e6:.3f} to {window.greatest / 1e6:.3f} MHz")
-    assert window.least * window.greatest == pytest.approx(5.6e6 * 11e6, rel=1e-9)
+    print(f"Cf {window.cf * 1e12:.3f} pF, corners {window.least / 1e6:.3f} to {window.greatest / 1e6:.3f} MHz, "
+          f"margins {window.margin_low:.4%} and {window.margin_high:.4%}")
+    assert window.least / 5.6e6 + window.greatest / 11e6 == pytest.approx(2, rel=1e-9)
     assert window.margin_low == pytest.approx(window.margin_high, rel=1e-6)
+    assert window.margin_high == pytest.approx(1 - window.greatest / 11e6, rel=1e-12)
     assert window.least == pytest.approx(SLOW.corner(window.cf), rel=1e-12)
     assert window.greatest == pytest.approx(FAST.corner(window.cf), rel=1e-12)
 
 
 def test_centred_capacitor_of_one_ideal_end_is_the_ideal_one():
-    # one end with a huge GBW centres 1/(2π · 2500 · Cf) at sqrt(5.6 · 11) = 7.849 MHz, Cf = 8.11 pF
+    # one end with a huge GBW centres 1/(2π · 2500 · Cf) at f = 2/(1/5.6 MHz + 1/11 MHz) = 7.4217 MHz,
+    # Cf = 1/(2π · 2500 · 7.4217 MHz) = 8.578 pF, and both margins are 7.4217/5.6 - 1 = 1 - 7.4217/11 = 32.53 %
     window = eq.centred_capacitor(5.6e6, 11e6, [LoopEnd(2500, 250, 1e15)])
-    assert window.cf == pytest.approx(8.110e-12, rel=1e-3)
+    assert window.cf == pytest.approx(8.578e-12, rel=1e-4)
+    assert window.least == pytest.approx(7.4217e6, rel=1e-4)
+    assert window.margin_low == pytest.approx(0.3253, rel=1e-3)
+    assert window.margin_high == pytest.approx(0.3253, rel=1e-3)
 
 
 @pytest.mark.parametrize("ends", [[SLOW, MIDDLE, FAST], [FAST, MIDDLE, SLOW], [MIDDLE, FAST, SLOW]])
@@ -188,13 +195,16 @@ def test_window_picks_least_and_greatest_in_any_order(ends):
 
 
 def test_window_margins_in_both_orders():
-    # least 5.88 MHz over 5.6 MHz gives 5 %, 11 MHz over greatest 10.0 MHz gives 10 %
+    # 5.88/5.6 - 1 = 5 % at the low edge and 1 - 10/11 = 9.09 % at the high edge
     window = eq.Window(cf=1e-12, least=5.88e6, greatest=10e6, low=5.6e6, high=11e6)
     assert window.margin_low == pytest.approx(0.05, rel=1e-9)
-    assert window.margin_high == pytest.approx(0.10, rel=1e-9)
+    assert window.margin_high == pytest.approx(0.090909, rel=1e-5)
     assert window.margin == pytest.approx(0.05, rel=1e-9)
-    window = eq.Window(cf=1e-12, least=6.16e6, greatest=10.4762e6, low=5.6e6, high=11e6)
+
+    # 6.16/5.6 - 1 = 10 % at the low edge and 1 - 10.45/11 = 5 % at the high edge
+    window = eq.Window(cf=1e-12, least=6.16e6, greatest=10.45e6, low=5.6e6, high=11e6)
     assert window.margin == pytest.approx(0.05, rel=1e-4)
+    assert window.margin_high == pytest.approx(0.05, rel=1e-9)
     assert window.margin_low == pytest.approx(0.10, rel=1e-9)
 
 
@@ -207,9 +217,15 @@ def test_least_gbw_keeps_the_margin_and_a_little_less_does_not():
 
 
 def test_margin_beyond_the_rc_spread_fails():
-    # Rf·Cf alone spreads by 1.1²/0.9² = 1.49 here, which leaves at most sqrt(1.964/1.494) - 1 = 14.7 %
+    # Rf·Cf alone spreads by s = (2750 · 1.1)/(2250 · 0.9) = 1.4938 here, and (1 - m)/(1 + m) = s · 5.6/11 = 0.76049
+    # leaves at most m = 0.23951/1.76049 = 13.60 %
     with pytest.raises(EquationError, match="spread of Rf·Cf"):
         eq.least_gbw_scale(5.6e6, 11e6, 0.15, [SLOW, FAST])
+    with pytest.raises(EquationError, match="spread of Rf·Cf"):
+        eq.least_gbw_scale(5.6e6, 11e6, 0.1365, [SLOW, FAST])
+    scale, window = eq.least_gbw_scale(5.6e6, 11e6, 0.1355, [SLOW, FAST])
+    print(f"13.55 % margin needs a GBW scale of {scale:.1f}")
+    assert window.margin >= 0.1355
 
 
 @pytest.mark.parametrize("low, high", [(11e6, 5.6e6), (5.6e6, 5.6e6)])
@@ -431,6 +447,8 @@ CALLS = {
     "gbw_for_input_impedance": (eq.gbw_for_input_impedance, (2500, 5.6e-12, 5.6e6, 100)),
     "mixer_noise": (eq.mixer_noise, (250, 27)),
     "filter_noise": (eq.filter_noise, (1000, 250, 2500, 27)),
+    "filter_voltage_noise": (eq.filter_voltage_noise, (1000, 250, 2500, 27)),
+    "system_noise": (eq.system_noise, (1000, 250, 2500, 27)),
     "rnoise_budget": (eq.rnoise_budget, (23.2e-12, 250, 2500, 125)),
     "per_node_psd": (eq.per_node_psd, (1e-24,)),
     "differential_psd": (eq.differential_psd, (1e-24,)),
@@ -442,10 +460,41 @@ CALLS = {
     "tail_budget": (eq.tail_budget, (3.5e-3, 0.05e-3, 8, 0.05, 0.6)),
 }
 
+# input names as the errors give them, in argument order
+NAMES = {
+    "feedback_resistor": ("|cd|", "Rm,eff"),
+    "conversion_gain": ("Rf", "Rm,eff"),
+    "corner_frequency": ("Rf", "Cf"),
+    "feedback_capacitor": ("Rf", "f3db"),
+    "closed_loop_corner_estimate": ("Rf", "Cf", "Rs", "GBW"),
+    "closed_loop_corner": ("Rf", "Cf", "Rs", "GBW"),
+    "capacitor_for_corner": ("Rf", "Rs", "GBW", "f3db"),
+    "gbw_for_corner": ("Rf", "Cf", "Rs", "f3db"),
+    "input_resistance": ("Rf", "A0"),
+    "gain_for_input_resistance": ("Rf", "Rin"),
+    "input_impedance": ("Rf", "Cf", "frequency", "GBW"),
+    "gbw_for_input_impedance": ("Rf", "Cf", "frequency", "|Zin|"),
+    "mixer_noise": ("Rs", "temperature"),
+    "filter_noise": ("Rnoise", "Rs", "R", "temperature"),
+    "filter_voltage_noise": ("Rnoise", "Rs", "R", "temperature"),
+    "system_noise": ("Rnoise", "Rs", "R", "temperature"),
+    "rnoise_budget": ("noise limit", "Rs", "R", "temperature"),
+    "per_node_psd": ("differential PSD",),
+    "differential_psd": ("per-node PSD",),
+    "dc_gain": ("stage gain", "stage gain"),
+    "stage_gain": ("gm", "output conductance"),
+    "gm_for_stage_gain": ("stage gain", "output conductance"),
+    "second_stage_gain": ("A0", "A1"),
+    "supply_current": ("Iref", "Itail", "k", "lambda", "delta V"),
+    "tail_budget": ("Idd limit", "Iref", "k", "lambda", "delta V"),
+}
+
 # inputs that may be zero: Rnoise, Iref, λ and ΔV; the temperature is in °C and may be zero or negative
-ZERO_ALLOWED = {("filter_noise", 0), ("supply_current", 0), ("supply_current", 3), ("supply_current", 4),
-                ("tail_budget", 1), ("tail_budget", 3), ("tail_budget", 4)}
-TEMPERATURE = {("mixer_noise", 1), ("filter_noise", 3), ("rnoise_budget", 3)}
+ZERO_ALLOWED = {("filter_noise", 0), ("filter_voltage_noise", 0), ("system_noise", 0), ("supply_current", 0),
+                ("supply_current", 3), ("supply_current", 4), ("tail_budget", 1), ("tail_budget", 3),
+                ("tail_budget", 4)}
+TEMPERATURE = {("mixer_noise", 1), ("filter_noise", 3), ("filter_voltage_noise", 3), ("system_noise", 3),
+               ("rnoise_budget", 3)}
 
 BAD = [(name, index, value)
        for name, (function, arguments) in CALLS.items()
@@ -455,12 +504,23 @@ BAD = [(name, index, value)
        and not ((name, index) in TEMPERATURE and value in (-1.0, 0.0))]
 
 
+def complaint(value):
+    """What the error says of a bad value, after the input's name"""
+    if value is None:
+        return "is missing"
+    if isinstance(value, str):
+        return f"must be a number, not {value!r}"
+    if not math.isfinite(value):
+        return f"must be finite, not {value:g}"
+    return f"must (be positive|not be negative), not {value:g}"
+
+
 @pytest.mark.parametrize("name, index, value", BAD)
 def test_bad_input_fails_with_a_clear_error(name, index, value):
     function, arguments = CALLS[name]
     arguments = list(arguments)
     arguments[index] = value
-    with pytest.raises(EquationError, match="missing|number|finite|positive|negative|not above"):
+    with pytest.raises(EquationError, match=f"^{re.escape(NAMES[name][index])} {complaint(value)}$"):
         function(*arguments)
 
 

@@ -152,6 +152,42 @@ def test_fit_that_misses_a_point_fails_the_build(tmp_path, monkeypatch):
     assert not (tmp_path / "junctions.json").exists()
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_fit_tolerance_just_under_the_residual_fails_and_just_over_passes(tmp_path, monkeypatch, library, device):
+    def measure(measured, *args, **kwargs):
+        values = perfect(measured, *args, **kwargs)
+        if measured == device:
+            values[40, 6] *= 1.01
+        return values
+
+    # fits held to 0.1 %
+    assert junctions.TOLERANCE == 1e-3
+
+    # residual of the moved point after the fit
+    rules = junctions.layout_rules(library, device)
+    residual = abs(junctions.fit(junctions.GEOMETRIES, measure(device, "tt", 27, junctions.GEOMETRIES, None),
+                                 rules)[1])
+    print(f"junctions: {device} fit with one point 1 % off leaves a worst residual of {residual:.4%}")
+    assert residual > junctions.TOLERANCE
+
+    # tolerance just under the residual
+    monkeypatch.setattr(junctions, "measure", measure)
+    monkeypatch.setattr(junctions, "TOLERANCE", residual / 1.05)
+    with pytest.raises(JunctionError, match=rf"fit of {device} tt -40 C misses w .* at 2 V by [-+]{residual:.3%}"):
+        junctions.build(tmp_path / "under")
+    assert not (tmp_path / "under" / "junctions.json").exists()
+
+    # tolerance just over the residual
+    monkeypatch.setattr(junctions, "TOLERANCE", residual * 1.05)
+    output = junctions.build(tmp_path / "over")
+    data = json.loads(output.read_text())
+    assert data["worst_residual"] == pytest.approx(residual, rel=1e-9)
+    for corner in junctions.CORNERS:
+        for temperature in junctions.TEMPERATURES:
+            assert abs(data["fits"][device][corner][str(temperature)]["worst_residual"]) == pytest.approx(
+                residual, rel=1e-9)
+
+
 def test_length_that_changes_the_capacitance_fails_the_build(tmp_path, monkeypatch):
     def measure(device, corner, temperature, geometries, folder, reverse_v=None):
         values = perfect(device, corner, temperature, geometries, folder, reverse_v)

@@ -135,6 +135,22 @@ def test_noise_matches_noise_analysis(built, tmp_path, device):
     assert close(point.kf / (width * 1.0), gate, 0.03)
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_kf_is_the_gate_referred_flicker_psd_times_the_gate_area_at_2_um(built, tmp_path, device):
+    point = built.lookup(device, "tt", 27, l=2.0, vds=1.0, gm_id=10)
+    width = tables.FINGER_WIDTH
+
+    # sfl/gm² of the 5 um x 2 um device from the table, then from a noise run
+    table = point.sfl_w * width / (point.gm_w * width) ** 2
+    printed = simulate(tmp_path, device, "tt", 27, 2.0, 1.0, 0.0, point.vgs, [
+        "noise v(sense) vg dec 1 1 10", "setplot noise1", "print inoise_spectrum[0]"])
+    gate = printed["inoise_spectrum[0]"] ** 2
+    print(f"{device}: kf / (W L) {point.kf / (width * 2.0):.4g} V2/Hz against {table:.4g} V2/Hz from the table "
+          f"and {gate:.4g} V2/Hz from ngspice at 1 Hz")
+    assert close(point.kf / (width * 2.0), table, 1e-9)
+    assert close(point.kf / (width * 2.0), gate, 0.03)
+
+
 # Physics of the tables
 
 def test_weak_inversion_gm_id_follows_absolute_temperature(built):
@@ -211,9 +227,15 @@ def test_lookup_off_the_tables_fails(built, arguments, message):
         built.lookup(*arguments, l=1.0, vds=1.0, gm_id=10)
 
 
-@pytest.mark.parametrize("bias", [dict(gm_id=10, vgs=1.0), dict(), dict(gm_id=0), dict(gm_id=float("nan"))])
-def test_lookup_needs_one_positive_bias(built, bias):
-    with pytest.raises(TableError):
+@pytest.mark.parametrize("bias, message", [
+    (dict(gm_id=10, vgs=1.0), "give exactly one of gm_id and vgs"),
+    (dict(), "give exactly one of gm_id and vgs"),
+    (dict(gm_id=0), "gm/ID of 0 /V is not positive"),
+    (dict(gm_id=float("nan")), "gm/ID of nan /V is not positive"),
+    (dict(gm_id=-10), "gm/ID of -10 /V is not positive"),
+])
+def test_lookup_needs_one_positive_bias(built, bias, message):
+    with pytest.raises(TableError, match=f"^{message}$"):
         built.lookup(NMOS, "tt", 27, l=1.0, vds=1.0, **bias)
 
 

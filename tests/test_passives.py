@@ -95,6 +95,41 @@ def test_fit_that_misses_a_point_fails_the_build(tmp_path, monkeypatch):
     assert not (tmp_path / "passives.json").exists()
 
 
+@pytest.mark.parametrize("device", passives.DEVICES)
+def test_fit_tolerance_just_under_the_residual_fails_and_just_over_passes(tmp_path, monkeypatch, device):
+    def measure(measured, corner, temperature, geometries, folder):
+        coefficients = (260.0, 0.012, 70.0) if measured == "rppd" else (1.5e-15, 4e-17)
+        values = [passives.model(measured, coefficients, w, l) for w, l in geometries]
+        if measured == device:
+            values[3] *= 1.01
+        return values
+
+    # fits held to 0.1 %
+    assert passives.TOLERANCE == 1e-3
+
+    # residual of the moved point after the fit
+    geometries = passives.GEOMETRIES[device]
+    residual = abs(passives.fit(device, geometries, measure(device, "typ", 27, geometries, None))[1])
+    print(f"passives: {device} fit with one point 1 % off leaves a worst residual of {residual:.4%}")
+    assert residual > passives.TOLERANCE
+
+    # tolerance just under the residual
+    monkeypatch.setattr(passives, "measure", measure)
+    monkeypatch.setattr(passives, "TOLERANCE", residual / 1.05)
+    with pytest.raises(PassiveError, match=f"the .* fit of {device} typ -40 C misses w .* by [-+]{residual:.3%}"):
+        passives.build(tmp_path / "under")
+    assert not (tmp_path / "under" / "passives.json").exists()
+
+    # tolerance just over the residual
+    monkeypatch.setattr(passives, "TOLERANCE", residual * 1.05)
+    output = passives.build(tmp_path / "over")
+    data = json.loads(output.read_text())
+    for corner in passives.CORNERS:
+        for temperature in passives.TEMPERATURES:
+            assert abs(data[device]["fits"][corner][str(temperature)]["worst_residual"]) == pytest.approx(
+                residual, rel=1e-9)
+
+
 def test_built_fits_hold_every_point_within_the_tolerance(built):
     data = json.loads((built / "passives.json").read_text())
     print(f"passives: {data['runs']} runs in {data['wall_s']} s wall, {data['cpu_s']} s CPU "

@@ -3,18 +3,21 @@
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from amethyst_sizer import equations, model, sizer
+from amethyst_sizer import design_input, equations, model, search, sizer
+from amethyst_sizer.design_input import SizingError, load_design, load_limits
 from amethyst_sizer.equations import KELVIN
+from amethyst_sizer.evaluation import NOISE_BAND, SPOT_FREQUENCY, Evaluation, compute
 from amethyst_sizer.lookup import Tables
 from amethyst_sizer.model import NMOS, PMOS, Conditions, DeviceOp, ModelError, OperatingPoint, Point, Slices
 from amethyst_sizer.passives import Passives
-from amethyst_sizer.sizer import Evaluation, Sizer, SizingError, load_design, load_limits
+from amethyst_sizer.search import Choice, Sizer
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "design" / "aaf.toml"
@@ -54,6 +57,11 @@ def amplifier(**changes):
     return SimpleNamespace(count=1, **{name: np.array([float(value)]) for name, value in values.items()})
 
 
+def fake_ops(count):
+    """Operating points that carry only a grid point and a supply current"""
+    return [SimpleNamespace(point=JUDGED[0], idd=1e-3) for _ in range(count)]
+
+
 # fake grid evaluations
 
 PASSING = {"gain_dc": 60.0, "zin": 50.0, "noise": 18e-12, "pm_dm": 70.0, "pm_cm1": 70.0, "pm_cm2": 70.0,
@@ -67,7 +75,7 @@ def fake_op(point, spare):
     return OperatingPoint(point, devices, {}, 1.65, Conditions(20e-6, 250.0, 1e-12), point.vdd)
 
 
-def evaluation(points=JUDGED, spare=None, **figures):
+def evaluation(points=JUDGED, spare=None, sid1=None, gate=None, **figures):
     """Evaluation without a sizer: every row passes except the figures given"""
     count = len(points)
     result = object.__new__(Evaluation)
@@ -82,8 +90,10 @@ def evaluation(points=JUDGED, spare=None, **figures):
     for suffix in "1357":
         small["gm" + suffix] = np.full(count, 1e-3)
         small["sid" + suffix] = np.full(count, 1e-23)
+    if sid1 is not None:
+        small["sid1"] = np.asarray(sid1, dtype=float)
     result.small = SimpleNamespace(**small)
-    result.circuit = SimpleNamespace(gate={name: 0.0 for name in ("M1", "M3", "M5", "M7")})
+    result.circuit = SimpleNamespace(gate={name: 0.0 for name in ("M1", "M3", "M5", "M7")} | (gate or {}))
     return result
 
 
@@ -168,8 +178,18 @@ def test_gbw_is_gm1_over_cc():
     # gm1/(2π·Cc) = 1 mS/(2π · 1 pF) = 159.2 MHz; gm5 of 100 mS keeps the second pole and the loading
     # of GL = 454 uS out of the way (gm5/(gm5 + GL) = 0.995), and Rz = 1/gm5 cancels the zero
     small = amplifier(cc=1e-12, gm5=0.1, rz=10.0)
-    gbw = sizer.SPOT_FREQUENCY * abs(model.open_loop(small, [sizer.SPOT_FREQUENCY])[0, 0])
+    gbw = SPOT_FREQUENCY * abs(model.open_loop(small, [SPOT_FREQUENCY])[0, 0])
     assert gbw == pytest.approx(1e-3 / (2 * math.pi * 1e-12), rel=0.01)
+
+
+def test_stage_gains_split_the_open_loop_gain():
+    # A1 = 1 mS/30 uS = 33.33 (30.458 dB) and A2 = 5 mS/453.6 uS = 11.02 (20.845 dB), 51.303 dB together
+    figures = compute(amplifier(), fake_ops(1), ("rest",))
+    assert 20 * math.log10(1e-3 / 30e-6) == pytest.approx(30.458, abs=1e-3)
+    assert 20 * math.log10(5e-3 / (90e-6 + 1 / 2750)) == pytest.approx(20.845, abs=1e-3)
+    assert figures["a1"][0] == pytest.approx(30.458, abs=0.01)
+    assert figures["a2"][0] == pytest.approx(20.845, abs=0.01)
+    assert figures["gain_dc"][0] == pytest.approx(51.303, abs=0.01)
 
 
 def test_corner_of_a_near_ideal_ota_follows_the_exact_equation():
@@ -194,9 +214,9 @@ def test_input_impedance_at_the_spot_frequency():
     # A = GBW/(jf) = 198.9/5.6 = -35.5j, |1 + A| = 35.5, |Zin| = 2129/35.5 = 59.9 ohm
     small = amplifier(**NEAR_IDEAL)
     gbw = 1e-3 / (2 * math.pi * 0.8e-12)
-    expected = equations.input_impedance(2500, 7e-12, sizer.SPOT_FREQUENCY, gbw)
+    expected = equations.input_impedance(2500, 7e-12, SPOT_FREQUENCY, gbw)
     assert expected == pytest.approx(59.9, rel=2e-3)
-    assert model.input_impedance(small, sizer.SPOT_FREQUENCY)[0] == pytest.approx(expected, rel=0.01)
+    assert model.input_impedance(small, SPOT_FREQUENCY)[0] == pytest.approx(expected, rel=0.01)
 
 
 # input-referred noise
@@ -209,7 +229,7 @@ QUIET = {"gds1": 1e-9, "gds3": 1e-9, "rcm1": 1e15, "rcm2": 1e15, "gm5": 100.0, "
 def test_noise_of_rf_alone():
     # 4kT/Rf = 4 · 1.380649e-23 · 300 / 2500 = 6.627e-24 A²/Hz, 2.574 pA/rtHz per node
     small = amplifier(**QUIET, gm1=1.0, cf=7e-12)
-    split = model.noise(small, *sizer.NOISE_BAND)
+    split = model.noise(small, *NOISE_BAND)
     expected = equations.filter_noise(0.0, 250, 2500, 300 - KELVIN)
 
     # pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which would pass any noise figure
@@ -225,11 +245,57 @@ def test_noise_of_the_input_pair_white_noise():
     #   = 1.936e-5 + 9.870e-20 · 1.064e13 = 1.936e-5 + 1.050e-6 = 2.041e-5 S²
     # so 4e-18 · 2.041e-5 = 8.164e-23 A²/Hz; leaving out the band average would be 5 % low
     small = amplifier(**QUIET, gm1=5e-3, cf=50e-12, sid1=1e-22)
-    low, high = sizer.NOISE_BAND
+    low, high = NOISE_BAND
     band = (2 * math.pi * 50e-12) ** 2 * (high ** 3 - low ** 3) / (3 * (high - low))
     expected = 1e-22 / 5e-3 ** 2 * ((1 / 250 + 1 / 2500) ** 2 + band)
     assert expected == pytest.approx(8.164e-23, rel=1e-3, abs=0)
     assert model.noise(small, low, high)["M1"][0] == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+# G = 1/Rs + 1/Rf = 1/250 + 1/2500 = 4.4 mS, the admittance that a gate-referred voltage drives at the input node
+FLAT = 1 / 250 + 1 / 2500
+
+
+def test_noise_of_the_first_stage_load_white_and_flicker():
+    # M3's drain noise enters O1 as M1's does, so it refers to the gate as (sid3 + sfl3/f)/gm1²
+    # with Cf negligible, the band average of 1/f over 0.1 to 5.6 MHz is ln(56)/5.5 MHz = 7.3188e-7 /Hz
+    # white: 1e-22/(5 mS)² · G² = 4e-18 · 1.936e-5 = 7.744e-23 A²/Hz
+    # flicker: 1e-16 · 7.3188e-7/(5 mS)² · G² = 2.9275e-18 · 1.936e-5 = 5.668e-23 A²/Hz
+    # in total 1.3412e-22 A²/Hz
+    small = amplifier(**QUIET, gm1=5e-3, cf=1e-18, sid3=1e-22, sfl3=1e-16)
+    low, high = NOISE_BAND
+    flicker = math.log(high / low) / (high - low)
+    expected = (1e-22 + 1e-16 * flicker) / 5e-3 ** 2 * FLAT ** 2
+    assert flicker == pytest.approx(7.3188e-7, rel=1e-4)
+    assert expected == pytest.approx(1.3412e-22, rel=1e-3, abs=0)
+    assert model.noise(small, low, high)["M3"][0] == pytest.approx(expected, rel=5e-3, abs=0)
+
+
+# a first stage of gain gm1/G1 = 1 mS/30 uS = 33.3, a second stage of 0.1 S and compensation
+# capacitors of 1 aF, so every node is flat over the band and the loop gain is near 8000
+SECOND_STAGE = {**QUIET, "gds1": 15e-6, "gds3": 15e-6, "gm1": 1e-3, "gm5": 0.1, "cc": 1e-18, "cf": 1e-18}
+
+
+def test_noise_of_the_second_stage_white():
+    # a drain current at the output is a voltage of i/gm5 in series with the M5 gate, which O1 can only
+    # hold with a gate voltage of G1/gm1 of it; referred to the gate the drain noise of M5 is
+    # sid5 · (G1/(gm1·gm5))² = 1e-20 · (30 uS/(1 mS · 0.1 S))² = 1e-20 · (0.3 ohm)² = 9e-22 V²/Hz
+    # and at the input node 9e-22 · G² = 9e-22 · 1.936e-5 = 1.7424e-26 A²/Hz
+    small = amplifier(**SECOND_STAGE, sid5=1e-20)
+    expected = 1e-20 * (30e-6 / (1e-3 * 0.1)) ** 2 * FLAT ** 2
+    assert expected == pytest.approx(1.7424e-26, rel=1e-4, abs=0)
+    assert model.noise(small, *NOISE_BAND)["M5"][0] == pytest.approx(expected, rel=5e-3, abs=0)
+
+
+def test_noise_of_the_second_stage_load_gate_resistance():
+    # M7's gate resistance gives a drain noise of 4kT·rg·gm7² = 4 · 1.380649e-23 · 300 · 100 · (5 mS)² = 4.1419e-23 A²/Hz
+    # at the output, referred as M5's: 4.1419e-23 · (0.3 ohm)² · G² = 4.1419e-23 · 0.09 · 1.936e-5 = 7.2169e-29 A²/Hz
+    small = amplifier(**SECOND_STAGE, gm7=5e-3, rg7=100.0)
+    drain = 4 * 1.380649e-23 * 300 * 100 * 5e-3 ** 2
+    expected = drain * (30e-6 / (1e-3 * 0.1)) ** 2 * FLAT ** 2
+    assert drain == pytest.approx(4.1419e-23, rel=1e-4, abs=0)
+    assert expected == pytest.approx(7.2169e-29, rel=1e-4, abs=0)
+    assert model.noise(small, *NOISE_BAND)["M7"][0] == pytest.approx(expected, rel=5e-3, abs=0)
 
 
 # supply current
@@ -278,6 +344,91 @@ def test_return_ratio_of_the_differential_loop_with_cc_alone():
     assert ratio == pytest.approx(expected, rel=1e-6)
 
 
+def test_return_ratio_of_the_differential_loop_with_a_transcapacitance():
+    # the charge part of gm1 makes the gate-to-drain transfer gm1 - jω·cm with cm = cdg1 - cgd1
+    # cm = 1.6 pF at 10 MHz gives ω·cm = 2π · 1e7 · 1.6e-12 = 100.5 uS, a tenth of gm1, so
+    # T = (1 - 0.1005j) · (0.052 - 1.317j) = (0.052 - 0.1324) + (-1.317 - 0.0052)j = -0.080 - 1.322j
+    caps = {name: 0.0 for name in ("cgg1", "cgd1", "cgg3", "cgd3", "cgg5", "cgd5", "cgg7", "cgd7", "cf", "ccm1", "ccm2", "cl")}
+    small = amplifier(cc=1e-12, cdg1=1.6e-12, **caps)
+    ratio = model.return_ratio(model.differential(small, gm1=False), [1e7], model.O1, model.IN, small.gm1,
+                               small.cdg1 - small.cgd1)[0, 0]
+    admittance = 1 / (200 + 1 / (2j * math.pi * 1e7 * 1e-12))
+    load = 90e-6 + 1 / 2750
+    without = 1e-3 * 250 / 2750 * (5e-3 - admittance) / (30e-6 * load + admittance * (30e-6 + load + 5e-3))
+    expected = (1e-3 - 2j * math.pi * 1e7 * 1.6e-12) / 1e-3 * without
+    assert expected == pytest.approx(-0.080 - 1.322j, abs=2e-3)
+    assert ratio == pytest.approx(expected, rel=1e-6)
+
+
+# common-mode loops; a gm5 of 1 pS cuts the path from the first stage to the output, so each loop stands alone
+ALONE = {"gm5": 1e-12}
+
+
+def test_return_ratio_of_the_second_stage_cm_loop_at_1_khz():
+    # with the M7 source cut, the output sees gds5 + gds7, Rf in series with Rs, and RCM2 in series with
+    # the half ICM source 2/gds_cm; the sense network hands (2/gds_cm)/(RCM2 + 2/gds_cm) of the output to the M7 gates:
+    # divider = 2 Mohm/(20 kohm + 2 Mohm) = 0.990099
+    # G = 20 + 20 + 1e6/2750 + 1e6/2.02e6 uS = 40 + 363.636 + 0.495 = 404.131 uS
+    # T = gm7 · divider/G = 5 mS · 0.990099/404.131 uS = 12.250
+    small = amplifier(**ALONE)
+    divider = (2 / 1e-6) / (20e3 + 2 / 1e-6)
+    conductance = 20e-6 + 20e-6 + 1 / (2500 + 250) + 1 / (20e3 + 2 / 1e-6)
+    expected = 5e-3 * divider / conductance
+    assert expected == pytest.approx(12.250, rel=1e-4)
+    ratio = model.return_ratio(model.common_mode(small, "m7"), [1e3], model.OUT, model.J2, small.gm7,
+                               small.cdg7 - small.cgd7)[0, 0]
+    print(f"cm2 return ratio at 1 kHz: {ratio:.5f}, by hand {expected:.5f}")
+    assert ratio.real == pytest.approx(expected, rel=1e-5)
+    assert abs(ratio.imag) < 1e-4 * expected
+
+
+def test_return_ratio_of_the_first_stage_cm_loop_at_1_khz():
+    # with the M3 source cut, no current flows in RCM1 at DC, so the M3 gates follow O1. O1 drives the output
+    # through gm5, the output is held by its own CM loop, and Rf and Rs hand β = 250/2750 = 0.090909 of it back
+    # to the input-pair gates, whose CM current reaches O1 only through half the tail, g_t = gds_tail/2 = 10 uS.
+    # output: Y_o = gm7·divider + G = 5 mS · 0.990099 + 404.131 uS = 5.354626 mS, so v(out) = -gm5·v(o1)/Y_o
+    # pair: the current into O1 is -g_t·v(s), v(s) = (gm1·v(in) + gds1·v(o1))/Σ, Σ = gm1 + gds1 + g_t = 1.015 mS
+    # x = gm1·β·gm5/Y_o = 1 mS · 0.090909 · 5 mS/5.354626 mS = 84.889 uS
+    # T = gm3/(gds3 + g_t·(gds1 - x)/Σ) = 1 mS/(5 uS + 10 uS · (5 - 84.889) uS/1.015 mS) = 1 mS/4.21292 uS = 237.37
+    small = amplifier(gds_tail=20e-6)
+    output = 5e-3 * (2 / 1e-6) / (20e3 + 2 / 1e-6) + 20e-6 + 20e-6 + 1 / 2750 + 1 / (20e3 + 2 / 1e-6)
+    returned = 1e-3 * (250 / 2750) * 5e-3 / output
+    expected = 1e-3 / (5e-6 + 10e-6 * (5e-6 - returned) / (1e-3 + 5e-6 + 10e-6))
+    assert output == pytest.approx(5.354626e-3, rel=1e-6)
+    assert returned == pytest.approx(84.889e-6, rel=1e-4)
+    assert expected == pytest.approx(237.37, rel=1e-4)
+    ratio = model.return_ratio(model.common_mode(small, "m3"), [1e3], model.O1, model.J1, small.gm3,
+                               small.cdg3 - small.cgd3)[0, 0]
+    print(f"cm1 return ratio at 1 kHz: {ratio:.4f}, by hand {expected:.4f}")
+    assert ratio.real == pytest.approx(expected, rel=1e-5)
+    assert abs(ratio.imag) < 1e-4 * expected
+
+
+def test_cm_margins_of_single_pole_loops():
+    # a 1 pF load makes the second-stage CM loop a single pole: T0 = 12.250, so |T| = 1 where
+    # f/fp = sqrt(T0² - 1) = 12.209, and the margin is 180 - atan(12.209) = 180 - 85.32 = 94.68 deg
+    # 1 pF from O1 to ground (cgg5 - cgd5) does the same for the first-stage loop:
+    # T0 = 199.90, margin 180 - atan(sqrt(199.90² - 1)) = 180 - 89.71 = 90.29 deg
+    small = amplifier(**ALONE, cl=1e-12, cgg5=1e-12 + 1e-18)
+    figures = compute(small, fake_ops(1), ("cm1", "cm2"))
+    second = 180 - math.degrees(math.atan(math.sqrt(12.250 ** 2 - 1)))
+    first = 180 - math.degrees(math.atan(math.sqrt(199.90 ** 2 - 1)))
+    assert second == pytest.approx(94.68, abs=0.01)
+    assert first == pytest.approx(90.29, abs=0.01)
+    print(f"pm_cm1 {figures['pm_cm1'][0]:.2f} deg, pm_cm2 {figures['pm_cm2'][0]:.2f} deg")
+    assert figures["errors"] == []
+    assert figures["pm_cm2"][0] == pytest.approx(second, abs=0.1)
+    assert figures["pm_cm1"][0] == pytest.approx(first, abs=0.1)
+
+
+def test_cm_margin_is_the_least_of_the_two_loops():
+    # the pm_cm row is judged on the smaller of pm_cm1 and pm_cm2, in either order
+    for first, second in ((55.0, 65.0), (65.0, 55.0)):
+        result = evaluation(pm_cm1=(70.0, first), pm_cm2=(70.0, second))
+        assert result.worst("pm_cm").value == 55.0
+        assert [failure.row for failure in result.failures()] == ["pm_cm"]
+
+
 # gate resistance and fingers
 
 def test_gate_resistance_of_fingers_contacted_at_both_ends():
@@ -287,23 +438,23 @@ def test_gate_resistance_of_fingers_contacted_at_both_ends():
 
 def test_fingers_keep_the_multiple_and_the_grid():
     # 22 um at 5 um fingers in fours: ceil(22/5/4) = 2, so 8 fingers of 2.75 um
-    assert sizer.fingers_for(22.0, 5.0, 4) == (8, pytest.approx(2.75, abs=1e-9))
+    assert search.fingers_for(22.0, 5.0, 4) == (8, pytest.approx(2.75, abs=1e-9))
     # 12 um in fingers of up to 5 um: 3 fingers of 4.00 um
-    assert sizer.fingers_for(12.0, 5.0) == (3, pytest.approx(4.0, abs=1e-9))
+    assert search.fingers_for(12.0, 5.0) == (3, pytest.approx(4.0, abs=1e-9))
 
 
 def test_fingers_under_the_least_width_are_refused():
     with pytest.raises(SizingError, match="under 0.3 um"):
-        sizer.fingers_for(1.0, 5.0, 4)
+        search.fingers_for(1.0, 5.0, 4)
 
 
 # worst point of each row
 
 def test_rows_apply_on_their_own_grid():
-    assert sizer.applies(LIMITS, "idd", Point("tt", 3.6, 27, 3, 3))
-    assert not sizer.applies(LIMITS, "idd", Point("tt", 3.3, 27, 3, 3))
-    assert not sizer.applies(LIMITS, "idd", Point("tt", 3.6, 27, 0, 3))
-    assert not sizer.applies(LIMITS, "gain_dc", Point("tt", 3.0, 27, 0, 0))
+    assert design_input.applies(LIMITS, "idd", Point("tt", 3.6, 27, 3, 3))
+    assert not design_input.applies(LIMITS, "idd", Point("tt", 3.3, 27, 3, 3))
+    assert not design_input.applies(LIMITS, "idd", Point("tt", 3.6, 27, 0, 3))
+    assert not design_input.applies(LIMITS, "gain_dc", Point("tt", 3.0, 27, 0, 0))
 
 
 @pytest.mark.parametrize("values", [(18e-12, 21e-12), (21e-12, 18e-12)])
@@ -410,6 +561,86 @@ def test_window_margin_skips_points_off_the_row_grid():
     result = evaluation(points=JUDGED + (OFF_GRID,), f3db=(8e6, 8e6, 5e6))
     assert result.worst("f3db").value == pytest.approx(8.0)
     assert result.failures() == []
+
+
+# design rules
+
+# two points at the slow end of the window (ss, 125 C, tail code 0) and one far from it
+SLOW_POINTS = (Point("ss", 3.0, 125, 0, 0), Point("ss", 3.6, 125, 0, 3))
+FAST_POINT = Point("ff", 3.6, -40, 3, 3)
+
+
+@pytest.mark.parametrize("gbw, index", [((199e6, 201e6), 0), ((201e6, 199e6), 1)])
+def test_slow_gbw_under_its_floor_fails(gbw, index):
+    # the fast point's 150 MHz lies outside the slow set and must not be judged
+    result = evaluation(points=SLOW_POINTS + (FAST_POINT,), gbw=(*gbw, 150e6))
+    failures = result.failures()
+    assert [failure.row for failure in failures] == ["gbw"]
+    assert failures[0].where == SLOW_POINTS[index].label()
+    assert "199 MHz" in failures[0].best
+
+
+def test_slow_gbw_over_its_floor_passes():
+    result = evaluation(points=SLOW_POINTS + (FAST_POINT,), gbw=(201e6, 202e6, 150e6))
+    assert result.slow_gbw().value == pytest.approx(201.0)
+    assert result.failures() == []
+
+
+def test_gate_noise_share_by_hand():
+    # 4kT·rg·gm²/sid = 4 · 1.380649e-23 · 300 · 10 · (1 mS)²/1e-23 = 1.657e-2
+    share, _ = evaluation(gate={"M1": 10.0}).gate_noise()["M1"]
+    assert 4 * 1.380649e-23 * 300 * 10 * 1e-6 / 1e-23 == pytest.approx(0.016568, rel=1e-4)
+    assert share == pytest.approx(0.016568, rel=1e-4)
+
+
+def sid_for_share(share, rg=10.0):
+    """White drain noise of M1 (gm 1 mS, 300 K) at which its gate resistance gives this share"""
+    return 4 * 1.380649e-23 * 300 * rg * 1e-3 ** 2 / share
+
+
+@pytest.mark.parametrize("shares, index", [((0.049, 0.051), 1), ((0.051, 0.049), 0)])
+def test_gate_noise_share_over_its_limit_fails(shares, index):
+    result = evaluation(gate={"M1": 10.0}, sid1=[sid_for_share(share) for share in shares])
+    share, label = result.gate_noise()["M1"]
+    assert share == pytest.approx(0.051, rel=1e-9)
+    assert label == JUDGED[index].label()
+    failures = result.failures()
+    assert [failure.row for failure in failures] == ["gate_resistance"]
+    assert failures[0].where == JUDGED[index].label()
+    assert "M1" in failures[0].best and "5.1 %" in failures[0].best
+
+
+def test_gate_noise_share_under_its_limit_passes():
+    result = evaluation(gate={"M1": 10.0}, sid1=[sid_for_share(0.049), sid_for_share(0.048)])
+    assert result.gate_noise()["M1"][0] == pytest.approx(0.049, rel=1e-9)
+    assert result.failures() == []
+
+
+# gate resistance read from the kit's model files
+
+KIT_CASE = ROOT / "tests" / "cases" / "gate_kit"
+
+
+def test_kit_gate_resistance_of_the_installed_kit():
+    # the kit's PSP cards give rshg of 20 and 40 ohm/sq, and every branch of both subcircuits ngcon = 2
+    assert model.kit_gate_resistance() == {NMOS: (20.0, 2), PMOS: (40.0, 2)}
+
+
+def test_kit_gate_resistance_of_a_made_up_kit(monkeypatch):
+    # the case kit gives each device its own sheet resistance and contact count
+    monkeypatch.setenv("PDK_ROOT", str(KIT_CASE / "good"))
+    assert model.kit_gate_resistance() == {NMOS: (12.5, 1), PMOS: (33.0, 2)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("mixed", "cannot read rshg and ngcon of sg13_hv_nmos"),
+    ("missing", "cannot read the kit's sg13_hv models"),
+])
+def test_kit_gate_resistance_of_a_garbled_kit(monkeypatch, case, message):
+    # mixed: two branches of the NMOS subcircuit disagree on ngcon; missing: no parameter file
+    monkeypatch.setenv("PDK_ROOT", str(KIT_CASE / case))
+    with pytest.raises(ModelError, match=message):
+        model.kit_gate_resistance()
 
 
 # bad input
@@ -534,7 +765,13 @@ def test_main_with_an_idd_limit_it_cannot_meet(tmp_path, capsys):
     assert sizer.main(arguments(DESIGN_FILE, output, limits)) == 1
     printed = capsys.readouterr().err
     rows = re.findall(r"^sizer: row (\w+) fails at ", printed, re.M)
-    assert rows and set(rows) <= set(sizer.ROWS), printed
+    assert rows and set(rows) <= set(design_input.ROWS), printed
+
+    # 0.5 mA less the 10 % margin leaves 0.45 mA, which the least tail already passes
+    line = re.search(r"^sizer: row idd fails at ff/bcs, 3.6 V, .*: ([0-9.]+) mA .* over the 0.450 mA .* 0.5 mA limit$",
+                     printed, re.M)
+    assert line, printed
+    assert float(line.group(1)) > 0.45
     assert not (output / "aaf.json").exists()
 
 
@@ -544,7 +781,7 @@ def test_tail_current_follows_the_mirror_ratio(tables, passives):
     # MT carries its fingers over the reference's four fingers times 20 uA, within a few percent of
     # channel-length modulation; M3 takes half of it, M7 gets I5 - ICM/2, and idd adds them up
     run = Sizer(DESIGN, LIMITS, tables, passives, log=lambda message: None)
-    choice = sizer.Choice(55, 8, 0.35e-12, 0.1e-12, 0.1e-12, 7.5e-12)
+    choice = Choice(55, 8, 0.35e-12, 0.1e-12, 0.1e-12, 7.5e-12)
     circuit = run.circuit(choice, run.passive_set(choice, 5e-3))
     op = model.operating_point(circuit, run.slices, DESIGN.nominal)
     ratio = (55 + DESIGN.nominal.trim_tail * circuit.tail.unit.fingers) / circuit.reference.fingers
@@ -592,17 +829,47 @@ def test_sizing_holds_every_passive_as_kit_geometry(built):
 
 
 def test_sizing_meets_every_row_with_its_margin(built):
+    # every limit and margin is read here from the two files, apart from the sizer's own parsing
+    with open(LIMITS_FILE, "rb") as handle:
+        limit = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    with open(DESIGN_FILE, "rb") as handle:
+        kept = tomllib.load(handle)["margins"]
     worst = built["predicted"]["worst"]
-    assert set(worst) == {*sizer.ROWS, "trim_range"}
-    assert worst["noise"]["margin"] >= DESIGN.margins["noise_fraction"]
-    assert worst["f3db"]["margin"] >= DESIGN.margins["f3db_edge_fraction"]
-    assert worst["pm_dm"]["worst"] >= DESIGN.margins["phase_deg"]
-    assert worst["pm_cm"]["worst"] >= DESIGN.margins["phase_deg"]
+    assert set(worst) == {*design_input.ROWS, "trim_range"}
+
+    # rows with a floor: the margin is the excess in the row's unit
+    for row, extra in (("gain_dc", kept["gain_db"]), ("pm_dm", kept["phase_deg"] - limit["pm_dm"]["min"]),
+                       ("pm_cm", kept["phase_deg"] - limit["pm_cm"]["min"])):
+        print(f"{row}: {worst[row]['worst']:.3f} against {limit[row]['min'] + extra:.3f}")
+        assert worst[row]["worst"] >= limit[row]["min"] + extra, row
+        assert worst[row]["margin"] == pytest.approx(worst[row]["worst"] - limit[row]["min"], abs=1e-9), row
+
+    # rows with a ceiling: the margin is the share of the limit left over
+    for row, share in (("zin", kept["zin_fraction"]), ("noise", kept["noise_fraction"]), ("idd", kept["idd_fraction"])):
+        print(f"{row}: {worst[row]['worst']:.4f} against {limit[row]['max'] * (1 - share):.4f}")
+        assert worst[row]["worst"] <= limit[row]["max"] * (1 - share), row
+        assert worst[row]["margin"] == pytest.approx(1 - worst[row]["worst"] / limit[row]["max"], abs=1e-9), row
+
+    # the window: the worst corner is the one nearer its edge, by the fraction of that edge
+    f3db = worst["f3db"]
+    edge = min(f3db["worst"] / limit["f3db"]["min"] - 1, 1 - f3db["worst"] / limit["f3db"]["max"])
+    assert edge >= kept["f3db_edge_fraction"]
+    assert f3db["margin"] == pytest.approx(edge, abs=1e-9)
+
+
+def test_nominal_supply_current_is_the_sum_of_its_branches(built):
+    # reference, tail with the legs that code 1 switches in, and both second-stage branches, which carry ICM
+    devices, nominal = built["devices"], built["predicted"]["nominal"]
+    tail = sum(devices[name]["id_ua"] for name in ("MT", "MT_LEG0", "MT_LEG1"))
+    total = built["conditions"]["iref_ua"] + tail + devices["M5"]["id_ua"] + devices["M6"]["id_ua"]
+    print(f"idd: {nominal['idd_ma']:.4f} mA, branches {total / 1e3:.4f} mA")
+    assert nominal["idd_ma"] == pytest.approx(total / 1e3, rel=1e-4)
+    assert devices["M1"]["id_ua"] + devices["M2"]["id_ua"] == pytest.approx(tail, rel=1e-3)
 
 
 def test_report_names_every_row(built):
     text = SIZING.with_name("aaf.md").read_text()
-    for row in (*sizer.ROWS, *LIMITS["other"]):
+    for row in (*design_input.ROWS, *LIMITS["other"]):
         assert re.search(rf"^\| {row}( \(stretch\))? \|", text, re.M), row
 
 

@@ -117,7 +117,7 @@ The worst ID, gm and sid errors of this run lie at L of 0.64 µm, between the L 
 
 Eq. 4.6 of the dissertation reads 2/(\|cd\|·Rm,eff) when it is flattened into one line, which gives 0.04 S. The dissertation's form and its 2.5 kΩ result are the ones coded.
 
-The closed-loop corner is coded twice. `closed_loop_corner_estimate` is the first-order formula of design review R5. `closed_loop_corner` solves the second-order response of an OTA of A0·ωp/(s + ωp), or of an integrator when A0 is not given, and gives the -3 dB point below the closed-loop DC gain. The 4.51 and 5.78 MHz that design review R5 expects from the closed bench for single-pole OTAs of 120 and 270 MHz are the exact corners, while the first-order formula gives 4.41 and 5.69 MHz, about 2 % lower. The window functions therefore use the exact corner. A `LoopEnd` describes one grid point by its Rf, Rs, GBW, Cf scale factor (for example 1.1 at wcs) and, optionally, A0. `centred_capacitor` returns the nominal Cf for which the least and greatest corner over the given ends sit geometrically centred in the window, so that both edges have the same margin. `least_gbw_scale` returns the least common factor on the ends' GBW for which that centred Cf still keeps a given margin.
+The closed-loop corner is coded twice. `closed_loop_corner_estimate` is the first-order formula of design review R5. `closed_loop_corner` solves the second-order response of an OTA of A0·ωp/(s + ωp), or of an integrator when A0 is not given, and gives the -3 dB point below the closed-loop DC gain. The 4.51 and 5.78 MHz that design review R5 expects from the closed bench for single-pole OTAs of 120 and 270 MHz are the exact corners, while the first-order formula gives 4.41 and 5.69 MHz, about 2 % lower. The window functions therefore use the exact corner. A `LoopEnd` describes one grid point by its Rf, Rs, GBW, Cf scale factor (for example 1.1 at wcs) and, optionally, A0. `centred_capacitor` returns the nominal Cf for which the least and greatest corner over the given ends have the same margin to both edges of the window. `least_gbw_scale` returns the least common factor on the ends' GBW for which that centred Cf still keeps a given margin.
 
 `filter_noise` is the current noise referred to each virtual-ground node, which is what the noise row limits. A noise run that drives one floating current source between the two inputs gives the differential figure, whose PSD is half the per-node PSD, because the two nodes' noise currents are independent and the floating source drives both halves.
 
@@ -140,6 +140,8 @@ The grid holds 180 points: tt, ss, ff, sf and fs (res and cap at wcs for ss and 
 
 At each point the operating point is solved from the reference down. MR carries 20 µA, MT and MCM mirror it at their own VSD, M3 takes half the tail current as a diode through RCM1, M5 sits at VGS3 with VDS at the output common mode, and M7 carries I5 - ICM/2. The output common mode vdd - VSG7 - ICM·RCM2/2 is solved by bracketing, and the input common mode equals it. Every device, the input pair included, has VSB of 0.
 
+The input pair's well is its common source, so the drain junction of M1 sits between O1 and that source. It loads O1 in the differential half circuit, where the source is at AC ground, and couples O1 to the moving source in the common-mode half circuit.
+
 The small-signal model is the differential half circuit and the common-mode half circuit of the whole filter, with every table capacitance, the transcapacitance of each amplifying device, the drain junctions, Cc and Rz, both CM networks, Rf and Cf to the opposite input, the 250 Ω mixer branch and the 1 pF load. It predicts:
 
 | Figure | How |
@@ -160,11 +162,23 @@ The sizer follows design review R4 to R7:
 2. M5 takes the fewest fingers for which the loops and the -3 dB window keep their margins. For each M5, CCM1 and CCM2 are the smallest values of a ladder that keep their CM loop at 60° or more, Cc is the smallest value that keeps pm_dm at 60° or more everywhere, and Cf centres the least and greatest corner in the window with equal margins.
 3. The whole grid is then judged: every row with its margin, GBW of at least 200 MHz at ss, wcs, 125 °C and tail code 0, VDS at least 50 mV above VDSAT for every device, and gate-resistance noise under 5 % of the channel noise. Fingers are at most 5 µm wide, on the 10 nm grid and never under 0.3 µm, and the input pair's finger count is a multiple of 4 for its ABBA layout.
 
-When no choice meets every row, the sizer prints each failing row with the point where it fails and the best figure reached, exits with 1 and writes nothing. A sizing from an earlier run is deleted first, so a stale one never stays behind.
+When no choice meets every row, the sizer prints each failing row with the point where it fails and the best figure reached, exits with 1 and writes nothing. A tail search that the supply current stops before the noise row is met names both rows, noise with its best figure and idd with the current it reached. A sizing from an earlier run is deleted first, so a stale one never stays behind.
+
+Each margin is taken against the limit itself. A row with a floor keeps its excess in the row's unit (worst - min). A row with a ceiling keeps the share of the limit that is left (1 - worst/max). The f3db window keeps least/low - 1 at its low edge and 1 - greatest/high at its high edge, and the centred Cf makes the two equal, where least/low + greatest/high = 2. `equations.Window` uses the same definition.
+
+The code is split by job:
+
+| File | Job |
+|---|---|
+| `amethyst_sizer/design_input.py` | reads and checks the design and limits files, and builds the grid |
+| `amethyst_sizer/search.py` | sizes the devices and chooses the tail, the second stage and the capacitors |
+| `amethyst_sizer/evaluation.py` | predicts every figure at every grid point and judges each row and design rule |
+| `amethyst_sizer/report.py` | writes `aaf.json` and `aaf.md` |
+| `amethyst_sizer/sizer.py` | the command that `make sizing` runs |
 
 ### Predicted figures
 
-`make sizing` on this machine (8 cores) took 36.1 s wall and 64.0 s CPU, and predicted these worst figures over the grid:
+`make sizing` on this machine (8 cores) took 28.4 s wall and 51.8 s CPU, and predicted these worst figures over the grid:
 
 | Row | Limit | Predicted worst | Where | Margin kept |
 |---|---|---|---|---|
@@ -172,7 +186,7 @@ When no choice meets every row, the sizer prints each failing row with the point
 | zin | ≤ 100 Ω | 38.0 Ω | ss/wcs, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
 | noise | ≤ 23.2 pA/√Hz | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, tail 0, ICM 0 | 10 % |
 | pm_dm | ≥ 50° | 60.04° | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 60° |
-| pm_cm | ≥ 50° | 62.45° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 0 | 60° |
+| pm_cm | ≥ 50° | 62.99° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 0 | 60° |
 | f3db | 5.6 to 11 MHz | 6.16 to 9.90 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 4 % at each edge |
 | idd | ≤ 3.5 mA | 2.58 mA | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 10 % |
 | trim_range (stretch) | ≥ 100 mV | 105 mV | ff/bcs, 3.0 V, -40 °C | not required |
@@ -192,9 +206,13 @@ The sizing it wrote has an input pair of 84 fingers of 4.82 µm / 0.5 µm per de
 | noise per node | 16.24 pA/√Hz | 16.33 pA/√Hz |
 | gain_dc | 53.83 dB | 53.81 dB |
 | GBW | 493.2 MHz | 496.0 MHz |
+| pm_dm, Tian probes at the input-pair gates | 70.1° | 71.1° at 205 MHz |
+| pm_cm1, Tian probe at the M3/M4 gates | 70.9° | 73.4° at 33.3 MHz |
+| pm_cm2, Tian probe at the M7/M8 gates | 73.5° | 75.8° at 22.3 MHz |
 | margin read through series gate probes | 79.7° | 82.3° |
+| VDS - VDSAT of M7 | 922 mV | 922 mV |
 
-A loop bench with series probes at the gates reads a larger margin than the return ratio of gm1 (70.1° at this point), because the input-pair gate capacitance loads the probe. The sizer keeps its 60° on the return ratio, which is the smaller of the two, and its probe margin is 2.6° below the simulated one.
+The three margins are read with Tian's double-injection probe at the cuts of the loop bench: each input-pair gate is cut on its own and the two probes are driven in antiphase, and each CM loop is cut at the shared gate net of its loads. The probe gives the return ratio T = (Tv·Ti - 1)/(Tv + Ti + 2) from a voltage run and a current run, with every other AC source at zero. The test first proves the probe on an ideal two-stage loop whose margin of 49.76° at 12 MHz is known by hand, where it reads 49.79°. Each of the three margins must agree with the sizer within 3° either way. A voltage-only series probe at the gates reads a larger margin, because the input-pair gate capacitance loads it, and it is kept as a second comparison within 4°.
 
 The start-up, psrr, offset and area rows are not predicted, because the model has no large-signal or mismatch figures. The trim_range stretch row is predicted from the output common mode at all 16 pairs of codes on that row's supplies and temperatures, and it does not gate the sizing. Wiring capacitance is not in the model, so the extracted filter will load its nodes somewhat more than predicted.
 
@@ -237,6 +255,10 @@ Each violation is printed with its place in µm, and the last line is `guard_rin
 
 The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) removes the ptap ring around the input pair in a copy of the project. The sign-off run's faults check builds that copy and requires this check to fail it with `n-well not inside a closed ptap ring`.
 
+## Tests
+
+`make test` runs pytest on the built tables, passives, junctions and sizing. Beside the tests of each step, `tests/test_planted_faults.py` checks that the tests can catch the faults they are written for. Each patch in `tests/faults/suite/` plants one fault, begins with a line that says it is a deliberate test bug and names the tests that must fail in `Caught by:` lines. The test copies the Python sources into a temporary folder, applies the patch, re-sizes the filter where a `Build:` line asks for it, and requires every named test to fail there. A build that fails counts as no catch.
+
 ## Sign-off, pending list and release
 
 `signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter and the resistor pair are listed with no layout yet, so the sign-off run notes them as not checked.
@@ -257,5 +279,5 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 | `generator/` | schematic writers |
 | `checks/` | the project's own layout rule checks |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
+| `tests/` | pytest, with `cases/` for the project's own inputs, `faults/` for planted faults and `faults/suite/` for the faults that the tests themselves must catch |
 | `doc/` | the design review table and the gm/ID charts |
