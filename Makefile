@@ -5,8 +5,8 @@ PYTHON := .venv/bin/python
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds
-NETLISTS := build/netlist/input_pair.spice
+LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
+NETLISTS := build/netlist/input_pair.spice build/netlist/rpair.spice
 
 .PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check signoff test clean
 
@@ -33,9 +33,15 @@ build/gds/guard_ring.gds: layout/guard_ring.py layout/kit.py
 build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.py generator/input_pair.py design/input_pair.toml build/sizing/aaf.json
 	$(KLAYOUT) -zz -r $< -rd design=design/input_pair.toml -rd gds=$@
 
+build/gds/rpair.gds: layout/rpair.py layout/guard_ring.py layout/kit.py generator/rpair.py build/sizing/rpair.json
+	$(KLAYOUT) -zz -r $< -rd sizing=build/sizing/rpair.json -rd gds=$@
+
 # schematics
 build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) $< design/input_pair.toml $@
+
+build/netlist/rpair.spice: generator/rpair.py build/sizing/rpair.json | $(PYTHON)
+	$(PYTHON) $< build/sizing/rpair.json $@
 
 # gm/ID tables, one ngspice run a worker on every core
 tables: build/tables/manifest.json
@@ -55,14 +61,17 @@ junctions: build/junctions/junctions.json
 build/junctions/junctions.json: amethyst_sizer/junctions.py amethyst_sizer/tables.py | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.junctions build/junctions
 
-# worst-case sizing of the filter, one worker a core
-sizing: build/sizing/aaf.json
+# worst-case sizing of the filter, one worker a core, and the resistor pair from a Monte Carlo of the kit's mismatch
+sizing: build/sizing/aaf.json build/sizing/rpair.json
 
-SIZER := amethyst_sizer/sizer.py amethyst_sizer/design_input.py amethyst_sizer/search.py amethyst_sizer/evaluation.py amethyst_sizer/report.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
+SIZER := amethyst_sizer/sizer.py amethyst_sizer/measure.py amethyst_sizer/design_input.py amethyst_sizer/search.py amethyst_sizer/evaluation.py amethyst_sizer/report.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
 KIT_FIGURES := build/tables/manifest.json build/passives/passives.json build/junctions/junctions.json
 
 build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml $(KIT_FIGURES) | $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.sizer design/aaf.toml --output build/sizing
+
+build/sizing/rpair.json: amethyst_sizer/pair.py amethyst_sizer/measure.py amethyst_sizer/passives.py amethyst_sizer/tables.py design/rpair.toml signoff/rpair.limits.toml build/passives/passives.json | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.pair design/rpair.toml --passives build/passives --output build/sizing
 
 plots: build/tables/manifest.json
 	$(PYTHON) -m amethyst_sizer.plots build/tables build/plots
@@ -71,8 +80,9 @@ accuracy: build/tables/manifest.json
 	$(PYTHON) -m amethyst_sizer.accuracy build/tables build/accuracy
 
 # project rule checks
-check: build/gds/input_pair.gds | $(PYTHON)
+check: build/gds/input_pair.gds build/gds/rpair.gds | $(PYTHON)
 	$(PYTHON) checks/guard_ring.py build/gds/input_pair.gds
+	$(PYTHON) checks/guard_ring.py build/gds/rpair.gds
 
 # sign-off; a failed run still lets the second one report
 signoff: build

@@ -4,6 +4,7 @@ import json
 import math
 import numbers
 import os
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -80,3 +81,10 @@ def whole(name, value, error):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
         raise error(f"{name} must be a positive whole number, not {value!r}")
     return int(value)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the runs it has waited for"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,17 +10,12 @@ from amethyst_sizer.design_input import SizingError, load_design, load_limits
 from amethyst_sizer.equations import EquationError
 from amethyst_sizer.junctions import JunctionError, Junctions
 from amethyst_sizer.lookup import Tables
+from amethyst_sizer.measure import cpu_seconds
 from amethyst_sizer.model import ModelError
 from amethyst_sizer.passives import PassiveError, Passives
 from amethyst_sizer.report import write_outputs
 from amethyst_sizer.search import Infeasible, Sizer
 from amethyst_sizer.tables import TableError
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ import klayout.db as db
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
@@ -17,6 +18,7 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+POLYRES = (128, 0)
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
 
@@ -43,6 +45,13 @@ class Device:
         self.well = well
         self.terminals = terminals
         self.place = place(gate.bbox().center(), dbu)
+
+
+class Resistor:
+    def __init__(self, kind, body, dbu):
+        self.kind = kind
+        self.body = body
+        self.place = place(body.bbox().center(), dbu)
 
 
 def well_of(nwell, polygon):
@@ -82,7 +91,7 @@ def extract(layout, top):
     def shapes(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
-    activ, gatpoly, psd, nwell = (shapes(layer) for layer in (ACTIV, GATPOLY, PSD, NWELL))
+    activ, gatpoly, psd, nwell, nsd, polyres = (shapes(layer) for layer in (ACTIV, GATPOLY, PSD, NWELL, NSD, POLYRES))
     nwell.merge()
 
     # Derive gates, diffusions and taps
@@ -97,6 +106,9 @@ def extract(layout, top):
         "gatpoly": gatpoly,
         "nwell": nwell,
         "substrate": db.Region(top.bbox().enlarged(1, 1)) - nwell,
+        "polyres": polyres,
+        "nsd": nsd,
+        "psd": psd,
     }
     for name, layer in (("cont", CONT), ("metal1", METAL1), ("via1", VIA1), ("metal2", METAL2),
                         ("via2", VIA2), ("metal3", METAL3)):
@@ -153,6 +165,21 @@ def devices_of(l2n, layers, dbu):
     return devices
 
 
+def resistors_of(layers, dbu):
+    """Poly resistor bodies, named by their implant as the kit's PCells draw them"""
+    resistors = []
+    for body in layers["polyres"].each_merged():
+        region = db.Region(body)
+        if not region.interacting(layers["nsd"]).is_empty():
+            kind = "rhigh"
+        elif not region.interacting(layers["psd"]).is_empty():
+            kind = "rppd"
+        else:
+            kind = "rsil"
+        resistors.append(Resistor(kind, body, dbu))
+    return resistors
+
+
 def rings_of(l2n, taps, nwell, dbu):
     """Closed tap rings with the nets they are tied to"""
     rings = []
@@ -176,12 +203,13 @@ def check(path, top_name, ptap_net, ntap_net):
     print(f"guard_ring: extracting {top.name}")
     l2n, layers = extract(layout, top)
     devices = devices_of(l2n, layers, dbu)
-    if not devices:
-        raise Undecided(f"no MOS devices in {top.name}")
+    resistors = resistors_of(layers, dbu)
+    if not devices and not resistors:
+        raise Undecided(f"no MOS devices or resistors in {top.name}")
     ptap_rings = rings_of(l2n, layers["ptap"], layers["nwell"], dbu)
     ntap_rings = rings_of(l2n, layers["ntap"], layers["nwell"], dbu)
     count = {kind: sum(device.kind == kind for device in devices) for kind in ("nmos", "pmos")}
-    print(f"guard_ring: {count['nmos']} nmos, {count['pmos']} pmos, "
+    print(f"guard_ring: {count['nmos']} nmos, {count['pmos']} pmos, {len(resistors)} resistors, "
           f"{len(ptap_rings)} ptap rings, {len(ntap_rings)} ntap rings")
 
     violations = []
@@ -196,6 +224,11 @@ def check(path, top_name, ptap_net, ntap_net):
             violations.append(f"pmos at {device.place}: not inside a closed ntap ring")
         if not any(ring.encloses(device.well) for ring in ptap_rings):
             violations.append(f"pmos at {device.place}: n-well not inside a closed ptap ring")
+
+    # Check the resistors
+    for resistor in resistors:
+        if not any(ring.encloses(resistor.body) for ring in ptap_rings):
+            violations.append(f"{resistor.kind} at {resistor.place}: not inside a closed ptap ring")
 
     # Check the ring ties
     for ring in ptap_rings:
@@ -219,7 +252,8 @@ def check(path, top_name, ptap_net, ntap_net):
     if violations:
         print(f"guard_ring: FAIL, {len(violations)} violation{'s' * (len(violations) != 1)}")
         return 1
-    print(f"guard_ring: PASS, {len(devices)} devices, {len(ptap_rings) + len(ntap_rings)} rings")
+    total, rings = len(devices) + len(resistors), len(ptap_rings) + len(ntap_rings)
+    print(f"guard_ring: PASS, {total} device{'s' * (total != 1)}, {rings} ring{'s' * (rings != 1)}")
     return 0
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, the guard-ring rule check ``checks/guard_ring.py`` with its tests, the gm/ID tables with their lookup, the design equations and the worst-case sizer. Most tests therefore belong to steps that are not built yet, and the status column names the step.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began. The table gives each finding raised there, the fix adopted for it and the test or run that covers it, with its present status. No limit, corner or grid point of the specification was eased by any fix. The project now holds the repository skeleton and CI, the input_pair cell carried through the drc, lvs and pex steps of ``signoff run``, the guard-ring rule check ``checks/guard_ring.py`` with its tests, the gm/ID tables with their lookup, the design equations, the worst-case sizer and the matched resistor pair, signed off. Most tests therefore belong to steps that are not built yet, and the status column names the step.
 
 Findings
 --------
@@ -63,7 +63,7 @@ Findings
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.
      - The pair is sized for σ ≤ 0.12 %. The sizer prints the predicted yield and the probability that 200 samples pass, and rejects a size whose probability is under 0.99.
      - A sizer test that rejects the 250 µm² pair, and the match_yield row.
-     - Not built yet (sizer, matched resistor pair).
+     - The pair sizer measures the kit's mismatch coefficients, sizes each resistor for a pair σ of 0.12 % or less and refuses a size whose pass probability is under 0.99. A test refuses the 250 µm² pair (σ 0.152 % and probability 0.62 with the review's coefficient). The present pair has 335 µm² per resistor, a predicted σ of 0.1189 % and a probability of 0.99997. In ``signoff run signoff/rpair.toml`` all 200 samples lie within 0.3 % on the extracted pair, with a σ of 0.1124 %.
    * - R9
      - medium
      - The first grids needed about 1070 bench runs, or 110 to 150 minutes on 2 cores against the 60-minute limit.

@@ -1,6 +1,7 @@
 """Guard-ring check tests"""
 
 import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ import guard_ring_cases  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "guard_ring.py"
 INPUT_PAIR = ROOT / "build" / "gds" / "input_pair.gds"
+RPAIR = ROOT / "build" / "gds" / "rpair.gds"
 
 
 def run(path, *options, prelude=None):
@@ -57,9 +59,23 @@ def test_picked_top_cell_passes(tmp_path):
     assert_passes(run(guard_ring_cases.write("two_tops", tmp_path), "--top", "TOP"))
 
 
+def test_pair_case_passes(tmp_path):
+    result = run(guard_ring_cases.write("pair", tmp_path))
+    assert_passes(result)
+    assert result.lines[-1] == "guard_ring: PASS, 4 devices, 1 ring"
+
+
 def test_input_pair_passes():
     assert INPUT_PAIR.is_file(), f"{INPUT_PAIR.relative_to(ROOT)} is missing, build it with make layout"
     assert_passes(run(INPUT_PAIR))
+
+
+def test_rpair_passes():
+    assert RPAIR.is_file(), f"{RPAIR.relative_to(ROOT)} is missing, build it with make layout"
+    result = run(RPAIR)
+    assert_passes(result)
+    assert re.search(r"^guard_ring: 0 nmos, 0 pmos, [1-9]\d* resistors, 1 ptap rings, 0 ntap rings$",
+                     result.stdout, re.M)
 
 
 # Failing layouts
@@ -73,6 +89,7 @@ NMOS_RING = "ptap ring at (18.500, -1.500)"
 NO_NTAP = ": not inside a closed ntap ring"
 NO_PTAP = ": not inside a closed ptap ring"
 OPEN_WELL = ": n-well not inside a closed ptap ring"
+STRIPS = [f"rppd at ({x:.3f}, 4.000)" for x in (0.5, 2.5, 4.5, 6.5)]
 
 FAILING = [
     ("ptap_gap_nmos", [], [NMOS + NO_PTAP]),
@@ -107,6 +124,15 @@ FAILING = [
     ("good_vdd", ["--ntap-net", "avdd"], [
         NTAP_RING + ": tied to vdd, not to avdd or the source of its devices",
     ]),
+    ("pair_gap", [], [strip + NO_PTAP for strip in STRIPS]),
+    ("pair_ring_bias", [], ["ptap ring at (-2.000, -2.500): tied to bias, not to vss"]),
+    ("pair", ["--ptap-net", "gnd"], ["ptap ring at (-2.000, -2.500): tied to vss, not to gnd"]),
+    ("pair_outside", [], ["rppd at (20.500, 4.000)" + NO_PTAP]),
+    ("pair_outside_kinds", [], [
+        "rppd at (20.500, 4.000)" + NO_PTAP,
+        "rhigh at (23.500, 4.000)" + NO_PTAP,
+        "rsil at (26.500, 4.000)" + NO_PTAP,
+    ]),
 ]
 
 
@@ -120,10 +146,11 @@ def test_faulty_case_fails(tmp_path, name, options, expected):
     assert result.lines[-1] == f"guard_ring: FAIL, {len(expected)} violation{plural}"
 
 
-def test_gap_is_one_grid_step(tmp_path):
-    print("comparing Activ of the good and the gapped ring")
+@pytest.mark.parametrize("good, gapped", [("good", "ptap_gap_nmos"), ("pair", "pair_gap")])
+def test_gap_is_one_grid_step(tmp_path, good, gapped):
+    print(f"comparing Activ of {good} and {gapped}")
     layouts = [db.Layout(), db.Layout()]
-    for layout, name in zip(layouts, ("good", "ptap_gap_nmos")):
+    for layout, name in zip(layouts, (good, gapped)):
         layout.read(str(guard_ring_cases.write(name, tmp_path)))
 
     # Keep the layouts alive, as a region drawn from one still reads its shapes

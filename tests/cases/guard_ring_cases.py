@@ -8,15 +8,20 @@ import klayout.db as db
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
+RES = (24, 0)
+SALBLOCK = (28, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 
 GRID = 0.005
 TAP_WIDTH = 0.5
@@ -64,6 +69,20 @@ CASES = {
     "bare_gate": dict(bare_gate=True),
     "two_tops": dict(second_top=True),
 }
+
+PAIR = dict(ring_net="vss", gap=False, outside=())
+
+PAIR_CASES = {
+    "pair": {},
+    "pair_gap": dict(gap=True),
+    "pair_ring_bias": dict(ring_net="bias"),
+    "pair_outside": dict(outside=("rppd",)),
+    "pair_outside_kinds": dict(outside=("rppd", "rhigh", "rsil")),
+}
+
+STRIP_W = 1.0
+STRIP_L = 8.0
+STRIP_PITCH = 2.0
 
 
 class Drawing:
@@ -236,13 +255,66 @@ def draw(path, **options):
     return Path(path)
 
 
+def strip(drawing, x, kind="rppd"):
+    """Straight poly resistor strip with its heads, as the kit's PCells draw one"""
+    cell, right = drawing.top, x + STRIP_W
+    drawing.box(cell, POLYRES, x, 0, right, STRIP_L)
+    drawing.box(cell, EXTBLOCK, x - 0.2, -0.61, right + 0.2, STRIP_L + 0.61)
+    for bottom, top in ((-0.43, 0), (STRIP_L, STRIP_L + 0.43)):
+        middle = (bottom + top) / 2
+        drawing.box(cell, GATPOLY, x, bottom, right, top)
+        drawing.box(cell, CONT, x + 0.07, middle - CONT_SIZE / 2, right - 0.07, middle + CONT_SIZE / 2)
+        drawing.box(cell, METAL1, x + 0.02, middle - 0.15, right - 0.02, middle + 0.15)
+
+    # add the implants of the kind
+    if kind in ("rppd", "rhigh"):
+        drawing.box(cell, PSD, x - 0.18, -0.61, right + 0.18, STRIP_L + 0.61)
+        drawing.box(cell, SALBLOCK, x - 0.2, 0, right + 0.2, STRIP_L)
+    if kind == "rhigh":
+        drawing.box(cell, NSD, x - 0.18, -0.61, right + 0.18, STRIP_L + 0.61)
+    if kind == "rsil":
+        drawing.box(cell, RES, x, 0, right, STRIP_L)
+
+
+def draw_pair(path, **options):
+    """Draw a resistor pair case: D A B D in a ptap ring"""
+    options = {**PAIR, **options}
+    drawing = Drawing()
+
+    # Place the strips and label the pair's ends
+    for index in range(4):
+        strip(drawing, index * STRIP_PITCH)
+    for text, x, y in (("a1", 2.5, -0.215), ("a2", 2.5, STRIP_L + 0.215), ("b1", 4.5, -0.215),
+                       ("b2", 4.5, STRIP_L + 0.215)):
+        drawing.label(text, x, y)
+
+    # Tie the dummies' heads to the ring
+    for x1, x2 in ((-1.75, 0.98), (6.02, 8.75)):
+        for y in (-0.215, STRIP_L + 0.215):
+            drawing.box(drawing.top, METAL1, x1, y - 0.15, x2, y + 0.15)
+
+    # Ring the row
+    ring = ring_cell(drawing, "pair_ptap_ring", 11, 13, "ptap", options["gap"])
+    drawing.place(ring, -2.0, -2.5)
+    drawing.label(options["ring_net"], 3.5, -2.25)
+
+    # Add strips outside the ring
+    for index, kind in enumerate(options["outside"]):
+        strip(drawing, 20 + index * 3, kind)
+
+    drawing.layout.write(str(path))
+    return Path(path)
+
+
 def write(name, folder):
     """Draw the named case into folder and return its path"""
+    if name in PAIR_CASES:
+        return draw_pair(Path(folder) / f"{name}.gds", **PAIR_CASES[name])
     return draw(Path(folder) / f"{name}.gds", **CASES[name])
 
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
     folder.mkdir(parents=True, exist_ok=True)
-    for name in CASES:
+    for name in [*CASES, *PAIR_CASES]:
         print(f"writing {write(name, folder)}")

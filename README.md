@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter, builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter and the resistor pair, builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
 
 ## What you need
 
@@ -233,15 +233,68 @@ The n-well of the pair is closed by an ntap ring tied to the common source, so t
 
 The schematic `build/netlist/input_pair.spice` is written by `generator/input_pair.py` from the same design file. It gives the pair's bulk as the common source, so a well tied elsewhere fails LVS.
 
+## Matched resistor pair
+
+The matched pair (cell `rpair`) holds two 250 Ω rppd resistors, A and B, that must match within 0.3 % in at least 95 % of 200 fixed-seed mismatch samples (row match_yield of `signoff/rpair.limits.toml`). Each resistor is made of equal rppd strips in parallel, and the strips of both resistors are interdigitated in one row, so A and B share one centroid.
+
+| Port | Description |
+|---|---|
+| a1, a2 | the two ends of resistor A |
+| b1, b2 | the two ends of resistor B |
+| vss | ptap guard ring and the rppd body terminal |
+
+### Sizing
+
+`make sizing` also runs `amethyst_sizer/pair.py` on `design/rpair.toml` and writes `build/sizing/rpair.json` and the report `build/sizing/rpair.md`. The sizer measures the mismatch of the kit's own model (`cornerRES.lib res_typ_mismatch`). One ngspice run on one thread holds 2000 pairs of one-strip resistors of each of two sizes, with a fixed seed (`.option seed`). A second run of the same deck with the plain `res_typ` library must show no spread. The σ of the relative difference is fitted to the mismatch terms of the r3_cmc model:
+
+σ² = s²·(A² + B²·(1/w + 1/l))/(N·w·l)
+
+Here w and l are the strip width and length in µm, N is the strip count of one resistor and s is the share of a strip's resistance outside its contact heads, which do not vary. The Pelgrom coefficient of Section 4.3 of the reference dissertation (2 %·µm) is context only.
+
+The sizer then takes the least area whose predicted pair σ is 0.12 % or less. It gives the share of pairs within 0.3 % for a normal difference of that σ, and the binomial probability that at least 190 of 200 samples lie inside. A size whose probability is under 0.99 is refused (design review R8), and the sizer then exits with 1 and writes nothing. Because the edge term falls with width, the least area always comes with the fewest and widest strips, two per resistor.
+
+In `make sizing` on this machine (8 cores, 4.4 s wall and 7.7 s CPU) the sizer gave:
+
+| Figure | Value |
+|---|---|
+| A | 2.140 %·µm |
+| B | 1.361 %·µm^1.5 |
+| σ of 1 µm × 4 µm strips, 2000 pairs | 1.229 % |
+| σ of 8 µm × 32 µm strips, 2000 pairs | 0.137 % |
+| strips of each resistor | 2 of 9.4 µm × 17.83 µm in parallel, 500.0 Ω each |
+| resistor | 249.99 Ω, 335.2 µm² |
+| predicted pair σ | 0.1189 % |
+| predicted share within 0.3 % | 98.84 % |
+| probability that 190 of 200 samples pass | 0.99997 |
+
+A pair of 250 µm² per resistor is refused. With the review's coefficient it has a σ of 0.152 % and a pass probability of 0.62, and with the measured coefficients 0.138 % and 0.96.
+
+### Layout and schematic
+
+`layout/rpair.py` draws the cell from the kit's rppd PCell with the strips of `build/sizing/rpair.json` in the order D A B B A D, where D is a dummy strip whose two ends are both tied to vss, so that LVS drops it. A closed ptap ring at vss surrounds the row. The ends of the A strips and of the B strips are joined by Metal buses above and below the row. Because the ABBA row puts A's strips at the ends, equal bus lengths would leave A about 0.13 % low in the extracted netlist. The ports of A are therefore moved out along their buses by 1/N of the strip pitch, which gives both resistors the same bus resistance, and the extracted pair then differs by 0.004 % without mismatch. `generator/rpair.py` writes the schematic `build/netlist/rpair.spice` from the same sizing, with each resistor as one rppd of N strips in parallel (m = N) and no dummies.
+
+In `signoff run signoff/rpair.toml` on this machine, DRC, LVS and extraction with wire resistance pass, and the cell is 1999.2 µm² (`rpair.area_um2`).
+
+### Bench and result
+
+`benches/match.sp` is a plain ngspice deck that runs alone as well as under `signoff`. It drives both resistors from {vdd} into 0 V sources and prints `mismatch_pct`, which is 200·(IB - IA)/(IA + IB), the difference of the two resistances over their mean in percent, and `within`, which is 1 when its magnitude is 0.3 % or less. A resistor that carries no current stops the deck with an error, so an open pair can never read as matched. The locked row match_yield takes the mean of `within` over 200 samples at the typical corner on the extracted netlist. `signoff/rpair.toml` adds a stretch row, match_sigma, that prints the σ of `mismatch_pct` over the same samples, so that the sizer's σ can be compared with a second simulation. `tests/test_match_bench.py` runs that comparison through `signoff sim` and requires agreement within 20 %.
+
+| Figure | Sizer | `signoff run signoff/rpair.toml`, 200 samples on the extracted pair |
+|---|---|---|
+| pair σ | 0.1189 % | 0.1124 % |
+| share within 0.3 % | 98.84 % | 100 % (200 of 200) |
+
+The run ends in `SIGNOFF PASS`.
+
 ## Guard-ring rule
 
-The kit's DRC deck does not require guard rings, so the project checks them itself:
+The kit's DRC deck does not require guard rings, so the project checks them itself. `make check` runs the check on the input pair and on the resistor pair:
 
 ```
 .venv/bin/python checks/guard_ring.py build/gds/input_pair.gds [--top CELL] [--ptap-net vss] [--ntap-net vdd]
 ```
 
-Every NMOS must lie inside a closed ptap ring tied to vss. Every PMOS must lie inside a closed ntap ring in its own n-well, and that n-well must lie inside a closed ptap ring tied to vss. An ntap ring is tied to vdd, or to a net wired to a source or drain of every PMOS that it encloses, which is how the input pair's well is tied to its common source. A ring is closed when its tap diffusion has a hole, so a gap of one grid step opens it. Nets are named by the text labels on Metal1 to Metal3 (layers 8/25, 10/25 and 30/25).
+Every NMOS and every poly resistor body must lie inside a closed ptap ring tied to vss. Every PMOS must lie inside a closed ntap ring in its own n-well, and that n-well must lie inside a closed ptap ring tied to vss. An ntap ring is tied to vdd, or to a net wired to a source or drain of every PMOS that it encloses, which is how the input pair's well is tied to its common source. A ring is closed when its tap diffusion has a hole, so a gap of one grid step opens it. Nets are named by the text labels on Metal1 to Metal3 (layers 8/25, 10/25 and 30/25).
 
 Each violation is printed with its place in µm, and the last line is `guard_ring: PASS`, `guard_ring: FAIL` (exit 1) or `guard_ring: ERROR` (exit 2) for a layout that cannot be judged, such as a missing or garbled GDS.
 
@@ -250,6 +303,7 @@ Each violation is printed with its place in µm, and the last line is `guard_rin
 | `nmos at (x, y): not inside a closed ptap ring` | the NMOS has no closed substrate ring |
 | `pmos at (x, y): not inside a closed ntap ring` | the PMOS has no closed ring in its own well |
 | `pmos at (x, y): n-well not inside a closed ptap ring` | the well of the PMOS has no closed substrate ring |
+| `rppd at (x, y): not inside a closed ptap ring` | the resistor body has no closed substrate ring (rhigh and rsil are named alike) |
 | `ptap ring at (x, y): tied to NET, not to vss` | the substrate ring is on the wrong net |
 | `ntap ring at (x, y): tied to NET, not to vdd or the source of its devices` | the well ring is on the wrong net |
 
@@ -261,7 +315,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## Sign-off, pending list and release
 
-`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter and the resistor pair are listed with no layout yet, so the sign-off run notes them as not checked.
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so the sign-off run notes it as not checked. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
 
 `signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
 
@@ -275,6 +329,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 |---|---|
 | `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, and the sizer |
 | `design/` | design files of the cells |
+| `benches/` | ngspice testbenches that the sign-off runs |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers |
 | `checks/` | the project's own layout rule checks |
