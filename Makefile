@@ -6,11 +6,12 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
-NETLISTS := build/netlist/input_pair.spice build/netlist/rpair.spice
+NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice
+HDL21_PYTHON := .venv-hdl21/bin/python
 
-.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check signoff test clean
+.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op signoff test clean
 
-all: tables sizing build check signoff
+all: tables sizing build check op signoff
 
 # Python packages of pyproject.toml
 venv: $(PYTHON)
@@ -36,7 +37,19 @@ build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.p
 build/gds/rpair.gds: layout/rpair.py layout/guard_ring.py layout/kit.py generator/rpair.py build/sizing/rpair.json
 	$(KLAYOUT) -zz -r $< -rd sizing=build/sizing/rpair.json -rd gds=$@
 
-# schematics
+# schematics; Hdl21 and ihp-hdl21 get a venv of their own, and where they cannot be installed the venv is
+# removed and the plain writer gives the same netlist
+$(HDL21_PYTHON):
+	python3 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0 \
+		|| { rm -rf .venv-hdl21; echo "netlist: Hdl21 cannot be installed, so generator/aaf_plain.py writes the filter" >&2; }
+
+build/netlist/aaf.spice: generator/aaf.py generator/aaf_plain.py build/sizing/aaf.json | $(PYTHON) $(HDL21_PYTHON)
+	if [ -x $(HDL21_PYTHON) ]; then \
+		$(HDL21_PYTHON) generator/aaf.py build/sizing/aaf.json $@; \
+	else \
+		$(PYTHON) generator/aaf_plain.py build/sizing/aaf.json $@; \
+	fi
+
 build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) $< design/input_pair.toml $@
 
@@ -78,6 +91,11 @@ plots: build/tables/manifest.json
 
 accuracy: build/tables/manifest.json
 	$(PYTHON) -m amethyst_sizer.accuracy build/tables build/accuracy
+
+# operating point of the filter schematic over the corners, one ngspice run a worker on every core; phony,
+# because the bench writes its report even when it fails
+op: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
+	$(PYTHON) benches/op.py build/netlist/aaf.spice build/sizing/aaf.json build/op
 
 # project rule checks
 check: build/gds/input_pair.gds build/gds/rpair.gds | $(PYTHON)

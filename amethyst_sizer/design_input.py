@@ -4,14 +4,14 @@ import math
 import tomllib
 from dataclasses import dataclass
 
-from amethyst_sizer.model import NMOS, PMOS, Point
+from amethyst_sizer.model import Point
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40, 27, 125)
 CODES = (0, 3)
 ROWS = ("gain_dc", "zin", "noise", "pm_dm", "pm_cm", "f3db", "idd")
-DEVICE_NAMES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM", "MS")
+DEVICE_NAMES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM", "MS", "MSW")
 
 
 class SizingError(ValueError):
@@ -106,11 +106,11 @@ def load_design(path):
         if name == "MCM":
             parsed[name] = {"code0": entry(spec, "code0_ua", at) * 1e-6, "step": entry(spec, "step_ua", at) * 1e-6}
         if name == "MS":
-            kind = entry(spec, "type", at, str)
-            if kind not in (NMOS, PMOS):
-                raise SizingError(f"{at} gives type {kind!r}; the devices are {NMOS} and {PMOS}")
-            parsed[name] = {"type": kind, "w": entry(spec, "w_um", at), "l": entry(spec, "l_um", at),
-                            "fingers": entry(spec, "fingers", at, int)}
+            parsed[name] = {"bias_fingers": entry(spec, "bias_fingers", at, int),
+                            **{key[:-3]: entry(spec, key, at) for key in ("sense_w_um", "sense_l_um", "pull_w_um", "pull_l_um")}}
+        if name == "MSW":
+            parsed[name] = {key[:-3]: entry(spec, key, at) for key in
+                            ("pass_w_um", "pass_l_um", "inverter_n_w_um", "inverter_p_w_um", "inverter_l_um")}
 
     passives = data.get("passives", {})
     at = f"{where} [passives]"

@@ -235,6 +235,7 @@ class Circuit:
     conditions: Conditions
     gate: dict = field(default_factory=dict)
     junctions: object = None
+    startup: Device = None
 
 
 # operating point
@@ -344,8 +345,13 @@ def operating_point(circuit, slices, point):
         "MCM": device_op(s_icm, icm, vsg7, vsg_ref),
     }
 
+    # the start-up leg of the reference mirror, whose sense device holds its drain near vss once the filter runs
+    if circuit.startup is not None:
+        ops["MS_BIAS"] = device_op(s_ref, circuit.startup, vdd, vsg_ref)
+
     # drain junctions, reverse biased by VDS since every bulk sits at its source
-    sized = {"MR": reference, "MT": tail, "M1": circuit.m1, "M3": circuit.m3, "M5": circuit.m5, "M7": circuit.m7, "MCM": icm}
+    sized = {"MR": reference, "MT": tail, "M1": circuit.m1, "M3": circuit.m3, "M5": circuit.m5, "M7": circuit.m7, "MCM": icm,
+             "MS_BIAS": circuit.startup}
     for name, op in ops.items():
         device = sized[name]
         op.values["cdb"] = 0.0 if circuit.junctions is None else circuit.junctions.drain_capacitance(
@@ -372,8 +378,9 @@ class OperatingPoint:
 
     @property
     def idd(self):
-        """Supply current: reference, tail, and both second-stage branches, which carry ICM too"""
-        return self.conditions.iref + self.i_tail + 2 * self.devices["M5"].ids
+        """Supply current: reference, tail, both second-stage branches, which carry ICM too, and the start-up leg"""
+        startup = self.devices["MS_BIAS"].ids if "MS_BIAS" in self.devices else 0.0
+        return self.conditions.iref + self.i_tail + 2 * self.devices["M5"].ids + startup
 
     def headroom(self):
         """VDS minus VDSAT of every device"""

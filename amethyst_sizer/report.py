@@ -8,7 +8,7 @@ import numpy as np
 
 from amethyst_sizer.design_input import CORNERS, ROWS, SUPPLIES, TEMPERATURES, applies
 from amethyst_sizer.evaluation import NOISE_BAND, SLOW, Evaluation, format_margin
-from amethyst_sizer.model import Device, Point
+from amethyst_sizer.model import NMOS, PMOS, Device, Point
 from amethyst_sizer.passives import Resistor
 from amethyst_sizer.search import snap
 
@@ -77,12 +77,36 @@ def sizing(sizer, choice, evaluation, nominal):
         for bit, weight in ((0, 1), (1, 2)):
             leg = Device(unit.type, unit.l, unit.fingers * weight, unit.finger_width)
             devices[f"{name}_LEG{bit}"] = device_entry(leg, f"{role} trim leg of bit {bit}", split[weight])
-    ms = design.devices["MS"]
-    devices["MS"] = device_entry(Device(ms["type"], ms["l"], ms["fingers"], snap(ms["w"] / ms["fingers"])),
-                                 "start-up path, off once the filter runs", 0.0)
+
+    # start-up path
+    startup, switch = design.devices["MS"], design.devices["MSW"]
+    devices["MS_BIAS"] = device_entry(circuit.startup, "start-up sense node pull-up, a leg of the reference mirror",
+                                      ops["MS_BIAS"].ids)
+    devices["MS_SENSE"] = device_entry(single(NMOS, startup["sense_w"], startup["sense_l"]),
+                                       "start-up sense, gate at cm1, holds the sense node low once the first stage conducts",
+                                       ops["MS_BIAS"].ids)
+    for side in ("P", "N"):
+        devices[f"MS_PULL_{side}"] = device_entry(single(NMOS, startup["pull_w"], startup["pull_l"]),
+                                                  "start-up pull-down of an output, off once the filter runs", 0.0)
+
+    # trim switches, which carry no DC current
+    for name, trim in (("MT", "tail"), ("MCM", "ICM")):
+        for bit in (0, 1):
+            devices[f"{name}_PASS{bit}"] = device_entry(single(PMOS, switch["pass_w"], switch["pass_l"]),
+                                                        f"{trim} leg {bit} gate to ibias when the bit is 1", 0.0)
+            devices[f"{name}_OFF{bit}"] = device_entry(single(PMOS, switch["pass_w"], switch["pass_l"]),
+                                                       f"{trim} leg {bit} gate to vdd when the bit is 0", 0.0)
+            devices[f"{name}_INV{bit}P"] = device_entry(single(PMOS, switch["inverter_p_w"], switch["inverter_l"]),
+                                                        f"{trim} bit {bit} inverter", 0.0)
+            devices[f"{name}_INV{bit}N"] = device_entry(single(NMOS, switch["inverter_n_w"], switch["inverter_l"]),
+                                                        f"{trim} bit {bit} inverter", 0.0)
     passives = {PASSIVE_ROLES[name][0]: passive_entry(item, PASSIVE_ROLES[name][1])
                 for name, item in circuit.passives.geometry.items()}
     return devices, passives
+
+
+def single(kind, width, length):
+    return Device(kind, length, 1, snap(width))
 
 
 def figure_table(figures, index):

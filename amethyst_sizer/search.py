@@ -158,6 +158,7 @@ class Sizer:
         tail = Trim(Device(PMOS, unit.l, choice.tail_fingers, unit.finger_width), Device(PMOS, unit.l, step, unit.finger_width))
         icm = Trim(Device(PMOS, unit.l, self.icm_fingers, unit.finger_width), Device(PMOS, unit.l, self.icm_unit, unit.finger_width))
         m5 = Device(NMOS, design.devices["M5"]["l"], choice.m5_fingers, design.finger_width)
+        startup = Device(PMOS, unit.l, design.devices["MS"]["bias_fingers"], unit.finger_width)
 
         # size M1, M3 and M7 at the nominal point, twice, the second time at the nominal voltages
         i_tail = (choice.tail_fingers + nominal.trim_tail * step) * self.finger_current
@@ -174,7 +175,7 @@ class Sizer:
                                         vgs=vgs3).id_w * m5.w
             m7 = self.sized("M7", PMOS, i5 - i_cm / 2, vds["M7"])
             circuit = Circuit(m1, m3, m5, m7, reference, tail, icm, passives, self.conditions,
-                              self.gate_resistances(m1, m3, m5, m7), self.junctions)
+                              self.gate_resistances(m1, m3, m5, m7), self.junctions, startup)
             op = model.operating_point(circuit, self.slices, nominal)
             vds = {"M1": op.devices["M1"].vds, "M7": op.devices["M7"].vds}
             i_tail, i_cm, i5 = op.i_tail, op.i_cm, op.devices["M5"].ids

@@ -87,11 +87,11 @@ A second review of the architecture read only the architecture and the specifica
    * - S1
      - Start-up is tested only with the reference already flowing. A late reference lets vdd settle with ibias at zero, M7/M8 then pull the outputs to the rail, and the start-up path must break the all-off state at full static vdd.
      - The start-up path must work at static vdd. The start-up bench adds a run in which vdd settles with the reference at zero and the reference then rises to 20 µA, judged by the same settled criterion.
-     - Not built yet, carried in the pending row of the start-up bench.
+     - The start-up path of the schematic senses the first-stage current at cm1 and pulls the outputs down while it is missing, so it acts at static vdd. ``tests/test_startup_path.py`` runs the late-reference case on the schematic, and it settles at all 24 points of S2, where the same netlist without the path fails at all 24. The start-up bench of the signed-off row is not built yet.
    * - S2
      - No run proves start-up at 3.6 V or hot, although the latch was seen at 3.6 V. The locked startup row fixes 3.0 V and -40 °C, and a start-up device carries only about 0.45 of its -40 °C current at 125 °C.
      - The locked row stays. The project adds its own start-up runs at 3.0 and 3.6 V and at -40 and 125 °C, in all three corners and at the extreme trim codes, and CI fails on any miss.
-     - Not built yet, carried in the pending row of the start-up bench.
+     - ``tests/test_startup_path.py`` runs both cases on the schematic at those 24 points in CI, and all 48 settle within 20 mV. The runs on the extracted filter wait for its layout and the start-up bench.
    * - S3
      - Reading PSRR as ohms over volts per volt adds about 48 dB. The source of the f3db row is a current, which gives 2500 V/A (68 dB) at 1 MHz against a voltage gain of 10 V/V (20 dB).
      - The signal gain of the psrr row is the dimensionless voltage gain from a differential voltage source behind 250 Ω per side. A hand-calculated test case of known supply gain checks the bench.

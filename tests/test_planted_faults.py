@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SUITE = ROOT / "tests" / "faults" / "suite"
-SOURCES = ("amethyst_sizer", "tests", "design", "signoff", "pyproject.toml")
+SOURCES = ("amethyst_sizer", "generator", "tests", "design", "signoff", "pyproject.toml")
 KIT_FIGURES = ("tables", "passives", "junctions")
 PATCHES = sorted(SUITE.glob("*.patch"))
 

@@ -779,7 +779,8 @@ def test_main_with_an_idd_limit_it_cannot_meet(tmp_path, capsys):
 
 def test_tail_current_follows_the_mirror_ratio(tables, passives):
     # MT carries its fingers over the reference's four fingers times 20 uA, within a few percent of
-    # channel-length modulation; M3 takes half of it, M7 gets I5 - ICM/2, and idd adds them up
+    # channel-length modulation; M3 takes half of it, M7 gets I5 - ICM/2, the start-up leg one finger's
+    # 5 uA, and idd adds them up
     run = Sizer(DESIGN, LIMITS, tables, passives, log=lambda message: None)
     choice = Choice(55, 8, 0.35e-12, 0.1e-12, 0.1e-12, 7.5e-12)
     circuit = run.circuit(choice, run.passive_set(choice, 5e-3))
@@ -789,7 +790,9 @@ def test_tail_current_follows_the_mirror_ratio(tables, passives):
     assert op.devices["M3"].ids == pytest.approx(op.i_tail / 2, rel=1e-3, abs=0)
     assert op.devices["M1"].ids == pytest.approx(op.i_tail / 2, rel=1e-3, abs=0)
     assert op.devices["M7"].ids == pytest.approx(op.devices["M5"].ids - op.i_cm / 2, rel=1e-3, abs=0)
-    assert op.idd == pytest.approx(20e-6 + op.i_tail + 2 * op.devices["M5"].ids, rel=1e-9, abs=0)
+    assert op.devices["MS_BIAS"].ids == pytest.approx(20e-6 / circuit.reference.fingers, rel=0.05, abs=0)
+    assert op.idd == pytest.approx(20e-6 + op.i_tail + 2 * op.devices["M5"].ids + op.devices["MS_BIAS"].ids,
+                                   rel=1e-9, abs=0)
 
     # the output common mode sits VSG7 and ICM x RCM2/2 below vdd
     rcm2 = circuit.passives("typ", 27)["rcm2"]
@@ -810,7 +813,10 @@ def built():
 
 def test_sizing_holds_every_device_on_the_grid(built):
     names = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MR", "MT", "MT_LEG0", "MT_LEG1",
-             "MCM", "MCM_LEG0", "MCM_LEG1", "MS")
+             "MCM", "MCM_LEG0", "MCM_LEG1", "MS_BIAS", "MS_SENSE", "MS_PULL_P", "MS_PULL_N",
+             *(f"{trim}_{kind}{bit}" for trim in ("MT", "MCM") for bit in (0, 1)
+               for kind in ("PASS", "OFF")),
+             *(f"{trim}_INV{bit}{side}" for trim in ("MT", "MCM") for bit in (0, 1) for side in "PN"))
     assert set(built["devices"]) == set(names)
     for name, device in built["devices"].items():
         assert device["type"] in (NMOS, PMOS), name
@@ -858,10 +864,13 @@ def test_sizing_meets_every_row_with_its_margin(built):
 
 
 def test_nominal_supply_current_is_the_sum_of_its_branches(built):
-    # reference, tail with the legs that code 1 switches in, and both second-stage branches, which carry ICM
+    # reference, tail with the legs that code 1 switches in, both second-stage branches, which carry ICM,
+    # and the start-up leg of the reference mirror
     devices, nominal = built["devices"], built["predicted"]["nominal"]
     tail = sum(devices[name]["id_ua"] for name in ("MT", "MT_LEG0", "MT_LEG1"))
-    total = built["conditions"]["iref_ua"] + tail + devices["M5"]["id_ua"] + devices["M6"]["id_ua"]
+    total = (built["conditions"]["iref_ua"] + tail + devices["M5"]["id_ua"] + devices["M6"]["id_ua"]
+             + devices["MS_BIAS"]["id_ua"])
+    assert devices["MS_BIAS"]["id_ua"] == pytest.approx(built["trims"]["finger_current_ua"], rel=0.1)
     print(f"idd: {nominal['idd_ma']:.4f} mA, branches {total / 1e3:.4f} mA")
     assert nominal["idd_ma"] == pytest.approx(total / 1e3, rel=1e-4)
     assert devices["M1"]["id_ua"] + devices["M2"]["id_ua"] == pytest.approx(tail, rel=1e-3)

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter and the resistor pair, builds every layout and schematic from source, runs the guard-ring rule check and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter and the resistor pair, builds every layout and schematic from source, runs the guard-ring rule check, checks the operating point of the filter schematic over the corners and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
 
 ## What you need
 
@@ -216,6 +216,60 @@ The three margins are read with Tian's double-injection probe at the cuts of the
 
 The start-up, psrr, offset and area rows are not predicted, because the model has no large-signal or mismatch figures. The trim_range stretch row is predicted from the output common mode at all 16 pairs of codes on that row's supplies and temperatures, and it does not gate the sizing. Wiring capacitance is not in the model, so the extracted filter will load its nodes somewhat more than predicted.
 
+## Filter schematic
+
+`make netlist` writes `build/netlist/aaf.spice`, the schematic of the whole filter, which LVS and the schematic-level benches use. `generator/aaf.py` builds it with Hdl21 and ihp-hdl21 in their own venv, `.venv-hdl21`, which `make` creates from PyPI. Where Hdl21 cannot be installed, `generator/aaf_plain.py` writes the same netlist, and the first line of the netlist names the writer that ran. On this machine hdl21 7.0.0 and ihp-hdl21 7.0.0 install, so `generator/aaf.py` wrote the netlist of every figure below. `tests/test_aaf_netlist.py` reads both netlists back and requires the same ports and the same devices with the same nets, sizes and fingers. Every element is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and every size is written with its prefix (for example `w=25.8u`), because ihp-hdl21 writes a bare number unscaled and ngspice would read it in metres.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | |
+| vinp, vinn | analog in | virtual-ground inputs for the summed mixer currents |
+| voutp, voutn | analog out | filter outputs |
+| ibias | analog | 20 µA reference current drawn out of the block by an external sink, into the drain and gate of the PMOS reference MR |
+| trim_tail1, trim_tail0 | digital in | static tail-current trim at vdd or vss, code 3 the largest |
+| trim_icm1, trim_icm0 | digital in | static ICM trim at vdd or vss, code 3 the largest |
+
+The inner nets that the benches probe keep their names: tail, o1p, o1n, cm1, cm2 and startup.
+
+### Trims
+
+The tail source MT and the ICM source MCM are mirrors of the reference with a base part that is always on and two binary-weighted legs. With the present sizing the tail has 56 fingers of the reference's 5 µA unit and legs of 2 and 4 fingers (280 µA at code 0 and 10 µA more a code), and the ICM source has 3 fingers and legs of 2 and 4 (15 µA and 10 µA a code). Each leg is switched at its gate. A PMOS passes ibias to the leg's gate when its bit is 1, and another PMOS pulls the gate to vdd when the bit is 0, both driven by an inverter of the bit. No switch sits in a leg's drain, so the tail keeps its headroom and a leg that is on mirrors the reference exactly.
+
+### Start-up path
+
+Without a start-up path the filter has an all-off state: the outputs sit at the rail, the inputs follow them through Rf, the input pair is off, and M3/M4 carry no current. The start-up path removes that state at static vdd, so it also works when the reference arrives after the supply has settled (second review S1).
+
+| Device | Role |
+|---|---|
+| MS_BIAS | one unit finger of the reference mirror (5 µA), from vdd into the node startup |
+| MS_SENSE | NMOS from startup to vss, gate at cm1 |
+| MS_PULL_P, MS_PULL_N | NMOS from each output to vss, gate at startup |
+
+While the first stage carries no current, cm1 sits near vss, MS_SENSE is off and MS_BIAS lifts startup towards vdd. The pull-downs then draw the outputs, and through Rf the inputs, down until the input pair conducts. The first-stage current lifts cm1 to the VGS of M3 (about 1 V), MS_SENSE holds startup under 0.2 V, and the pull-downs carry only leakage (under 1 nA at every corner). The path costs the 5 µA of MS_BIAS, which the sizer books in idd, and one small gate on cm1.
+
+`tests/test_startup_path.py` runs both start-up cases of the start-up row on the schematic at 3.0 and 3.6 V, -40 and 125 °C, in tt, ss and ff with their passive corners, at trim codes 0/0 and 3/3 (second review S2): vdd ramping from 0 in 10 µs with the reference flowing, and the reference rising from 10 to 20 µs with vdd settled. Each case must end within 20 mV of the operating point that `.op` finds with `.nodeset` at the sized voltages, at both outputs and the tail. All 48 cases settle. With the four start-up devices removed from the same netlist, the late-reference case fails at all 24 points and the ramp case at 20, and the `.nodeset` reference itself lands in the all-off state at 6. The planted fault `startup_path_left_out` in `tests/faults/suite/` checks that the test catches a schematic without the path.
+
+### Operating point
+
+`make op` runs `benches/op.py`, which simulates `.op` of the schematic at tt, ss and ff with their passive corners, at 3.0 and 3.6 V, -40 and 125 °C and at trim codes 0 and 3 of both trims, and at the nominal point, each point twice, with `.nodeset` at the sized voltages and without. It prints ID, VGS, VDS, VDSAT and gm of every device, and the difference in ID and VGS to the sizing, and writes `build/op/op.md` and `build/op/op.csv`. It fails when a device that must be saturated has VDS less than 50 mV above VDSAT, when a run lands in the all-off state (tail current under half its sized value, or an output within 0.5 V of vdd), or when the two runs of a point differ by more than 20 mV at the outputs or the tail.
+
+In `make op` on this machine (98 runs on the Hdl21 netlist, 4.3 s wall and 30.4 s CPU on 8 cores) every point landed on the sized state with and without `.nodeset`, and the two runs differed by at most 2.4 mV. The least headroom is 94.9 mV, of MT at ff/bcs, 3.0 V, 125 °C and codes 0/0. At the nominal point (tt, 3.3 V, 27 °C, codes 1/1) the devices of the OTA are:
+
+| Device | W (µm) | L (µm) | Fingers | ID (µA) | gm/ID (1/V) | VDS - VDSAT (mV) |
+|---|---|---|---|---|---|---|
+| M1, M2 | 404.88 | 0.5 | 84 | 143.86 | 14.00 | 1733 |
+| M3, M4 | 37.2 | 2 | 8 | 143.86 | 5.00 | 678 |
+| M5, M6 | 40 | 0.5 | 8 | 820.68 | 4.97 | 1878 |
+| M7, M8 | 487.06 | 0.5 | 98 | 808.31 | 7.97 | 922 |
+| MR | 25.8 | 1 | 4 | 20.00 | 7.98 | 668 |
+| MT | 361.2 | 1 | 56 | 277.80 | 7.97 | 250 |
+| MT_LEG0 | 12.9 | 1 | 2 | 9.92 | 7.97 | 250 |
+| MCM | 19.35 | 1 | 3 | 14.99 | 7.98 | 640 |
+| MCM_LEG0 | 12.9 | 1 | 2 | 10.00 | 7.98 | 640 |
+
+There the simulation differs from the sizing by at most 0.51 µA in ID (M7) and 0.7 mV in VGS (MR).
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
@@ -321,7 +375,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the gm/ID tables, the sizing and the layouts from source, runs the guard-ring check and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+`.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, runs the guard-ring check, `make op` and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
 
 ## Repository
 
@@ -329,9 +383,9 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 |---|---|
 | `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, and the sizer |
 | `design/` | design files of the cells |
-| `benches/` | ngspice testbenches that the sign-off runs |
+| `benches/` | ngspice testbenches and bench scripts: the match bench of the resistor pair and the operating-point check of the filter |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
-| `generator/` | schematic writers |
+| `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, and the input pair and resistor pair |
 | `checks/` | the project's own layout rule checks |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `faults/` for planted faults and `faults/suite/` for the faults that the tests themselves must catch |
