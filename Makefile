@@ -9,9 +9,9 @@ LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
 NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice
 HDL21_PYTHON := .venv-hdl21/bin/python
 
-.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op signoff test clean
+.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op agreement signoff test clean
 
-all: tables sizing build check op signoff
+all: tables sizing build check op agreement signoff
 
 # Python packages of pyproject.toml
 venv: $(PYTHON)
@@ -96,6 +96,11 @@ accuracy: build/tables/manifest.json
 # because the bench writes its report even when it fails
 op: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) benches/op.py build/netlist/aaf.spice build/sizing/aaf.json build/op
+
+# sizer predictions against the schematic at the agreement points, one ngspice run a worker on every core; phony,
+# because the run writes its report even when it fails
+agreement: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.agreement build/netlist/aaf.spice build/sizing/aaf_points.json signoff/pending build/agreement
 
 # project rule checks
 check: build/gds/input_pair.gds build/gds/rpair.gds | $(PYTHON)

@@ -137,6 +137,33 @@ def point_evaluation(sizer, evaluation, points):
     return extra
 
 
+AGREEMENT_CORNERS = ("tt", "ss", "ff")
+AGREEMENT_SUPPLIES = (3.0, 3.6)
+AGREEMENT_CODES = ((0, 0), (3, 3))
+AGREEMENT_DEVICES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM")
+
+
+def agreement_points(sizer, evaluation):
+    """Predicted operating point, GBW and noise at the points that the agreement run simulates
+
+    MT and MCM are given whole, the base and the legs that the point's code switches on.
+    """
+    passive = sizer.limits["passive"]
+    points = [Point(c, v, t, a, b, passive[c]) for c in AGREEMENT_CORNERS for v in AGREEMENT_SUPPLIES
+              for t in TEMPERATURES for a, b in AGREEMENT_CODES]
+    extra = point_evaluation(sizer, evaluation, points)
+    result = []
+    for index, op in enumerate(extra.ops):
+        point = op.point
+        devices = {name: {"id_a": op.devices[name].ids, "gm_s": op.devices[name].gm, "gds_s": op.devices[name].gds,
+                          "vgs_v": op.devices[name].vgs} for name in AGREEMENT_DEVICES}
+        result.append({"corner": point.corner, "passive": point.passive, "vdd": point.vdd,
+                       "temperature": point.temperature, "trim_tail": point.trim_tail, "trim_icm": point.trim_icm,
+                       "devices": devices, "gbw_hz": float(extra.figures["gbw"][index]),
+                       "noise_a_rthz": float(extra.figures["noise"][index])})
+    return result
+
+
 def trim_table(sizer, evaluation):
     """Output common mode and tail VSD at every pair of trim codes, at the three corners of the lock"""
     corners = (("tt", 3.3, 27), ("ss", 3.0, 125), ("ff", 3.6, -40))
@@ -197,10 +224,15 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
                                                  "tail_vsd_v": nominal.ops[0].devices["MT"].vds,
                                                  "pm_dm_injected_deg": nominal.figures["pm_dm_injected"][0],
                                                  "headroom_mv": {name: value * 1e3 for name, value
-                                                                 in nominal.ops[0].headroom().items()}}},
+                                                                 in nominal.ops[0].headroom().items()}},
+                      "least_idd_ma": min(op.idd for op in evaluation.ops) * 1e3},
         "run": seconds,
     }
     (folder / "aaf.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
+    points = {"format": "amethyst-points-1", "generator": "amethyst_sizer.sizer",
+              "about": f"written by amethyst_sizer/sizer.py from {design.path}; predictions for make agreement; do not edit",
+              "points": agreement_points(sizer, evaluation)}
+    (folder / "aaf_points.json").write_text(json.dumps(points, indent=1, default=float) + "\n")
     (folder / "aaf.md").write_text(report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds))
 
 

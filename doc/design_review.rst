@@ -39,7 +39,7 @@ Findings
      - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
      - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
      - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
-     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.79 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. The closed bench and the agreement run on noise are not built yet.
+     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.79 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. ``make agreement`` compares the predicted noise with .noise of the schematic at 36 points, with a worst difference of -1.9 % against the 20 % band. The closed bench is not built yet.
    * - R5
      - high
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
@@ -57,7 +57,7 @@ Findings
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
      - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB points up to 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
      - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses. The lookup tests compare table points at VSB of 0.3 and 0.6 V, between the table's nodes, with direct ngspice operating points.
-     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 95 mV, at ff, 3.0 V, 125 °C and ICM code 0, the top CM code. The VGS comparison of M1 and M2 (agreement run) and the tail VSD of the trim bench are not built yet.
+     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 95 mV, at ff, 3.0 V, 125 °C and ICM code 0, the top CM code. ``make agreement`` compares the VGS of M1 and M2, among every device, at tt, ss and ff and -40, 27 and 125 °C, with a worst difference of 2.6 mV against 20 mV. The tail VSD of the trim bench is not built yet.
    * - R8
      - medium
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.

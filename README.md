@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter and the resistor pair, builds every layout and schematic from source, runs the guard-ring rule check, checks the operating point of the filter schematic over the corners and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
+`make` builds the gm/ID tables, measures the kit's passives and junctions, sizes the filter and the resistor pair, builds every layout and schematic from source, runs the guard-ring rule check, checks the operating point of the filter schematic over the corners, compares the sizer's predictions with ngspice and signs off both blocks. `make test` runs the tests. Both create `.venv` on first use with the Python packages of `pyproject.toml`.
 
 ## What you need
 
@@ -270,6 +270,31 @@ In `make op` on this machine (98 runs on the Hdl21 netlist, 4.3 s wall and 30.4 
 
 There the simulation differs from the sizing by at most 0.51 µA in ID (M7) and 0.7 mV in VGS (MR).
 
+## Agreement of the sizer with ngspice
+
+The sizer writes its predictions at 36 points to `build/sizing/aaf_points.json`: tt, ss and ff with their passive corners, 3.0 and 3.6 V, -40, 27 and 125 °C, and trim codes 0/0 and 3/3. `make agreement` runs `amethyst_sizer/agreement.py`, which simulates the schematic at those points (one ngspice run a point, shared over the cores) with the testbench of the specification's conditions and compares each prediction with the simulation:
+
+| Figure | Compared | Band |
+|---|---|---|
+| id, gm, gds | M1 to M8, MR, and MT and MCM with the legs that the code switches on | ±15 % of the simulation |
+| vgs | the same devices | ±20 mV |
+| gbw | f·\|A(j2πf)\| at 5.6 MHz, A from the input-pair gates to the outputs with the filter network as the load | ±20 % |
+| noise | per-node input-referred noise averaged over 100 kHz to 5.6 MHz | ±20 % |
+
+The GBW run moves the gates of M1 and M2 to two new ports of a copy of the netlist and drives them in antiphase through 0 V sources between each input and its gate. It writes `build/agreement/agreement.csv` with every comparison and `build/agreement/agreement.md` with the worst of each figure. A miss must stand in `signoff/pending` as a row such as `agreement:gm:M1:ss:125`. The run fails on a miss that is not listed and on a listed row that no longer misses, so the list stays true.
+
+In `make agreement` on this machine (36 runs, 2.7 s wall and 16.5 s CPU on 8 cores), none of the 1656 comparisons missed. The largest differences were -3.1 % in ID, -2.2 % in gm and -2.6 % in gds (all of M1 at tt, 3.6 V, 125 °C), -2.6 mV in VGS, -2.5 % in GBW and -1.9 % in noise.
+
+Three planted faults of the sizer are [[fault]] entries of `signoff/aaf.toml`. Each runs `make sizing build/netlist/aaf.spice agreement` in a copy with the patch applied:
+
+| Fault | Patch | What catches it |
+|---|---|---|
+| sizer_tables_swapped | the sizer reads the PMOS table for NMOS devices and the reverse | the sizer itself: no sizing meets gain_dc and idd, and nothing is written, so the agreement run never starts |
+| sizer_table_27c_at_125c | the sizer uses the 27 °C table at 125 °C | the agreement run: 317 misses in 87 rows, all at 125 °C, the worst +115.7 mV in VGS of M1, +34.5 % in gm of M5 and +34.1 % in GBW |
+| sizer_w_l_swapped | the sizer writes W and L interchanged | the agreement run: 1614 of 1656 comparisons miss, with the gm of M1 at 0 |
+
+The schematic of the input pair cell also refuses the interchanged sizing (`generator/input_pair.py` finds a width of 0.5 µm for 84 fingers), which is why the fault's command builds only the filter's netlist before the agreement run.
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
@@ -375,13 +400,13 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## CI
 
-`.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, runs the guard-ring check, `make op` and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+`.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, runs the guard-ring check, `make op`, `make agreement` and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, and the sizer |
+| `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, the sizer, the pair sizer and the agreement run |
 | `design/` | design files of the cells |
 | `benches/` | ngspice testbenches and bench scripts: the match bench of the resistor pair and the operating-point check of the filter |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
