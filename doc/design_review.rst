@@ -100,3 +100,37 @@ A second review of the architecture read only the architecture and the specifica
      - The release rule lets a filter ship with an unmet row marked out_of_reach, and the next-release rows in the pending list would block the first release anyway.
      - A release is cut only when signoff/pending is empty, with no out_of_reach exception. A row still unmet after three recorded attempts stays printed as unmet. The rows of the next release (mixer, folded-cascode variant, 1.2 V port) stay listed and are built before any release.
      - Fixed in the release rule, which the README states.
+
+Third review
+------------
+
+A third review read the plan of the benches, the faults and the whole-filter layout, the locked specification, the sizing and the sign-off command's documents, with the held-out runs of the sized filter. It found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - ID
+     - Case
+     - Rule
+     - Status
+   * - T1
+     - The start-up reference needs device currents (``@m``), which the extracted netlist does not name, and no bench checked its operating point, so an all-off sample could read 0 mV of offset.
+     - The start-up reference and every bench check the operating point with the vdd source current (at least half the least sized supply current) and both outputs at least 0.5 V below vdd. A dead run prints ``alive = 0`` and failing figures with the reason.
+     - The loop bench checks it, and its test with a dead operating point prints ``alive = 0`` and failing figures. The schematic's start-up test and ``make op`` judge the outputs and the supply or tail current. The closed, start-up, trim and Monte Carlo benches are not built yet.
+   * - T2
+     - Under a layout fault only labelled nets keep their names, and one opened resistor of a bypassed CM pair raises pm_cm instead of lowering it, so rcm_open_pm_cm cannot fail.
+     - cm1, cm2, tail, o1p and o1n are labelled in the top cell. A dead or non-crossing loop prints 0°. rcm_open stays as given and is measured, and ccm2_removed proves that the bench sees a lost CM margin.
+     - The loop bench prints 0° with the reason for a loop that starts under 0 dB or never crosses, tested on ideal loops. ccm2_removed is a fault of ``signoff/aaf.toml`` on pm_cm. The labels and rcm_open wait for the filter's layout.
+   * - T3
+     - A quartered tail patched into the design file comes back re-sized with a larger Cc, so tail_quartered_zin vanishes.
+     - Circuit faults patch the sizing after the sizer, the generator or the layout, never the sizer's inputs, and the sizer predicts each faulted row before the patch is written.
+     - cc_halved patches what the sizer writes and ccm2_removed the generators, each with the sizer's prediction beside the measured figure in the README. The tail faults belong to the closed bench, which is not built yet.
+   * - T4
+     - The schematic holds M1 as one instance with 84 fingers and the extraction as 84 one-finger devices on ``gate_p__*`` pieces, so a count of devices voids every extracted loop run.
+     - The loop bench compares the summed fingers (ng·m) and the total width on each cut net within 1 % and exits non-zero on no device or a larger difference.
+     - Tested on the extracted input_pair netlist, where the cut finds 84 devices with 84 fingers and 404.88 µm on each gate net, and on a schematic with one finger of M1 missing and one with no device on cm2, which both exit non-zero.
+   * - T5
+     - The fault entries overran the 40 CPU-minutes of their budget, and the start-up matrix added 96 transients to the tests.
+     - CI prints the CPU time of each step, and a simulated fault past the budget becomes a command fault at the points of its largest predicted miss.
+     - ``.ci/run`` prints the CPU and wall time of each step. The start-up matrix of the schematic (72 runs) runs in the tests step. The budget is read against the printed times at each review.

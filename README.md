@@ -295,6 +295,53 @@ Three planted faults of the sizer are [[fault]] entries of `signoff/aaf.toml`. E
 
 The schematic of the input pair cell also refuses the interchanged sizing (`generator/input_pair.py` finds a width of 0.5 µm for 84 fingers), which is why the fault's command builds only the filter's netlist before the agreement run.
 
+## Loop bench
+
+`benches/loop.py` is the `loop` bench of `signoff/aaf.toml`, a command bench that signoff runs once a grid point on the netlist it gives in `$SIGNOFF_NETLIST`, the schematic while the filter has no layout and the extracted filter once it has. It cuts the loops by device type and gate net, never by instance name, because an extraction renumbers the devices:
+
+| Cut | Devices moved to the new gate net | Loop |
+|---|---|---|
+| vinp, vinn | sg13_hv_pmos with the gate on vinp or vinn (M1, M2) | differential, two probes in antiphase |
+| cm1 | sg13_hv_nmos with the gate on cm1 (M3, M4 and MS_SENSE) | first-stage common mode |
+| cm2 | sg13_hv_pmos with the gate on cm2 (M7, M8) | second-stage common mode |
+
+A gate net also matches its extracted pieces (`NET__n`). On each cut net the bench sums the fingers (ng·m) and the width of the devices it moves and compares them with `build/netlist/aaf.spice`. It exits non-zero when a cut finds no device or either sum differs by more than 1 %. The moved gates go to new ports of a copy of the subcircuit, where a Tian probe (a 0 V source from the gate side to the network side and a 0 A source into the network side) sits at each cut. One ngspice process on one thread runs one operating point and every AC run at 10 points a decade from 1 kHz to 10 GHz, with every other AC source at zero. The testbench is the specification's: 250 Ω per side to a 1 F block, 1 pF loads, the 20 µA reference sink and the trim pins at vdd or vss.
+
+The bench first checks the operating point. The supply current must be at least half the least supply current that the sizing predicts over its grid (`least_idd_ma` in `aaf.json`), and both outputs must sit at least 0.5 V below vdd. A dead run prints `alive = 0` and figures of 0, which fail their rows, with a line that says why. A loop that starts under 0 dB, starts as positive feedback or never crosses 0 dB inside the sweep prints its margin as 0° with the reason.
+
+| Figure | Definition |
+|---|---|
+| `gain_dc_db` | \|v(voutp,voutn)/v(gate_p,gate_n)\| at 1 kHz from the differential probe run, with no feedback factor |
+| `gbw_mhz` | 5.6 MHz times that gain at 5.6 MHz |
+| `pm_dm_deg`, `pm_cm1_deg`, `pm_cm2_deg` | phase margin of each return ratio, T = (Tv·Ti - 1)/(Tv + Ti + 2), at its first 0 dB crossing |
+| `pm_cm_deg` | the smaller of pm_cm1 and pm_cm2 |
+| `loop_dm_db`, `loop_cm1_db`, `loop_cm2_db` | each loop gain at 1 kHz |
+| `ugf_mhz` | crossover of the differential loop |
+| `alive` | 1 when the operating point passes its check |
+
+`tests/test_loop_bench.py` runs the bench's deck on ideal amplifiers in `tests/cases/loop/` whose answers are known by hand: a 48.0 dB amplifier reads 48.00 dB behind the mixer branch and its 1 F block, and a 47.9 dB one fails the row; 1000 V/V with β = 250/2750 reads 39.17 dB of loop gain; a two-pole loop with a zero reads its analytic margin within 1°; a loop of 0.5 and a loop that crosses above 10 GHz read 0° with their reasons; and outputs at the rail read `alive = 0`. It also cuts the extracted input pair (84 one-finger devices on the pieces of each gate net against 84 fingers in the schematic), and a schematic with no device on cm2 or with one finger of M1 missing, which both stop the bench.
+
+In `signoff run signoff/aaf.toml --only spec -v` on this machine (192 points, 42 s wall and 4.4 CPU-minutes on 8 cores) the schematic gave:
+
+| Row | Limit | Measured worst | Where | Sizer's predicted worst | Where |
+|---|---|---|---|---|---|
+| gain_dc | ≥ 48 dB | 49.46 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 | 49.48 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 |
+| pm_dm | ≥ 50° | 61.53° | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 60.04° | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
+| pm_cm | ≥ 50° | 65.77° | ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3 | 62.99° | ff/bcs, 3.6 V, -40 °C, codes 0/0 |
+
+The sizer judges codes 0 and 3 of each trim and the bench all 16 pairs. The rows stay pending until the filter is laid out.
+
+### Loop faults
+
+Both faults patch what the sizer or the generators write, never the sizer's inputs, and are [[fault]] entries of `signoff/aaf.toml` judged on their row alone. The predictions come from the sizer's model of the present sizing with the change applied, over its own grid.
+
+| Fault | Patch | Sizer's prediction | `signoff run signoff/aaf.toml --only faults -v` |
+|---|---|---|---|
+| cc_halved | the sizing file gets a Cc of half the chosen capacitance | pm_dm 40.0° at ff/bcs, 3.6 V, -40 °C, codes 3/3 | pm_dm 43.57° at ff/bcs, 3.6 V, -40 °C, tail code 3, ICM code 2; 64 of 192 points under 50° |
+| ccm2_removed | both CCM2 left out of the schematic | pm_cm2 43.8° at ff/bcs, 3.6 V, -40 °C, codes 3/3 (pm_cm1 48.5°) | pm_cm 44.38° at ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3; 136 of 192 points under 50° |
+
+Both fail their rows. ccm2_removed will also remove the capacitors from the layout once the filter is drawn.
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
@@ -394,7 +441,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## Sign-off, pending list and release
 
-`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so the sign-off run notes it as not checked. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
 
 `signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
 
@@ -408,7 +455,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 |---|---|
 | `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, the sizer, the pair sizer and the agreement run |
 | `design/` | design files of the cells |
-| `benches/` | ngspice testbenches and bench scripts: the match bench of the resistor pair and the operating-point check of the filter |
+| `benches/` | ngspice testbenches and bench scripts: the loop bench and the operating-point check of the filter, and the match bench of the resistor pair |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, and the input pair and resistor pair |
 | `checks/` | the project's own layout rule checks |
