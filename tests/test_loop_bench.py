@@ -156,12 +156,15 @@ def test_cut_with_one_finger_missing_stops_the_bench():
 
 
 def test_cut_found_on_the_extracted_input_pair():
-    # signoff run writes the extracted input pair with one device a finger on gate_p and its pieces
-    extracted = ROOT / "build" / "signoff" / "aaf" / "netlists" / "input_pair.spice"
+    # the extraction holds one device a finger, on the pieces of gate_p and gate_n
+    extracted = ROOT / "build" / "extracted" / "input_pair.spice"
     schematic = ROOT / "build" / "netlist" / "input_pair.spice"
-    for path in (extracted, schematic):
-        if not path.is_file():
-            pytest.fail(f"no {path}; run signoff run signoff/aaf.toml --only lvs,pex")
+    if not schematic.is_file():
+        pytest.fail(f"no {schematic}; run make netlist")
+    print("running signoff extract signoff/aaf.toml input_pair")
+    result = subprocess.run(["signoff", "extract", "signoff/aaf.toml", "input_pair"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0 and extracted.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
     lines = loop.logical_lines(extracted.read_text())
     start, end = loop.subcircuit(lines, "input_pair")
     reference = loop.logical_lines(schematic.read_text())
