@@ -460,7 +460,8 @@ def judge(results, pending, pending_path):
         print(f"agreement: miss {item.figure} of {item.device} at {item.point.label}: {item.values()}, "
               f"{BANDS[item.figure].format(item.difference)} outside ±{BANDS[item.figure]}")
     missed = {item.row for item in misses}
-    listed = {key for key in pending if key.startswith("agreement:") and key != "agreement:*"}
+    # rows of other comparisons, such as agreement:closed:..., belong to their own tests
+    listed = {key for key in pending if key.startswith("agreement:") and key.split(":")[1] in BANDS}
     for row in sorted(missed - listed):
         worst = max((item for item in misses if item.row == row), key=lambda item: abs(item.difference))
         print(f"agreement: FAIL {row} misses and is not listed in {pending_path}; its row would read "

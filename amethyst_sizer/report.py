@@ -164,6 +164,18 @@ def agreement_points(sizer, evaluation):
     return result
 
 
+def grid_rows(evaluation):
+    """Every row's predicted figure at every grid point, in the units of the limits file"""
+    figures = {row: evaluation.values(row) for row in ROWS}
+    result = []
+    for index, point in enumerate(evaluation.points):
+        entry = {"corner": point.corner, "passive": point.passive, "vdd": point.vdd, "temperature": point.temperature,
+                 "trim_tail": point.trim_tail, "trim_icm": point.trim_icm}
+        entry.update({row: float(figures[row][index]) for row in ROWS})
+        result.append(entry)
+    return result
+
+
 def trim_table(sizer, evaluation):
     """Output common mode and tail VSD at every pair of trim codes, at the three corners of the lock"""
     corners = (("tt", 3.3, 27), ("ss", 3.0, 125), ("ff", 3.6, -40))
@@ -233,6 +245,11 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
               "about": f"written by amethyst_sizer/sizer.py from {design.path}; predictions for make agreement; do not edit",
               "points": agreement_points(sizer, evaluation)}
     (folder / "aaf_points.json").write_text(json.dumps(points, indent=1, default=float) + "\n")
+    grid = {"format": "amethyst-grid-1", "generator": "amethyst_sizer.sizer",
+            "about": f"written by amethyst_sizer/sizer.py from {design.path}; every row's prediction at every grid point; "
+                     "do not edit",
+            "units": {row: sizer.limits[row]["unit"] for row in ROWS}, "points": grid_rows(evaluation)}
+    (folder / "aaf_grid.json").write_text(json.dumps(grid, indent=1, default=float) + "\n")
     (folder / "aaf.md").write_text(report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds))
 
 

@@ -32,7 +32,7 @@ def main(argv=None):
     output = Path(args.output)
 
     # a stale sizing must never outlive a failed run
-    for name in ("aaf.json", "aaf.md", "aaf_points.json"):
+    for name in ("aaf.json", "aaf.md", "aaf_points.json", "aaf_grid.json"):
         (output / name).unlink(missing_ok=True)
     try:
         design = load_design(args.design)

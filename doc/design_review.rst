@@ -39,13 +39,13 @@ Findings
      - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
      - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
      - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
-     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.79 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. ``make agreement`` compares the predicted noise with .noise of the schematic at 36 points, with a worst difference of -1.9 % against the 20 % band. The closed bench is not built yet.
+     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0. In the present sizing (``make sizing``) the worst point is fs, 3.0 V, 125 °C at 20.79 pA/√Hz, and at the slow point the input pair gives 74 % of the PSD and the M3 loads 23 %. ``make agreement`` compares the predicted noise with .noise of the schematic at 36 points, with a worst difference of -1.9 % against the 20 % band. The closed bench measures the noise row on the schematic at every point of its grid, worst 21.09 pA/√Hz at ss, wcs, 3.0 V, 125 °C and tail code 0.
    * - R5
      - high
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
      - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
      - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
-     - The design equations give the exact closed-loop corner and match an ngspice run of an ideal integrating OTA of 120 MHz within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.16 to 9.90 MHz (10.0 % at each edge) with Cf of 7.21 pF and 331 MHz at the slow end. The closed bench is not built yet.
+     - The design equations give the exact closed-loop corner and match an ngspice run of an ideal integrating OTA of 120 MHz within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.16 to 9.90 MHz (10.0 % at each edge) with Cf of 7.21 pF and 331 MHz at the slow end. The closed bench gives 4.51 and 5.78 MHz for the ideal OTAs of 120 and 270 MHz, and 6.165 to 9.905 MHz on the schematic over the f3db row's grid.
    * - R6
      - high
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.
@@ -117,7 +117,7 @@ A third review read the plan of the benches, the faults and the whole-filter lay
    * - T1
      - The start-up reference needs device currents (``@m``), which the extracted netlist does not name, and no bench checked its operating point, so an all-off sample could read 0 mV of offset.
      - The start-up reference and every bench check the operating point with the vdd source current (at least half the least sized supply current) and both outputs at least 0.5 V below vdd. A dead run prints ``alive = 0`` and failing figures with the reason.
-     - The loop bench checks it, and its test with a dead operating point prints ``alive = 0`` and failing figures. The schematic's start-up test and ``make op`` judge the outputs and the supply or tail current. The closed, start-up, trim and Monte Carlo benches are not built yet.
+     - The loop bench checks it, and its test with a dead operating point prints ``alive = 0`` and failing figures. The schematic's start-up test and ``make op`` judge the outputs and the supply or tail current. The closed bench checks the outputs in its deck and the supply current in its post script, with a dead case in its tests. The start-up, trim and Monte Carlo benches are not built yet.
    * - T2
      - Under a layout fault only labelled nets keep their names, and one opened resistor of a bypassed CM pair raises pm_cm instead of lowering it, so rcm_open_pm_cm cannot fail.
      - cm1, cm2, tail, o1p and o1n are labelled in the top cell. A dead or non-crossing loop prints 0°. rcm_open stays as given and is measured, and ccm2_removed proves that the bench sees a lost CM margin.
@@ -125,7 +125,7 @@ A third review read the plan of the benches, the faults and the whole-filter lay
    * - T3
      - A quartered tail patched into the design file comes back re-sized with a larger Cc, so tail_quartered_zin vanishes.
      - Circuit faults patch the sizing after the sizer, the generator or the layout, never the sizer's inputs, and the sizer predicts each faulted row before the patch is written.
-     - cc_halved patches what the sizer writes and ccm2_removed the generators, each with the sizer's prediction beside the measured figure in the README. The tail faults belong to the closed bench, which is not built yet.
+     - cc_halved patches what the sizer writes and ccm2_removed the generators, each with the sizer's prediction beside the measured figure in the README. tail_quartered patches what the sizer writes and fails noise (33.68 pA/√Hz) and zin (151.7 Ω), each beside its prediction in the README.
    * - T4
      - The schematic holds M1 as one instance with 84 fingers and the extraction as 84 one-finger devices on ``gate_p__*`` pieces, so a count of devices voids every extracted loop run.
      - The loop bench compares the summed fingers (ng·m) and the total width on each cut net within 1 % and exits non-zero on no device or a larger difference.

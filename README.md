@@ -342,6 +342,44 @@ Both faults patch what the sizer or the generators write, never the sizer's inpu
 
 Both fail their rows. ccm2_removed will also remove the capacitors from the layout once the filter is drawn.
 
+## Closed bench
+
+`benches/closed.sp` is the `closed` bench of `signoff/aaf.toml`, a plain ngspice deck that also runs alone from `benches/` on `build/netlist/aaf.spice`. It drives the filter as the loop bench does (250 Ω per side behind a 1 F block, 1 pF loads, the 20 µA reference sink and static trims from the `trim_tail` and `trim_icm` parameters). The mixer resistors are noiseless, because the noise row limits the filter's own noise. A 0 V source in series with each input pin measures the current that enters the block, and a floating current source between the two inputs drives the AC and noise runs.
+
+| Figure | Definition |
+|---|---|
+| `idd_ma` | current drawn from vdd at the operating point |
+| `f3db_mhz` | where the differential transimpedance falls 3 dB below its value at 100 kHz |
+| `zin_ohm` | the larger of the two per-node \|Zin\| at 5.6 MHz, the pin voltage over the current entering the pin |
+| `in_pa` | per-node input-referred current noise, the rms average over 100 kHz to 5.6 MHz of twice the differential PSD |
+| `alive` | 1 when the operating point passes its check |
+
+ngspice allows no measure on a noise analysis, so the deck averages a linear sweep of 500 points itself, and the post script `benches/closed_post.py` averages the written spectrum again by the trapezoid rule and prints `in_pa` from it. A missing or garbled spectrum fails the run. The deck refuses an output within 0.5 V of vdd, and the post script a supply current under half the sizing's least predicted supply current. Either prints `alive = 0` with figures that fail every row (0 MHz, 1e9 Ω, 1e9 pA/√Hz and 1e9 mA) and a line that says why.
+
+`tests/test_closed_bench.py` runs the deck on ideal amplifiers in `tests/cases/closed/`: |Zin| of a 100 V/V amplifier is |Zf|/101 = 20.91 Ω, the noise of Rf alone is sqrt(4kT/Rf) = 2.575 pA/√Hz at 27 °C, integrating OTAs of 120 and 270 MHz around 2.5 kΩ and 8.6 pF give 4.51 and 5.78 MHz (design review R5), unequal feedback capacitors report the larger |Zin| in either order, and outputs at the rail read `alive = 0`. It checks `idd_ma` of the sized filter at tt, 3.3 V and 27 °C against the sum of the sizing's branch currents within 1 %. It also runs the bench through `signoff sim` over the rows' grid and compares every figure with the sizer's prediction at the same point (from `build/sizing/aaf_grid.json`). A figure more than 10 % away must stand in `signoff/pending` as `agreement:closed:ROW:CORNER:TEMPERATURE`, and a listed row that no longer misses fails the test.
+
+In `signoff run signoff/aaf.toml --only spec,faults -v` on this machine the schematic gave, at every point of each row's grid:
+
+| Row | Limit | Measured worst | Where | Sizer's predicted worst | Where |
+|---|---|---|---|---|---|
+| zin | ≤ 100 Ω | 37.93 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 38.03 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+| noise | ≤ 23.2 pA/√Hz | 21.09 pA/√Hz | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, codes 0/0 |
+| f3db | 5.6 to 11 MHz | 6.165 to 9.905 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) | 6.161 to 9.897 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C |
+| idd | ≤ 3.5 mA | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
+
+The sizer's noise worst lies at fs, a corner that the sizer judges and the specification does not. At ss/wcs, 3.0 V, 125 °C the sizer predicts 20.76 pA/√Hz against the 21.09 measured. Over the 225 figures of the four rows the largest difference from the prediction at the same point is -2.1 %, in noise at ff/bcs, 3.0 V, 125 °C, so no agreement row is listed. The rows stay pending until the filter is laid out.
+
+### Tail faults
+
+One patch, `tests/faults/tail_quartered.patch`, writes the tail MT and its legs at a quarter of their finger width into the sizing after the search (third review T3), and two [[fault]] entries judge it on noise and zin. With the same change in the sizer's model of the present sizing, the predictions and the measured figures are:
+
+| Fault | Sizer's prediction | `signoff run signoff/aaf.toml --only spec,faults -v` |
+|---|---|---|
+| tail_quartered_noise | 33.71 pA/√Hz at ff/bcs, 3.0 V, 125 °C, codes 0/0 | 33.68 pA/√Hz at ss/wcs, 3.0 V, 125 °C, codes 0/0; 48 of 72 points over 23.2 |
+| tail_quartered_zin | 152.5 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3 | 151.7 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3; 21 of 72 points over 100 Ω |
+
+Both fail their rows. zin fails by far more than the 105 to 120 Ω that the third review estimated, because M5 and M6 mirror M3 and lose three quarters of their current with the tail.
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
@@ -441,7 +479,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## Sign-off, pending list and release
 
-`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench and to zin, noise, f3db and idd by the closed bench, as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
 
 `signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
 
@@ -455,7 +493,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 |---|---|
 | `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, the sizer, the pair sizer and the agreement run |
 | `design/` | design files of the cells |
-| `benches/` | ngspice testbenches and bench scripts: the loop bench and the operating-point check of the filter, and the match bench of the resistor pair |
+| `benches/` | ngspice testbenches and bench scripts: the loop and closed benches and the operating-point check of the filter, and the match bench of the resistor pair |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, and the input pair and resistor pair |
 | `checks/` | the project's own layout rule checks |
