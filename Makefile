@@ -9,7 +9,7 @@ LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
 NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice
 HDL21_PYTHON := .venv-hdl21/bin/python
 
-.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op agreement signoff test clean
+.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op agreement histograms signoff test clean
 
 all: tables sizing build check op agreement signoff
 
@@ -102,6 +102,10 @@ op: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
 agreement: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.agreement build/netlist/aaf.spice build/sizing/aaf_points.json signoff/pending build/agreement
 
+# histograms of the Monte Carlo samples of the last sign-off run, for the datasheet
+histograms: | $(PYTHON)
+	$(PYTHON) benches/mc_histograms.py build/signoff/aaf/spec build/mc
+
 # project rule checks
 check: build/gds/input_pair.gds build/gds/rpair.gds | $(PYTHON)
 	$(PYTHON) checks/guard_ring.py build/gds/input_pair.gds
@@ -112,6 +116,7 @@ signoff: build
 	@status=0; \
 	signoff run signoff/aaf.toml || status=1; \
 	signoff run signoff/rpair.toml || status=1; \
+	$(MAKE) histograms || status=1; \
 	exit $$status
 
 test: tables sizing build | $(PYTHON)

@@ -1,33 +1,20 @@
 """Noise average and supply check of a closed-bench run"""
 
-import json
 import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+from runlog import RunError, least_idd_ma, printed, run_log
 
-SIZING = Path("build/sizing/aaf.json")
 NOISE_FILE = "closed_noise.txt"
 BAND = (1e5, 5.6e6)
 DEAD = {"alive": 0, "f3db_mhz": 0, "zin_ohm": 1e9, "in_pa": 1e9, "idd_ma": 1e9}
 
 
-class PostError(Exception):
+class PostError(RunError):
     pass
-
-
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
 
 
 def per_node_noise(path):
@@ -63,15 +50,9 @@ def judge(log, folder, least_idd_ma):
 def main():
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        log = folder / "run.log"
-        if not log.is_file():
-            raise PostError(f"closed: no {log}")
-        if not SIZING.is_file():
-            raise PostError(f"closed: no {SIZING}")
-        least = json.loads(SIZING.read_text())["predicted"]["least_idd_ma"]
-        figures, reason = judge(log.read_text(errors="replace"), folder, least)
-    except (PostError, KeyError, ValueError) as error:
-        print(error if isinstance(error, PostError) else f"closed: {type(error).__name__}: {error}", file=sys.stderr)
+        figures, reason = judge(run_log(folder), folder, least_idd_ma())
+    except RunError as error:
+        print(f"closed: {error}" if not str(error).startswith("closed:") else error, file=sys.stderr)
         return 1
     if reason:
         print(reason)

@@ -21,7 +21,7 @@ Findings
      - The 1 µF DC block charges with τ = 2.75 ms, which leaves every design unsettled at 20 µs, and an operating point found on the all-off state lets a dead filter read 1.
      - The start-up bench couples the mixer branch through 10 pF. Its reference point comes from .op with .nodeset at the sized voltages and counts only when the tail current is within 10 % of its sized value and both outputs sit at least 0.5 V below vdd.
      - The startup row at every corner and the extreme trim codes. The startup_path_removed fault must read 0.
-     - Not built yet (start-up bench).
+     - The start-up bench couples the mixer branch through 10 pF and judges both outputs and the tail against a reference point that must pass the operating-point check of third review T1. startup/schematic is 1 at all 12 points of the row, and startup_path_removed fails every one of them.
    * - R2
      - high
      - At 1 kHz the 1 µF block raises the feedback factor from 0.0909 to 0.1076, which overstates gain_dc by 1.46 dB and lets a 46.6 dB OTA pass.
@@ -57,7 +57,7 @@ Findings
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
      - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB points up to 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
      - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses. The lookup tests compare table points at VSB of 0.3 and 0.6 V, between the table's nodes, with direct ngspice operating points.
-     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 95 mV, at ff, 3.0 V, 125 °C and ICM code 0, the top CM code. ``make agreement`` compares the VGS of M1 and M2, among every device, at tt, ss and ff and -40, 27 and 125 °C, with a worst difference of 2.6 mV against 20 mV. The tail VSD of the trim bench is not built yet.
+     - The well tie and the VSB points (0 to 1.0 V in 0.25 V steps) are covered now. The sizer solves the pair at VSB of 0 and reports the tail VSD at every pair of trim codes. Its least tail VSD - VDSAT is 95 mV, at ff, 3.0 V, 125 °C and ICM code 0, the top CM code. ``make agreement`` compares the VGS of M1 and M2, among every device, at tt, ss and ff and -40, 27 and 125 °C, with a worst difference of 2.6 mV against 20 mV. The trim bench prints the tail VSD at the pair of codes with the highest output common mode on every netlist, and ``make op`` judges the tail's VDS - VDSAT on the schematic.
    * - R8
      - medium
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.
@@ -87,15 +87,15 @@ A second review of the architecture read only the architecture and the specifica
    * - S1
      - Start-up is tested only with the reference already flowing. A late reference lets vdd settle with ibias at zero, M7/M8 then pull the outputs to the rail, and the start-up path must break the all-off state at full static vdd.
      - The start-up path must work at static vdd. The start-up bench adds a run in which vdd settles with the reference at zero and the reference then rises to 20 µA, judged by the same settled criterion.
-     - The start-up path of the schematic senses the first-stage current at cm1 and pulls the outputs down while it is missing, so it acts at static vdd. ``tests/test_startup_path.py`` runs the late-reference case on the schematic, and it settles at all 24 points of S2, where the same netlist without the path fails at all 24. The start-up bench of the signed-off row is not built yet.
+     - The start-up path of the schematic senses the first-stage current at cm1 and pulls the outputs down while it is missing, so it acts at static vdd. ``tests/test_startup_path.py`` runs the late-reference case on the schematic, and it settles at all 24 points of S2, where the same netlist without the path fails at all 24. The start-up bench now holds both cases, the late one starting from vdd at 0 with the reference at zero, so that the block sits unbiased before the reference arrives.
    * - S2
      - No run proves start-up at 3.6 V or hot, although the latch was seen at 3.6 V. The locked startup row fixes 3.0 V and -40 °C, and a start-up device carries only about 0.45 of its -40 °C current at 125 °C.
      - The locked row stays. The project adds its own start-up runs at 3.0 and 3.6 V and at -40 and 125 °C, in all three corners and at the extreme trim codes, and CI fails on any miss.
-     - ``tests/test_startup_path.py`` runs both cases on the schematic at those 24 points in CI, and all 48 settle within 20 mV. The runs on the extracted filter wait for its layout and the start-up bench.
+     - ``tests/test_startup_path.py`` runs the start-up bench through ``signoff sim`` on the schematic at those points and trim codes 0 and 3 of both trims in CI, and all 48 runs settle within 20 mV. The runs on the extracted filter wait for its layout.
    * - S3
      - Reading PSRR as ohms over volts per volt adds about 48 dB. The source of the f3db row is a current, which gives 2500 V/A (68 dB) at 1 MHz against a voltage gain of 10 V/V (20 dB).
      - The signal gain of the psrr row is the dimensionless voltage gain from a differential voltage source behind 250 Ω per side. A hand-calculated test case of known supply gain checks the bench.
-     - Not built yet, carried in the pending row of the Monte Carlo bench.
+     - The Monte Carlo bench drives the filter from a differential voltage source behind 250 Ω per side. Its test reads 10 V/V of signal gain and 69.54 dB of PSRR on an ideal case of known supply gain, and shows that a current drive would read 5000 V/A instead.
    * - S4
      - The release rule lets a filter ship with an unmet row marked out_of_reach, and the next-release rows in the pending list would block the first release anyway.
      - A release is cut only when signoff/pending is empty, with no out_of_reach exception. A row still unmet after three recorded attempts stays printed as unmet. The rows of the next release (mixer, folded-cascode variant, 1.2 V port) stay listed and are built before any release.
@@ -117,7 +117,7 @@ A third review read the plan of the benches, the faults and the whole-filter lay
    * - T1
      - The start-up reference needs device currents (``@m``), which the extracted netlist does not name, and no bench checked its operating point, so an all-off sample could read 0 mV of offset.
      - The start-up reference and every bench check the operating point with the vdd source current (at least half the least sized supply current) and both outputs at least 0.5 V below vdd. A dead run prints ``alive = 0`` and failing figures with the reason.
-     - The loop bench checks it, and its test with a dead operating point prints ``alive = 0`` and failing figures. The schematic's start-up test and ``make op`` judge the outputs and the supply or tail current. The closed bench checks the outputs in its deck and the supply current in its post script, with a dead case in its tests. The start-up, trim and Monte Carlo benches are not built yet.
+     - The loop bench checks it, and its test with a dead operating point prints ``alive = 0`` and failing figures. The schematic's start-up test and ``make op`` judge the outputs and the supply or tail current. The closed bench checks the outputs in its deck and the supply current in its post script, with a dead case in its tests. The start-up bench judges its reference point, the trim bench each pair of codes and the Monte Carlo bench each sample the same way.
    * - T2
      - Under a layout fault only labelled nets keep their names, and one opened resistor of a bypassed CM pair raises pm_cm instead of lowering it, so rcm_open_pm_cm cannot fail.
      - cm1, cm2, tail, o1p and o1n are labelled in the top cell. A dead or non-crossing loop prints 0°. rcm_open stays as given and is measured, and ccm2_removed proves that the bench sees a lost CM margin.

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SUITE = ROOT / "tests" / "faults" / "suite"
-SOURCES = ("amethyst_sizer", "generator", "tests", "design", "signoff", "pyproject.toml")
+SOURCES = ("amethyst_sizer", "generator", "benches", "tests", "design", "signoff", "pyproject.toml")
 KIT_FIGURES = ("tables", "passives", "junctions")
 PATCHES = sorted(SUITE.glob("*.patch"))
 
@@ -36,7 +36,9 @@ def copy_project(folder):
         else:
             shutil.copy2(source, folder / name)
 
-    # link the kit figures, which no patch touches, and copy the sizing, which a build may write again
+    # link the venv that the benches' post scripts run in, and the kit figures, which no patch touches, and copy
+    # the sizing, which a build may write again
+    (folder / ".venv").symlink_to(ROOT / ".venv")
     (folder / "build").mkdir()
     for name in KIT_FIGURES:
         (folder / "build" / name).symlink_to(ROOT / "build" / name)

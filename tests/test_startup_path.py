@@ -1,10 +1,10 @@
-"""Start-up path of the filter schematic"""
+"""Start-up bench and the start-up path of the filter"""
 
-import json
+import csv
 import os
-import resource
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,139 +13,137 @@ import pytest
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import startup_post  # noqa: E402
+
+DECK = ROOT / "benches" / "startup.sp"
+CASES = ROOT / "tests" / "cases" / "startup"
 NETLIST = ROOT / "build" / "netlist" / "aaf.spice"
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-
-# passive corner of each process corner of the specification
 PASSIVE = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 POINTS = [(corner, vdd, temperature, codes) for corner in ("tt", "ss", "ff") for vdd in (3.0, 3.6)
           for temperature in (-40, 125) for codes in ((0, 0), (3, 3))]
-SETTLED = 0.02
-PINS = ("trim_tail0", "trim_tail1", "trim_icm0", "trim_icm1")
 
 
-def deck(netlist, sizing, corner, vdd, temperature, codes, case, pull=False):
-    """The filter with the mixer branch coupled through 10 pF, as in the start-up row, or at its reference point
-
-    case is "reference" (.op with .nodeset at the sized voltages), "ramp" (vdd from 0 in 10 us with the
-    reference current flowing) or "late" (vdd settled, the reference rising from 10 to 20 us).
-    """
-    tail, icm = codes
-    bits = dict(zip(PINS, (tail & 1, tail >> 1 & 1, icm & 1, icm >> 1 & 1)))
-    lines = [f"* start-up of the filter, {case}", f".lib cornerMOShv.lib mos_{corner}",
-             f".lib cornerRES.lib res_{PASSIVE[corner]}", f".lib cornerCAP.lib cap_{PASSIVE[corner]}",
-             f".include {netlist}", f".temp {temperature}", ".option num_threads=1"]
-    supply = f"pwl(0 0 10u {vdd})" if case == "ramp" else f"{vdd}"
-    reference = "pwl(0 0 10u 0 20u 20u)" if case == "late" else "20u"
-    lines += [f"vdd vdd 0 {supply}", f"iref ibias 0 {reference}"]
-
-    # trim pins follow vdd, as a static level tied to the rail does
-    lines += [f"v{pin} {pin} 0 {supply if bit else 0}" for pin, bit in bits.items()]
-    lines += ["xdut vdd 0 vinp vinn voutp voutn ibias " + " ".join(PINS) + " aaf",
-              "rsp vinp sp 250", "csp sp 0 10p", "rsn vinn sn 250", "csn sn 0 10p", "clp voutp 0 1p", "cln voutn 0 1p"]
-    if case == "reference":
-        nominal = sizing["predicted"]["nominal"]
-        vcm = nominal["output_cm_v"] - sizing["nominal"]["vdd"] + vdd
-        o1 = sizing["devices"]["M3"]["vgs_v"]
-        lines += [f".nodeset v(voutp)={vcm} v(voutn)={vcm} v(vinp)={vcm} v(vinn)={vcm} "
-                  f"v(xdut.o1p)={o1} v(xdut.o1n)={o1} v(xdut.cm1)={o1}",
-                  ".control", "op", "let outp = v(voutp)", "let outn = v(voutn)", "let tail = v(xdut.tail)",
-                  "print outp outn tail"]
-        if pull:
-            lines += ["let pull = @n.xdut.xms_pull_p.nsg13_hv_nmos[ids]", "print pull"]
-    else:
-        lines += [".control", "tran 20n 40u", "let last = length(time) - 1", "let outp = v(voutp)[last]",
-                  "let outn = v(voutn)[last]", "let tail = v(xdut.tail)[last]", "print outp outn tail"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def simulate(folder, text):
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder)
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+def run_deck(folder, netlist, lines=()):
+    """Run the bench as it stands, alone in ngspice, on a filter netlist put where the deck includes it"""
+    (folder / "benches").mkdir(parents=True)
+    (folder / "build" / "netlist").mkdir(parents=True)
+    text = DECK.read_text()
+    for old, new in lines:
+        assert old in text, old
+        text = text.replace(old, new)
+    (folder / "benches" / "startup.sp").write_text(text)
+    shutil.copy(SPICEINIT, folder / "benches")
+    shutil.copy(netlist, folder / "build" / "netlist" / "aaf.spice")
+    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder / "benches", capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=900)
-    assert result.returncode == 0, f"ngspice failed in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    values = printed(result.stdout)
-    for name in ("outp", "outn", "tail"):
-        assert name in values, f"ngspice printed no {name} in {folder}"
-    return values
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (folder / "benches" / "run.log").write_text(result.stdout)
+    return printed(result.stdout), result.stdout
 
 
-def judge(reference, settled, vdd):
-    """Why a start-up case failed, or an empty string when it settled on a live reference point"""
-    if reference["outp"] > vdd - 0.5 or reference["outn"] > vdd - 0.5:
-        return f"the reference point has an output within 0.5 V of vdd ({reference['outp']:.3f} V)"
-    worst = max(abs(settled[name] - reference[name]) for name in ("outp", "outn", "tail"))
-    if worst > SETTLED:
-        return f"ends {worst * 1e3:.1f} mV from the reference point"
-    return ""
+# judging
+
+@pytest.mark.parametrize("case, settled", [("settle_19mv", 1), ("settle_21mv", 0), ("settle_minus_21mv", 0)])
+def test_settling_is_judged_at_20_mv(tmp_path, case, settled):
+    values, _ = run_deck(tmp_path, CASES / f"{case}.spice")
+    print(f"{case}: ramp {values['ramp_error'] * 1e3:.1f} mV, late {values['late_error'] * 1e3:.1f} mV, "
+          f"settled {values['settled']:g}")
+    assert values["settled_ramp"] == values["settled_late"] == values["settled"] == settled
 
 
-def label(point):
-    corner, vdd, temperature, codes = point
-    return f"{corner}, {vdd:g} V, {temperature} C, codes {codes[0]}/{codes[1]}"
+def test_dead_reference_point_never_counts(tmp_path):
+    # every case ends where the reference point is, but that point has its outputs at vdd
+    values, log = run_deck(tmp_path, CASES / "dead.spice")
+    print(f"dead: ramp {values['ramp_error'] * 1e3:.1f} mV, late {values['late_error'] * 1e3:.1f} mV")
+    assert values["ramp_error"] < 0.02 and values["late_error"] < 0.02
+    assert values["settled"] == 0
+    assert "within 0.5 V of vdd" in log
 
 
-@pytest.fixture(scope="module")
-def matrix(tmp_path_factory):
+def test_starved_reference_point_never_counts(tmp_path):
+    # the outputs sit at the common mode, but 30 uA of supply is far under half of what the sizing predicts
+    values, log = run_deck(tmp_path, CASES / "starved.spice")
+    assert values["settled"] == 1
+    figures, reason = startup_post.judge(log, 1.7)
+    print(f"starved: {values['ref_idd_ma']:.3f} mA, post {figures}, {reason!r}")
+    assert figures == {"settled": 0} and "under half" in reason
+
+
+@pytest.mark.parametrize("idd, settled", [(0.49, 0), (0.51, None)])
+def test_supply_check_just_past_half_the_least_current(idd, settled):
+    figures, reason = startup_post.judge(f"ref_idd_ma = {idd}\nsettled = 1\n", 1.0)
+    assert figures.get("settled") == settled
+    assert bool(reason) == (settled == 0)
+
+
+def test_run_without_figures_fails():
+    with pytest.raises(startup_post.RunError, match="printed no ref_idd_ma"):
+        startup_post.judge("settled = 1\n", 1.0)
+
+
+# the filter
+
+def built():
     for path, command in ((NETLIST, "make netlist"), (SIZING, "make sizing")):
         if not path.is_file():
             pytest.fail(f"no {path}; run {command}")
-    sizing = json.loads(SIZING.read_text())
-    folder = tmp_path_factory.mktemp("startup")
-    jobs = []
-    for index, point in enumerate(POINTS):
-        for case in ("reference", "ramp", "late"):
-            jobs.append(((index, case), folder / f"{index}_{case}", deck(NETLIST, sizing, *point, case)))
-    print(f"running {len(jobs)} ngspice runs in {folder}")
+
+
+def where(text):
+    words = text.split()
+    pairs = dict(word.split("=", 1) for word in words[1:])
+    return (words[0], float(pairs["vdd"]), round(float(pairs["temp"])),
+            (int(pairs["trim_tail"]), int(pairs["trim_icm"])))
+
+
+def test_filter_starts_at_every_corner_and_extreme_code():
+    # second review S2: both cases at 3.0 and 3.6 V, -40 and 125 C, in tt, ss and ff, at trim codes 0 and 3 of
+    # both trims, on the schematic through the bench itself
+    built()
+    command = ["signoff", "sim", "signoff/aaf.toml", "startup", "--schematic", "--corner", "tt,ss,ff",
+               "--at", "vdd=3.0,3.6", "--at", "temp=-40,125"]
+    print("running " + " ".join(command))
     started = time.time()
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        results = dict(zip([key for key, *_ in jobs], pool.map(lambda job: simulate(job[1], job[2]), jobs)))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"start-up matrix: {time.time() - started:.1f} s wall, {usage.ru_utime + usage.ru_stime:.1f} s CPU "
-          f"of every child so far")
-    return results
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    print(f"start-up matrix: {time.time() - started:.1f} s wall")
+    for line in result.stdout.splitlines():
+        if line.startswith("startup "):
+            print(line)
 
-
-@pytest.mark.parametrize("case", ["ramp", "late"])
-def test_filter_starts_at_every_corner_and_extreme_code(matrix, case):
-    # S2: both cases at 3.0 and 3.6 V, -40 and 125 C, tt, ss and ff, codes 0/0 and 3/3
-    misses = []
-    for index, point in enumerate(POINTS):
-        reason = judge(matrix[index, "reference"], matrix[index, case], point[1])
-        print(f"{case} at {label(point)}: {reason or 'settled'}")
-        if reason:
-            misses.append(f"{label(point)}: {reason}")
-    assert not misses, "\n".join(misses)
+    # signoff sim exits non-zero when the row misses, and then the values name the points
+    values = ROOT / "build" / "signoff" / "aaf.sim.startup" / "spec" / "values.csv"
+    assert values.is_file(), result.stdout[-3000:] + result.stderr[-3000:]
+    with open(values, newline="") as handle:
+        settled = {where(row["where"]): float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "startup"}
+    for point in POINTS:
+        assert point in settled, f"the matrix holds no run at {point}"
+    misses = [point for point, value in settled.items() if value != 1]
+    assert len(settled) == 48
+    assert not misses, f"not settled at {misses}"
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
 
 
 def test_start_up_path_is_off_once_the_filter_runs(tmp_path):
-    sizing = json.loads(SIZING.read_text())
-    jobs = [(tmp_path / str(index), deck(NETLIST, sizing, *point, "reference", pull=True))
-            for index, point in enumerate(POINTS)]
+    # at the reference point of every S2 point the output pull-down carries leakage only
+    built()
+
+    def run(index, point):
+        corner, vdd, temperature, (tail, icm) = point
+        lines = [(".lib cornerMOShv.lib mos_tt", f".lib cornerMOShv.lib mos_{corner}"),
+                 (".lib cornerRES.lib res_typ", f".lib cornerRES.lib res_{PASSIVE[corner]}\n.temp {temperature}"),
+                 (".lib cornerCAP.lib cap_typ", f".lib cornerCAP.lib cap_{PASSIVE[corner]}"),
+                 (".param vdd=3.0 trim_tail=0 trim_icm=0", f".param vdd={vdd} trim_tail={tail} trim_icm={icm}"),
+                 ("print ref_idd_ma ref_outp ref_outn ref_tail",
+                  "let pull = @n.xdut.xms_pull_p.nsg13_hv_nmos[ids]\nprint ref_idd_ma ref_outp ref_outn ref_tail pull\nquit 0")]
+        return run_deck(tmp_path / str(index), NETLIST, lines)[0]
+
     with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+        results = list(pool.map(lambda job: run(*job), enumerate(POINTS)))
     for point, values in zip(POINTS, results):
-        assert "pull" in values, f"ngspice printed no pull-down current at {label(point)}"
-        print(f"output pull-down at {label(point)}: {values['pull']:.3g} A")
-        assert abs(values["pull"]) < 1e-8, f"the output pull-down carries {values['pull']:.3g} A at {label(point)}"
-
-
-@pytest.mark.parametrize("settled, expected", [
-    # 19 and 21 mV from the reference, on either side of it
-    ({"outp": 1.919, "outn": 1.9, "tail": 2.6}, ""), ({"outp": 1.881, "outn": 1.9, "tail": 2.6}, ""),
-    ({"outp": 1.921, "outn": 1.9, "tail": 2.6}, "21.0 mV"), ({"outp": 1.9, "outn": 1.9, "tail": 2.579}, "21.0 mV"),
-])
-def test_settling_is_judged_at_20_mv(settled, expected):
-    reason = judge({"outp": 1.9, "outn": 1.9, "tail": 2.6}, settled, 3.0)
-    assert (expected in reason) if expected else reason == ""
-    assert bool(reason) == bool(expected)
-
-
-def test_dead_reference_point_never_counts():
-    # a reference point with the outputs at the rail is the all-off state, which a dead filter also reaches
-    dead = {"outp": 2.95, "outn": 2.95, "tail": 3.0}
-    assert "within 0.5 V" in judge(dead, dead, 3.0)
+        assert "pull" in values, f"ngspice printed no pull-down current at {point}"
+        print(f"output pull-down at {point}: {values['pull']:.3g} A")
+        assert abs(values["pull"]) < 1e-8, f"the output pull-down carries {values['pull']:.3g} A at {point}"

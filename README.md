@@ -248,7 +248,7 @@ Without a start-up path the filter has an all-off state: the outputs sit at the 
 
 While the first stage carries no current, cm1 sits near vss, MS_SENSE is off and MS_BIAS lifts startup towards vdd. The pull-downs then draw the outputs, and through Rf the inputs, down until the input pair conducts. The first-stage current lifts cm1 to the VGS of M3 (about 1 V), MS_SENSE holds startup under 0.2 V, and the pull-downs carry only leakage (under 1 nA at every corner). The path costs the 5 µA of MS_BIAS, which the sizer books in idd, and one small gate on cm1.
 
-`tests/test_startup_path.py` runs both start-up cases of the start-up row on the schematic at 3.0 and 3.6 V, -40 and 125 °C, in tt, ss and ff with their passive corners, at trim codes 0/0 and 3/3 (second review S2): vdd ramping from 0 in 10 µs with the reference flowing, and the reference rising from 10 to 20 µs with vdd settled. Each case must end within 20 mV of the operating point that `.op` finds with `.nodeset` at the sized voltages, at both outputs and the tail. All 48 cases settle. With the four start-up devices removed from the same netlist, the late-reference case fails at all 24 points and the ramp case at 20, and the `.nodeset` reference itself lands in the all-off state at 6. The planted fault `startup_path_left_out` in `tests/faults/suite/` checks that the test catches a schematic without the path.
+The start-up bench below judges the path. Before the bench existed, the same two cases were run on this netlist with the four start-up devices removed: the late-reference case failed at all 24 points of the matrix of second review S2 and the ramp case at 20, and the `.nodeset` reference itself landed in the all-off state at 6.
 
 ### Operating point
 
@@ -380,6 +380,54 @@ One patch, `tests/faults/tail_quartered.patch`, writes the tail MT and its legs 
 
 Both fail their rows. zin fails by far more than the 105 to 120 Ω that the third review estimated, because M5 and M6 mirror M3 and lose three quarters of their current with the tail.
 
+## Start-up and trim benches
+
+`benches/startup.sp` is the `startup` bench, a transient deck of two cases in one ngspice run. It first finds the reference point with `.op` and `.nodeset` at the sized output voltage. Then it runs the two cases, each from vdd at 0, with the mixer branch coupled through 10 pF instead of the 1 F block so that the inputs can charge within the ramp:
+
+| Case | Stimulus | Judged at |
+|---|---|---|
+| ramp | vdd rises from 0 in 10 µs with the 20 µA reference flowing | 30 µs, 20 µs after the ramp |
+| late | vdd rises the same way with the reference at zero, the block sits unbiased at full vdd, and the reference rises from 30 to 40 µs (second review S1) | 60 µs, 20 µs after the reference reaches 20 µA |
+
+A case settles when both outputs and the tail node end within 20 mV of the reference point. The bench prints `settled_ramp`, `settled_late` and `settled`, which is 1 only when both settle. The reference counts only when it passes the operating-point check (third review T1), judged from the vdd source and the output voltages alone so that it also works on the extracted filter: the deck refuses an output within 0.5 V of vdd, and the post script `benches/startup_post.py` a supply current under half the sizing's least predicted one. A refused reference gives `settled = 0` even where every case ends on it. The cases start from vdd at 0 because ngspice applies `.nodeset` to a transient's initial point as well, and a start from the sized voltages would hide the state that the start-up path has to leave.
+
+`benches/trim.sp` is the `trim` bench. It steps both trims over their 16 pairs of codes with `alterparam` and `reset`, one operating point a pair, and prints the output common mode, the supply current, the tail VSD and the output drop under vdd at each pair. Its post script `benches/trim_post.py` prints `cm_range_mv`, the smaller of the upward and downward reach of the output common mode from its value at the nominal codes 1/1, and `tail_vsd_mv` at the pair with the highest common mode. A pair with an output within 0.5 V of vdd or less than half the least predicted supply current sets `cm_range_mv` to 0 with the reason. The tail VSD comes from node voltages, so it is read on every netlist. The tail's VDSAT needs device parameters, which only the schematic names, and `make op` judges VDS - VDSAT of MT on the schematic at the extreme codes of both trims, 94.9 mV at its worst.
+
+`tests/test_startup_path.py` runs the start-up deck on ideal cases in `tests/cases/startup/`: an output that ends 19 mV from the reference settles, and one 21 mV above or below it does not; outputs at vdd on which every case ends, and a supply of 30 µA, give `settled = 0`. It then runs the bench through `signoff sim` at 3.0 and 3.6 V, -40 and 125 °C, in tt, ss and ff, at trim codes 0 and 3 of both trims (48 runs, second review S2), and requires every run to settle. It also requires the output pull-downs to carry under 10 nA at the reference point of each of those corners. `tests/test_trim_bench.py` checks the reach with unequal upward and downward reach in both orders, and the step a code against ICM step × RCM2/2.
+
+In `signoff run signoff/aaf.toml --only spec -v` on this machine the schematic gave:
+
+| Row | Limit | Measured | Where | Sizer's prediction |
+|---|---|---|---|---|
+| startup | = 1 | 1 at all 12 points | 3.0 V, -40 °C, tt, ss and ff, codes 0 and 3 of both trims | not predicted |
+| trim_range (stretch) | ≥ 100 mV | 104.4 mV, least of 18 points | ff/bcs, 3.6 V, -40 °C | 105 mV at ff/bcs, 3.0 V, -40 °C |
+
+The S2 matrix in the tests settles at all 48 runs. The startup row stays pending until the filter is laid out.
+
+### Start-up fault
+
+`startup_path_removed` (`tests/faults/startup_path_removed.patch`) leaves the four start-up devices out of the schematic, in either writer, and must fail spec:startup. Run by hand on the startup row's 12 points with `signoff sim signoff/aaf.toml startup --schematic` in a patched copy, both cases failed at every point. At 7 points (ICM code 0 in every corner, and tt with both codes at 3) the reference point was alive and each case ended 1.0 to 1.4 V from it, in the all-off state. At the other 5 (ICM code 3 at ss and ff, and tt with tail code 0 and ICM code 3) the `.nodeset` reference itself landed in the all-off state, outputs at 3.0 V and 20 µA of supply, so it was refused.
+
+## Monte Carlo bench
+
+`benches/mc.sp` is the `mc` bench of `signoff/aaf.toml`. `signoff run` draws the kit's mismatch with fixed seeds for the 40 samples that the psrr and offset rows name, at the typical corner, and runs the deck once a sample. The filter is driven by a differential voltage source behind 250 Ω and a 1 F block on each side, with 1 pF loads, the 20 µA reference sink and trim codes 1/1.
+
+| Figure | Definition |
+|---|---|
+| `offset_mv` | v(voutp) - v(voutn) at the operating point |
+| `signal_gain` | \|v(voutp,voutn)\| per volt of the differential source at 1 MHz, a dimensionless voltage gain (second review S3) |
+| `supply_gain` | \|v(voutp,voutn)\| per volt on vdd at 1 MHz |
+| `psrr_db` | 20·log10 of the signal gain over the supply gain, the supply gain taken at no less than 1 µV/V |
+| `alive` | 1 when the operating point passes its check |
+
+The offset is referred to the OTA's input. At DC the 1 F blocks leave Rf as the only path from each output to the opposite input, so the filter follows its OTA's input offset with a gain of A/(1 + A), and the differential output is that offset to within 1/A. A sample without mismatch has no supply gain at all, so the floor of 1 µV/V turns it into a large finite PSRR, about 140 dB, instead of inf. The deck refuses an output within 0.5 V of vdd and the post script `benches/mc_post.py` a supply current under half the least predicted one. Either prints `alive = 0` with a PSRR of 0 dB and an offset of 1e9 mV.
+
+`tests/test_mc_bench.py` checks the deck on an ideal amplifier whose p input sees vdd/3300 in series: it reads a signal gain of 10 V/V (Rf/Rs), a supply gain of 11/3300 (the noise gain 1 + Rf/Rs on the coupled 1/3300), a PSRR of 69.54 dB and an offset of 1 mV (3.3 V/3300 at DC, where the noise gain is 1). The same circuit driven by a floating current source, as the f3db row is, would read 5000 V/A and a PSRR 54 dB too good, which the test shows the hand value refuses. Outputs at the rail read `alive = 0`.
+
+`make histograms` (also run by `make signoff` and by CI after the sign-off) draws `build/mc/psrr.png` from the psrr row of `build/signoff/aaf/spec/values.csv` and `build/mc/offset.png` from the samples' run logs, because values.csv holds the offset row as its σ alone. A sample that is missing or garbled in either stops it with an error.
+
+In `signoff sim signoff/aaf.toml mc --schematic` on this machine (40 samples, 12 s wall and 41 s CPU on 8 cores) the schematic gave a worst PSRR of 56.3 dB (sample 11), against the stretch limit of 40 dB, and an offset σ of 1.27 mV, against 2 mV. The sizer predicts neither, because its model has no mismatch.
+
 ## Input pair
 
 The input pair (cell `input_pair`) holds M1 and M2 of the OTA. Both take the size of M1 in `build/sizing/aaf.json`, which `design/input_pair.toml` names, so the cell follows the sizing. The present sizing gives each device 84 fingers of 4.82 µm / 0.5 µm.
@@ -493,7 +541,7 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 |---|---|
 | `amethyst_sizer/` | gm/ID tables, lookup, lookup accuracy, charts, design equations, kit passives and junctions, the sizer, the pair sizer and the agreement run |
 | `design/` | design files of the cells |
-| `benches/` | ngspice testbenches and bench scripts: the loop and closed benches and the operating-point check of the filter, and the match bench of the resistor pair |
+| `benches/` | ngspice testbenches and bench scripts: the loop, closed, start-up, trim and Monte Carlo benches and the operating-point check of the filter, and the match bench of the resistor pair |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py` |
 | `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, and the input pair and resistor pair |
 | `checks/` | the project's own layout rule checks |
