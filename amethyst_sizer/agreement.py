@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from amethyst_sizer.measure import cpu_seconds, run_deck
+from amethyst_sizer.spice import logical_lines
 
 POINTS_FORMAT = "amethyst-points-1"
 SIZING_FORMAT = "amethyst-sizing-1"
@@ -215,15 +216,6 @@ def read_pending(path):
     return rows
 
 
-def logical_lines(text):
-    """Lines of a SPICE netlist with every "+" continuation joined to the line it continues"""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def cut_gates(text, path):

@@ -1,12 +1,10 @@
 """Noise average and supply check of a closed-bench run"""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
-from runlog import RunError, least_idd_ma, printed, run_log
+from runlog import RunError, least_idd_ma, post, printed, run_log
 
 NOISE_FILE = "closed_noise.txt"
 BAND = (1e5, 5.6e6)
@@ -48,17 +46,7 @@ def judge(log, folder, least_idd_ma):
 
 
 def main():
-    try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        figures, reason = judge(run_log(folder), folder, least_idd_ma())
-    except RunError as error:
-        print(f"closed: {error}" if not str(error).startswith("closed:") else error, file=sys.stderr)
-        return 1
-    if reason:
-        print(reason)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("closed", lambda folder: judge(run_log(folder), folder, least_idd_ma()))
 
 
 if __name__ == "__main__":

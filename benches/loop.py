@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from amethyst_sizer.spice import logical_lines, printed
+
 PORTS = ("vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "trim_tail0", "trim_tail1", "trim_icm0", "trim_icm1")
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -40,15 +42,6 @@ def quantity(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def logical_lines(text):
-    """Lines of a SPICE netlist with every "+" continuation joined to the line it continues"""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuit(lines, name="aaf"):
@@ -225,16 +218,6 @@ def margin(frequency, loop):
     return 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]), crossover, ""
 
 
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
 
 
 def alive_reason(values, vdd, least_idd):

@@ -1,9 +1,8 @@
 """Supply check of a Monte Carlo sample"""
 
-import os
 import sys
 
-from runlog import RunError, least_idd_ma, printed, run_log
+from runlog import RunError, least_idd_ma, post, printed, run_log
 
 DEAD = {"alive": 0, "psrr_db": 0, "offset_mv": 1e9}
 
@@ -22,16 +21,7 @@ def judge(log, least):
 
 
 def main():
-    try:
-        figures, reason = judge(run_log(os.environ.get("SIGNOFF_DIR", ".")), least_idd_ma())
-    except RunError as error:
-        print(error if str(error).startswith("mc:") else f"mc: {error}", file=sys.stderr)
-        return 1
-    if reason:
-        print(reason)
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
-    return 0
+    return post("mc", lambda folder: judge(run_log(folder), least_idd_ma()))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from amethyst_sizer.measure import cpu_seconds, run_deck
+from amethyst_sizer.spice import logical_lines, printed
 
 SIZING_FORMAT = "amethyst-sizing-1"
 PORTS = ("vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "trim_tail0", "trim_tail1", "trim_icm0", "trim_icm1")
@@ -134,15 +135,6 @@ def read_sizing(path):
     return sizing
 
 
-def logical_lines(text):
-    """Lines of a SPICE netlist with every "+" continuation joined to the line it continues"""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def read_transistors(path):
@@ -236,16 +228,6 @@ def deck(netlist, sizing, transistors, point, with_nodeset):
     return "\n".join(lines)
 
 
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
 
 
 def simulate(job):

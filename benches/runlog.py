@@ -1,7 +1,11 @@
 """Figures of a bench run and the sizing they are judged against"""
 
 import json
+import os
+import sys
 from pathlib import Path
+
+from amethyst_sizer.spice import printed  # noqa: F401
 
 SIZING = Path("build/sizing/aaf.json")
 
@@ -10,17 +14,6 @@ class RunError(Exception):
     """A run whose log or sizing cannot be read, which is never a pass"""
 
 
-def printed(text):
-    """Every "name = number" line of a run log, by name, the last value of a name kept"""
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
 
 
 def run_log(folder):
@@ -38,3 +31,21 @@ def least_idd_ma(path=SIZING):
         raise RunError(f"no {path}; run make sizing") from None
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise RunError(f"{path} gives no least_idd_ma: {error}") from None
+
+
+def post(bench, judge):
+    """Run a post script's judge on the run in $SIGNOFF_DIR, print its reason and figures, and give the exit code
+
+    judge takes the run's folder and returns the figures to add and the line that says why a run is dead.
+    """
+    try:
+        figures, reason = judge(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except RunError as error:
+        text = str(error)
+        print(text if text.startswith(f"{bench}:") else f"{bench}: {text}", file=sys.stderr)
+        return 1
+    if reason:
+        print(reason)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

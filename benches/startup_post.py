@@ -1,9 +1,8 @@
 """Supply check of a start-up run's reference point"""
 
-import os
 import sys
 
-from runlog import RunError, least_idd_ma, printed, run_log
+from runlog import RunError, least_idd_ma, post, printed, run_log
 
 
 def judge(log, least):
@@ -18,16 +17,7 @@ def judge(log, least):
 
 
 def main():
-    try:
-        figures, reason = judge(run_log(os.environ.get("SIGNOFF_DIR", ".")), least_idd_ma())
-    except RunError as error:
-        print(error if str(error).startswith("startup:") else f"startup: {error}", file=sys.stderr)
-        return 1
-    if reason:
-        print(reason)
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
-    return 0
+    return post("startup", lambda folder: judge(run_log(folder), least_idd_ma()))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Common-mode reach and tail headroom of a trim run"""
 
 import json
-import os
 import sys
 
-from runlog import SIZING, RunError, least_idd_ma, printed, run_log
+from runlog import RunError, SIZING, least_idd_ma, post, printed, run_log
 
 CODES = [(tail, icm) for tail in range(4) for icm in range(4)]
 
@@ -44,16 +43,7 @@ def judge(log, least, nominal):
 
 
 def main():
-    try:
-        figures, reason = judge(run_log(os.environ.get("SIGNOFF_DIR", ".")), least_idd_ma(), nominal_codes())
-    except RunError as error:
-        print(error if str(error).startswith("trim:") else f"trim: {error}", file=sys.stderr)
-        return 1
-    if reason:
-        print(reason)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("trim", lambda folder: judge(run_log(folder), least_idd_ma(), nominal_codes()))
 
 
 if __name__ == "__main__":
