@@ -104,7 +104,7 @@ A second review of the architecture read only the architecture and the specifica
 Third review
 ------------
 
-A third review read the plan of the benches, the faults and the whole-filter layout, the locked specification, the sizing and the sign-off command's documents, with the held-out runs of the sized filter. It found five more cases.
+A third review read the plan of the benches, the faults and the whole-filter layout, the locked specification, the sizing and the sign-off command's documents, with earlier runs of the sized filter that found it all-off at 5 of 10 points without a .nodeset. It found five more cases.
 
 .. list-table::
    :header-rows: 1
