@@ -216,8 +216,6 @@ def read_pending(path):
     return rows
 
 
-
-
 def cut_gates(text, path):
     """The netlist with the gates of M1 and M2 moved to the new ports gate_p and gate_n of subckt aaf,
     and its transistors by name"""

@@ -1,9 +1,9 @@
 """Design and limits files of the filter"""
 
 import math
-import tomllib
 from dataclasses import dataclass
 
+from amethyst_sizer import measure
 from amethyst_sizer.model import Point
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -19,15 +19,7 @@ class SizingError(ValueError):
 
 
 def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizingError(f"{what} {path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizingError(f"cannot read {what} {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{what} {path} is not valid TOML: {error}") from None
+    return measure.read_toml(path, what, SizingError)
 
 
 def entry(table, key, where, kind=float, positive=True):

@@ -7,6 +7,7 @@ import os
 import resource
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from amethyst_sizer.tables import KIT, TableError
@@ -58,6 +59,19 @@ def read_report(folder, name, format_tag, module, error):
 
 
 # input checks
+
+def read_toml(path, what, error):
+    """A TOML file as a dict, or an error of the given class that names the file"""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise error(f"{what} {path} not found") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"cannot read {what} {path}: {problem}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what} {path} is not valid TOML: {problem}") from None
+
 
 def one_of(kind, value, allowed, error):
     if not isinstance(value, str) or value not in allowed:

@@ -6,7 +6,6 @@ import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from amethyst_sizer.measure import cpu_seconds, run_deck
+from amethyst_sizer.measure import read_toml as read_toml_file
 from amethyst_sizer.passives import (GRID_NM, GRID_UM, RPPD_MAX_L_UM, RPPD_MAX_W_UM, RPPD_MIN_L_UM, RPPD_MIN_W_UM,
                                      PassiveError, Passives, on_grid)
 
@@ -103,15 +103,7 @@ class Pair:
 # input files
 
 def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise PairError(f"{what} {path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PairError(f"cannot read {what} {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PairError(f"{what} {path} is not valid TOML: {error}") from None
+    return read_toml_file(path, what, PairError)
 
 
 def table(data, name, where):

@@ -42,8 +42,6 @@ def quantity(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-
-
 def subcircuit(lines, name="aaf"):
     """Index of the .subckt line of a subcircuit and of its .ends"""
     start = next((k for k, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".subckt"
@@ -216,8 +214,6 @@ def margin(frequency, loop):
     fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossover = math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1]))
     return 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]), crossover, ""
-
-
 
 
 def alive_reason(values, vdd, least_idd):

@@ -135,8 +135,6 @@ def read_sizing(path):
     return sizing
 
 
-
-
 def read_transistors(path):
     """Transistors of subckt aaf by name, as MT_LEG0 for instance xmt_leg0"""
     try:
@@ -226,8 +224,6 @@ def deck(netlist, sizing, transistors, point, with_nodeset):
               for name, type in transistors.items()]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
 
 
 def simulate(job):

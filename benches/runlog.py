@@ -14,8 +14,6 @@ class RunError(Exception):
     """A run whose log or sizing cannot be read, which is never a pass"""
 
 
-
-
 def run_log(folder):
     log = Path(folder) / "run.log"
     if not log.is_file():

@@ -3,13 +3,12 @@
 import csv
 import json
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from bench_alone import run_alone
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,23 +24,14 @@ NETLIST = ROOT / "build" / "netlist" / "aaf.spice"
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
 GRID = ROOT / "build" / "sizing" / "aaf_grid.json"
 PENDING = ROOT / "signoff" / "pending"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 BOLTZMANN = 1.380649e-23
 
 
 def run_deck(folder, netlist):
-    """Run the bench as it stands, alone in ngspice, on a filter netlist put where the deck includes it"""
-    (folder / "benches").mkdir(parents=True)
-    (folder / "build" / "netlist").mkdir(parents=True)
-    shutil.copy(DECK, folder / "benches")
-    shutil.copy(SPICEINIT, folder / "benches")
-    shutil.copy(netlist, folder / "build" / "netlist" / "aaf.spice")
-    print(f"running ngspice in {folder / 'benches'}")
-    result = subprocess.run(["ngspice", "-b", "closed.sp"], cwd=folder / "benches", capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300)
+    """Run the bench as it stands, alone in ngspice, on a filter netlist"""
+    result = run_alone(folder, DECK, Path(netlist).read_text())
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return printed(result.stdout)
-
 
 def test_impedance_of_an_ideal_amplifier(tmp_path):
     # Zf = 2500/(1 + j2π · 5.6 MHz · 2500 · 7.2 pF) = 2500/(1 + 0.6333j), |Zf| = 2112.0 ohm, and |Zin| = |Zf|/|1 + A|

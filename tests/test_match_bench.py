@@ -2,21 +2,19 @@
 
 import csv
 import json
-import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+from bench_alone import run_alone
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "match.sp"
 CASES = ROOT / "tests" / "cases" / "match"
 SIZING = ROOT / "build" / "sizing" / "rpair.json"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 def ideal_pair(a, b):
@@ -26,16 +24,8 @@ def ideal_pair(a, b):
 
 
 def run_deck(folder, netlist):
-    """Run the bench as it stands, alone in ngspice, on a pair netlist put where the deck includes it"""
-    (folder / "benches").mkdir()
-    (folder / "build" / "netlist").mkdir(parents=True)
-    shutil.copy(DECK, folder / "benches")
-    shutil.copy(SPICEINIT, folder / "benches")
-    (folder / "build" / "netlist" / "rpair.spice").write_text(netlist)
-    print(f"running ngspice in {folder / 'benches'}")
-    return subprocess.run(["ngspice", "-b", "match.sp"], cwd=folder / "benches", capture_output=True, text=True,
-                          env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
-
+    """Run the bench as it stands, alone in ngspice, on a pair netlist"""
+    return run_alone(folder, DECK, netlist, cell="rpair", timeout=120)
 
 @pytest.mark.parametrize("a, b, within", [
     # (250.7375 - 250)/250.36875 = +0.2946 % and (250.7625 - 250)/250.38125 = +0.3045 %, and the same with A and B swapped

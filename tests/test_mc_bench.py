@@ -2,13 +2,11 @@
 
 import math
 import re
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from bench_alone import run_alone
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,25 +17,13 @@ import mc_post  # noqa: E402
 
 DECK = ROOT / "benches" / "mc.sp"
 CASES = ROOT / "tests" / "cases" / "mc"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 def run_deck(folder, netlist, replace=()):
     """Run the bench as it stands, or with lines replaced, alone in ngspice on a filter netlist"""
-    (folder / "benches").mkdir(parents=True)
-    (folder / "build" / "netlist").mkdir(parents=True)
-    text = DECK.read_text()
-    for old, new in replace:
-        assert old in text, old
-        text = text.replace(old, new)
-    (folder / "benches" / "mc.sp").write_text(text)
-    shutil.copy(SPICEINIT, folder / "benches")
-    shutil.copy(netlist, folder / "build" / "netlist" / "aaf.spice")
-    result = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=folder / "benches", capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300)
+    result = run_alone(folder, DECK, Path(netlist).read_text(), replace=replace)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return printed(result.stdout)
-
 
 # hand cases
 

@@ -2,7 +2,6 @@
 
 import csv
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -10,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from bench_alone import run_alone
 from printed import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,29 +21,17 @@ DECK = ROOT / "benches" / "startup.sp"
 CASES = ROOT / "tests" / "cases" / "startup"
 NETLIST = ROOT / "build" / "netlist" / "aaf.spice"
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 PASSIVE = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 POINTS = [(corner, vdd, temperature, codes) for corner in ("tt", "ss", "ff") for vdd in (3.0, 3.6)
           for temperature in (-40, 125) for codes in ((0, 0), (3, 3))]
 
 
 def run_deck(folder, netlist, lines=()):
-    """Run the bench as it stands, alone in ngspice, on a filter netlist put where the deck includes it"""
-    (folder / "benches").mkdir(parents=True)
-    (folder / "build" / "netlist").mkdir(parents=True)
-    text = DECK.read_text()
-    for old, new in lines:
-        assert old in text, old
-        text = text.replace(old, new)
-    (folder / "benches" / "startup.sp").write_text(text)
-    shutil.copy(SPICEINIT, folder / "benches")
-    shutil.copy(netlist, folder / "build" / "netlist" / "aaf.spice")
-    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder / "benches", capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=900)
+    """Run the bench, with lines replaced, alone in ngspice on a filter netlist, and keep its log as run.log"""
+    result = run_alone(folder, DECK, Path(netlist).read_text(), replace=lines, timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     (folder / "benches" / "run.log").write_text(result.stdout)
     return printed(result.stdout), result.stdout
-
 
 # judging
 
