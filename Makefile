@@ -9,7 +9,7 @@ LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
 NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice
 HDL21_PYTHON := .venv-hdl21/bin/python
 
-.PHONY: all venv build layout netlist tables passives junctions sizing plots accuracy check op agreement histograms signoff test clean
+.PHONY: all venv build layout netlist tables passives junctions sizing predictions plots accuracy check op agreement histograms signoff test clean
 
 all: tables sizing build check op agreement signoff
 
@@ -77,11 +77,16 @@ build/junctions/junctions.json: amethyst_sizer/junctions.py amethyst_sizer/table
 # worst-case sizing of the filter, one worker a core, and the resistor pair from a Monte Carlo of the kit's mismatch
 sizing: build/sizing/aaf.json build/sizing/rpair.json
 
-SIZER := amethyst_sizer/sizer.py amethyst_sizer/measure.py amethyst_sizer/design_input.py amethyst_sizer/search.py amethyst_sizer/evaluation.py amethyst_sizer/report.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
+SIZER := amethyst_sizer/sizer.py amethyst_sizer/measure.py amethyst_sizer/design_input.py amethyst_sizer/search.py amethyst_sizer/evaluation.py amethyst_sizer/report.py amethyst_sizer/predictions.py amethyst_sizer/model.py amethyst_sizer/equations.py amethyst_sizer/lookup.py
 KIT_FIGURES := build/tables/manifest.json build/passives/passives.json build/junctions/junctions.json
 
 build/sizing/aaf.json: $(SIZER) design/aaf.toml signoff/aaf.limits.toml $(KIT_FIGURES) | $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.sizer design/aaf.toml --output build/sizing
+
+# predictions over the grid and at the agreement points of the sizing that build/sizing/aaf.json holds now; this never
+# sizes again, even where the sizer's sources are newer, so a hand-edited sizing is predicted as it stands
+predictions: | $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.predictions build/sizing/aaf.json
 
 build/sizing/rpair.json: amethyst_sizer/pair.py amethyst_sizer/measure.py amethyst_sizer/passives.py amethyst_sizer/tables.py design/rpair.toml signoff/rpair.limits.toml build/passives/passives.json | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.pair design/rpair.toml --passives build/passives --output build/sizing
@@ -98,8 +103,9 @@ op: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
 	$(PYTHON) benches/op.py build/netlist/aaf.spice build/sizing/aaf.json build/op
 
 # sizer predictions against the schematic at the agreement points, one ngspice run a worker on every core; phony,
-# because the run writes its report even when it fails
-agreement: build/netlist/aaf.spice build/sizing/aaf.json | $(PYTHON)
+# because the run writes its report even when it fails, and without the netlist and sizing as prerequisites, so that
+# make predictions agreement never sizes again; make sizing netlist first
+agreement: | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.agreement build/netlist/aaf.spice build/sizing/aaf_points.json signoff/pending build/agreement
 
 # histograms of the Monte Carlo samples of the last sign-off run, for the datasheet

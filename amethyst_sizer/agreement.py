@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import json
 import math
 import numbers
 import os
@@ -15,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from amethyst_sizer import measure
 from amethyst_sizer.measure import cpu_seconds, run_deck
 from amethyst_sizer.spice import logical_lines
 
@@ -65,6 +65,10 @@ class Band:
     def format(self, difference):
         return f"{difference * 100:+.1f} %" if self.relative else f"{difference * 1e3:+.1f} mV"
 
+
+# the netlist writers give six digits of a size in um
+GEOMETRY_TOLERANCE = 1e-5
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 BANDS = {"id": Band(0.15, True), "gm": Band(0.15, True), "gds": Band(0.15, True), "vgs": Band(0.020, False),
          "gbw": Band(0.20, True), "noise": Band(0.20, True)}
@@ -121,6 +125,33 @@ class Comparison:
 
 
 @dataclass
+class Geometry:
+    """One netlist device's W, L and fingers against the sizing file"""
+    device: str
+    netlist: tuple
+    sizing: tuple
+
+    @property
+    def row(self):
+        return f"agreement:geometry:{self.device}"
+
+    @property
+    def within(self):
+        if self.netlist is None or self.sizing is None:
+            return False
+        (width, length, fingers), (sized_width, sized_length, sized_fingers) = self.netlist, self.sizing
+        return (fingers == sized_fingers and abs(width / sized_width - 1) <= GEOMETRY_TOLERANCE
+                and abs(length / sized_length - 1) <= GEOMETRY_TOLERANCE)
+
+    def values(self):
+        def text(where, geometry):
+            if geometry is None:
+                return f"absent from the {where}"
+            return f"{where} W {geometry[0]:g} um, L {geometry[1]:g} um, {geometry[2]} fingers"
+        return f"{text('netlist', self.netlist)}; {text('sizing', self.sizing)}"
+
+
+@dataclass
 class Run:
     point: Point
     folder: Path
@@ -137,19 +168,8 @@ def finite(value):
     return not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
 
 
-def read_json(path, kind, error_format):
-    try:
-        data = json.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise AgreementError(f"{kind} {path} not found; build it with make sizing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise AgreementError(f"{kind} {path} cannot be read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise AgreementError(f"{kind} {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or data.get("format") != error_format:
-        found = data.get("format") if isinstance(data, dict) else type(data).__name__
-        raise AgreementError(f"{kind} {path} has format {found!r}, not {error_format}")
-    return data
+def read_json(path, kind, format_tag):
+    return measure.read_json(path, kind, format_tag, AgreementError, "build it with make sizing")
 
 
 def read_predictions(path):
@@ -200,6 +220,29 @@ def read_sizing(path):
     return figures
 
 
+def sized_geometry(path):
+    """W and L in um and the finger count of every transistor and passive of the sizing file, by netlist name
+
+    A passive of the sizing stands once for both sides, as NAMEP and NAMEN in the netlist, and a resistor's
+    fingers are its segments in series.
+    """
+    sizing = read_json(path, "sizing file", SIZING_FORMAT)
+    result = {}
+    for group, count_key in (("devices", "fingers"), ("passives", None)):
+        entries = sizing.get(group)
+        if not isinstance(entries, dict) or not entries:
+            raise AgreementError(f"sizing file {path} has no {group}")
+        for name, entry in entries.items():
+            key = count_key or ("segments" if isinstance(entry, dict) and entry.get("device") == "rppd" else "count")
+            values = [entry.get(field) if isinstance(entry, dict) else None for field in ("w_um", "l_um", key)]
+            if not all(finite(value) and value > 0 for value in values) or values[2] != int(values[2]):
+                raise AgreementError(f"sizing file {path} gives {name} no positive w_um, l_um and whole {key}")
+            geometry = (float(values[0]), float(values[1]), int(values[2]))
+            for label in ((name.upper(),) if group == "devices" else (f"{name.upper()}P", f"{name.upper()}N")):
+                result[label] = geometry
+    return result
+
+
 def read_pending(path):
     """Rows of a pending file as {key: reason}"""
     try:
@@ -246,6 +289,56 @@ def cut_gates(text, path):
     return "\n".join(lines) + "\n", transistors
 
 
+def spice_number(text):
+    """A SPICE value such as 404.88u or '2', in SI units"""
+    text = text.strip("'\"").lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(text)
+
+
+def netlist_geometry(text, path):
+    """W and L in um and the finger count of every device of subckt aaf, by name
+
+    A transistor's fingers are ng times m, a capacitor's are its m, and the segments of a resistor, written
+    as NAME_0, NAME_1 and so on, are one device with a finger a segment.
+    """
+    result, inside = {}, False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "aaf"
+            continue
+        if keyword == ".ends" or not inside or not keyword.startswith("x"):
+            continue
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model = [word for word in words[1:] if "=" not in word][-1].lower()
+        name = words[0][1:].upper()
+        try:
+            width, length = (spice_number(parameters[key]) * 1e6 for key in ("w", "l"))
+            fingers = spice_number(parameters.get("m", "1"))
+            if model != "rppd":
+                fingers *= spice_number(parameters.get("ng", "1"))
+        except (KeyError, ValueError):
+            raise AgreementError(f"netlist {path} gives {name} no readable w, l, ng and m: {line.strip()}") from None
+        if model == "rppd":
+            name = name.rsplit("_", 1)[0]
+            if name in result:
+                previous = result[name]
+                if previous[:2] != (width, length):
+                    raise AgreementError(f"netlist {path} gives the segments of {name} unequal sizes")
+                fingers += previous[2]
+        result[name] = (width, length, round(fingers))
+    return result
+
+
+def geometry(netlist, sizing):
+    """Every device of the netlist and of the sizing, compared"""
+    return [Geometry(name, netlist.get(name), sizing.get(name)) for name in sorted(netlist.keys() | sizing.keys())]
+
+
 def read_netlist(path):
     try:
         text = Path(path).read_text(encoding="utf-8")
@@ -258,7 +351,7 @@ def read_netlist(path):
     missing = [name for name in needed if name not in transistors]
     if missing:
         raise AgreementError(f"subckt aaf of {path} holds no transistor {', '.join(missing)}")
-    return netlist, {name: transistors[name] for name in needed}
+    return netlist, {name: transistors[name] for name in needed}, netlist_geometry(text, path)
 
 
 # testbench
@@ -443,23 +536,28 @@ def comparisons(runs, predictions):
     return result
 
 
-def judge(results, pending, pending_path):
+def judge(results, pending, pending_path, shapes=()):
     """Print every miss, then the rows that the pending list lacks or holds in vain; true when there are none"""
     misses = [item for item in results if not item.within]
     for item in misses:
         print(f"agreement: miss {item.figure} of {item.device} at {item.point.label}: {item.values()}, "
               f"{BANDS[item.figure].format(item.difference)} outside ±{BANDS[item.figure]}")
-    missed = {item.row for item in misses}
+    wrong = [item for item in shapes if not item.within]
+    missed = {item.row for item in misses} | {item.row for item in wrong}
     # rows of other comparisons, such as agreement:closed:..., belong to their own tests
-    listed = {key for key in pending if key.startswith("agreement:") and key.split(":")[1] in BANDS}
+    listed = {key for key in pending if key.startswith("agreement:") and key.split(":")[1] in (*BANDS, "geometry")}
     for row in sorted(missed - listed):
-        worst = max((item for item in misses if item.row == row), key=lambda item: abs(item.difference))
-        print(f"agreement: FAIL {row} misses and is not listed in {pending_path}; its row would read "
-              f"'{row}  {worst.values()} at {worst.point.label}'")
+        shape = [item for item in wrong if item.row == row]
+        if shape:
+            text = shape[0].values()
+        else:
+            worst = max((item for item in misses if item.row == row), key=lambda item: abs(item.difference))
+            text = f"{worst.values()} at {worst.point.label}"
+        print(f"agreement: FAIL {row} misses and is not listed in {pending_path}; its row would read '{row}  {text}'")
     for row in sorted(listed - missed):
         print(f"agreement: FAIL {row} is listed in {pending_path} but no longer misses; remove the row")
-    print(f"agreement: {len(results)} comparisons, {len(misses)} misses in {len(missed)} rows, "
-          f"{len(missed & listed)} of them listed")
+    print(f"agreement: {len(shapes)} devices compared with the sizing, {len(wrong)} of them differ; "
+          f"{len(results)} comparisons, {len(misses)} misses; {len(missed)} rows, {len(missed & listed)} of them listed")
     return missed == listed
 
 
@@ -484,8 +582,9 @@ def write_csv(path, results):
                              "pass" if item.within else "miss", item.row))
 
 
-def write_markdown(path, results, sources, seconds, workers):
+def write_markdown(path, results, sources, seconds, workers, shapes=()):
     misses = [item for item in results if not item.within]
+    wrong = [item for item in shapes if not item.within]
     lines = [
         "# Sizer agreement",
         "",
@@ -495,7 +594,9 @@ def write_markdown(path, results, sources, seconds, workers):
         f"The schematic was simulated at {len({item.point for item in results})} points, one ngspice run each, "
         f"in {seconds[0]:.1f} s wall and {seconds[1]:.1f} s CPU on {workers} workers. "
         f"Of {len(results)} comparisons, {len(misses)} fall outside their band. "
-        "A relative difference is the prediction over the simulation, less one.",
+        "A relative difference is the prediction over the simulation, less one. "
+        f"Before the runs, W, L and fingers of {len(shapes)} devices were compared with the sizing file, "
+        f"and {len(wrong)} differ.",
         "",
         "| Figure | Band | Comparisons | Misses | Worst difference | Device | Point |",
         "|---|---|---|---|---|---|---|",
@@ -507,6 +608,9 @@ def write_markdown(path, results, sources, seconds, workers):
         worst = max(items, key=lambda item: abs(item.difference))
         lines.append(f"| {figure} | ±{band} | {len(items)} | {sum(not item.within for item in items)} | "
                      f"{band.format(worst.difference)} | {worst.device} | {worst.point.label} |")
+    if wrong:
+        lines += ["", "## Devices that differ from the sizing", "", "| Row | Netlist and sizing |", "|---|---|"]
+        lines += [f"| `{item.row}` | {item.values()} |" for item in wrong]
     if misses:
         lines += ["", "## Misses", "",
                   "| Row | Point | Predicted | Simulated | Difference |", "|---|---|---|---|---|"]
@@ -535,9 +639,16 @@ def main(argv=None):
         (output / name).unlink(missing_ok=True)
     try:
         predictions = read_predictions(args.predictions)
-        netlist, transistors = read_netlist(args.netlist)
-        sized = read_sizing(args.sizing or Path(args.predictions).with_name("aaf.json"))
+        netlist, transistors, drawn = read_netlist(args.netlist)
+        sizing = args.sizing or Path(args.predictions).with_name("aaf.json")
+        sized = read_sizing(sizing)
+        shapes = geometry(drawn, sized_geometry(sizing))
         pending = read_pending(args.pending)
+
+        # geometry first, so that a writer's error is a miss of its own
+        for item in shapes:
+            if not item.within:
+                print(f"agreement: miss geometry of {item.device}: {item.values()}")
         output.mkdir(parents=True, exist_ok=True)
         runs = sweep(netlist, transistors, list(predictions), output, sized)
     except AgreementError as error:
@@ -557,11 +668,11 @@ def main(argv=None):
     seconds = (time.monotonic() - start, cpu_seconds() - cpu_start)
     write_csv(output / "agreement.csv", results)
     write_markdown(output / "agreement.md", results, (args.netlist, args.predictions), seconds,
-                   min(os.cpu_count() or 1, len(runs)))
+                   min(os.cpu_count() or 1, len(runs)), shapes)
     print(f"agreement: wrote {output / 'agreement.md'} and {output / 'agreement.csv'}")
 
     # judge against the pending list
-    passed = judge(results, pending, args.pending)
+    passed = judge(results, pending, args.pending, shapes)
     print(f"agreement: {len(runs)} runs in {seconds[0]:.1f} s wall and {seconds[1]:.1f} s CPU")
     print("agreement: PASS" if passed else "agreement: FAIL")
     return 0 if passed else 1

@@ -1,6 +1,7 @@
 """Design and limits files of the filter"""
 
 import math
+import os
 from dataclasses import dataclass
 
 from amethyst_sizer import measure
@@ -162,6 +163,15 @@ def load_limits(path):
         passive[process] = res
     limits["passive"] = {corner: passive.get(corner, "typ") for corner in CORNERS}
     return limits
+
+
+def add_inputs(parser):
+    """Options for the limits file, the kit measurements that the sizer's model reads, and its workers"""
+    parser.add_argument("--limits", default="signoff/aaf.limits.toml")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--passives", default="build/passives")
+    parser.add_argument("--junctions", default="build/junctions")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
 
 
 # grid

@@ -39,6 +39,22 @@ def run_deck(folder, text, error):
     return log
 
 
+def read_json(path, kind, format_tag, error, hint):
+    """A JSON file of the project, checked for its format"""
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise error(f"{kind} {path} not found; {hint}") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{kind} {path} cannot be read: {problem}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{kind} {path} is not valid JSON: {problem}") from None
+    if not isinstance(data, dict) or data.get("format") != format_tag:
+        found = data.get("format") if isinstance(data, dict) else type(data).__name__
+        raise error(f"{kind} {path} has format {found!r}, not {format_tag}")
+    return data
+
+
 def read_report(folder, name, format_tag, module, error):
     """The measurement report name in folder, checked for its format and kit"""
     path = Path(folder) / name

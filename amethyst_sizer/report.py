@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from amethyst_sizer import predictions
 from amethyst_sizer.design_input import CORNERS, ROWS, SUPPLIES, TEMPERATURES, applies
-from amethyst_sizer.evaluation import NOISE_BAND, SLOW, Evaluation, format_margin
+from amethyst_sizer.evaluation import NOISE_BAND, SLOW, format_margin
 from amethyst_sizer.model import NMOS, PMOS, Device, Point
 from amethyst_sizer.passives import Resistor
 from amethyst_sizer.search import snap
@@ -131,49 +132,7 @@ def summary(sizer, evaluation):
 
 def point_evaluation(sizer, evaluation, points):
     """Every figure at a few extra points, with the loops of the sizing"""
-    ops = sizer.operating_points(evaluation.circuit, points)
-    extra = Evaluation(sizer, evaluation.circuit, ops)
-    extra.set_loops(evaluation.choice, ("loops", "corner", "rest", "injected"))
-    return extra
-
-
-AGREEMENT_CORNERS = ("tt", "ss", "ff")
-AGREEMENT_SUPPLIES = (3.0, 3.6)
-AGREEMENT_CODES = ((0, 0), (3, 3))
-AGREEMENT_DEVICES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM")
-
-
-def agreement_points(sizer, evaluation):
-    """Predicted operating point, GBW and noise at the points that the agreement run simulates
-
-    MT and MCM are given whole, the base and the legs that the point's code switches on.
-    """
-    passive = sizer.limits["passive"]
-    points = [Point(c, v, t, a, b, passive[c]) for c in AGREEMENT_CORNERS for v in AGREEMENT_SUPPLIES
-              for t in TEMPERATURES for a, b in AGREEMENT_CODES]
-    extra = point_evaluation(sizer, evaluation, points)
-    result = []
-    for index, op in enumerate(extra.ops):
-        point = op.point
-        devices = {name: {"id_a": op.devices[name].ids, "gm_s": op.devices[name].gm, "gds_s": op.devices[name].gds,
-                          "vgs_v": op.devices[name].vgs} for name in AGREEMENT_DEVICES}
-        result.append({"corner": point.corner, "passive": point.passive, "vdd": point.vdd,
-                       "temperature": point.temperature, "trim_tail": point.trim_tail, "trim_icm": point.trim_icm,
-                       "devices": devices, "gbw_hz": float(extra.figures["gbw"][index]),
-                       "noise_a_rthz": float(extra.figures["noise"][index])})
-    return result
-
-
-def grid_rows(evaluation):
-    """Every row's predicted figure at every grid point, in the units of the limits file"""
-    figures = {row: evaluation.values(row) for row in ROWS}
-    result = []
-    for index, point in enumerate(evaluation.points):
-        entry = {"corner": point.corner, "passive": point.passive, "vdd": point.vdd, "temperature": point.temperature,
-                 "trim_tail": point.trim_tail, "trim_icm": point.trim_icm}
-        entry.update({row: float(figures[row][index]) for row in ROWS})
-        result.append(entry)
-    return result
+    return predictions.evaluate(sizer, evaluation.circuit, points, ("loops", "corner", "rest", "injected"))
 
 
 def trim_table(sizer, evaluation):
@@ -241,15 +200,7 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
         "run": seconds,
     }
     (folder / "aaf.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
-    points = {"format": "amethyst-points-1", "generator": "amethyst_sizer.sizer",
-              "about": f"written by amethyst_sizer/sizer.py from {design.path}; predictions for make agreement; do not edit",
-              "points": agreement_points(sizer, evaluation)}
-    (folder / "aaf_points.json").write_text(json.dumps(points, indent=1, default=float) + "\n")
-    grid = {"format": "amethyst-grid-1", "generator": "amethyst_sizer.sizer",
-            "about": f"written by amethyst_sizer/sizer.py from {design.path}; every row's prediction at every grid point; "
-                     "do not edit",
-            "units": {row: sizer.limits[row]["unit"] for row in ROWS}, "points": grid_rows(evaluation)}
-    (folder / "aaf_grid.json").write_text(json.dumps(grid, indent=1, default=float) + "\n")
+    predictions.write(folder, sizer, circuit, "amethyst_sizer.sizer", design.path)
     (folder / "aaf.md").write_text(report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds))
 
 

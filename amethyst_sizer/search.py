@@ -5,10 +5,12 @@ import multiprocessing
 from dataclasses import dataclass, replace
 
 from amethyst_sizer import equations, model
-from amethyst_sizer.design_input import CORNERS, TEMPERATURES, SizingError, grid
+from amethyst_sizer.design_input import CORNERS, TEMPERATURES, SizingError, grid, load_design, load_limits
 from amethyst_sizer.evaluation import Evaluation, Failure
 from amethyst_sizer.model import NMOS, PMOS, Circuit, Conditions, Device, ModelError, Slices, Trim
-from amethyst_sizer.passives import Resistor
+from amethyst_sizer.junctions import Junctions
+from amethyst_sizer.lookup import Tables
+from amethyst_sizer.passives import Passives, Resistor
 from amethyst_sizer.tables import TableError
 
 WIDTH_GRID_UM = 0.01
@@ -118,6 +120,12 @@ class Sizer:
         icm = design.devices["MCM"]
         self.icm_fingers = max(1, round(icm["code0"] / self.finger_current))
         self.icm_unit = max(1, round(icm["step"] / self.finger_current))
+
+    @classmethod
+    def from_arguments(cls, design, args):
+        """A sizer of a design file, with the inputs that design_input.add_inputs names"""
+        return cls(load_design(design), load_limits(args.limits), Tables(args.tables), Passives(args.passives),
+                   Junctions(args.junctions), workers=max(1, args.workers))
 
     # pool of workers, forked once every slice exists
     def start(self):

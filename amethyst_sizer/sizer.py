@@ -6,13 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from amethyst_sizer.design_input import SizingError, load_design, load_limits
+from amethyst_sizer.design_input import SizingError, add_inputs
 from amethyst_sizer.equations import EquationError
-from amethyst_sizer.junctions import JunctionError, Junctions
-from amethyst_sizer.lookup import Tables
+from amethyst_sizer.junctions import JunctionError
 from amethyst_sizer.measure import cpu_seconds
 from amethyst_sizer.model import ModelError
-from amethyst_sizer.passives import PassiveError, Passives
+from amethyst_sizer.passives import PassiveError
 from amethyst_sizer.report import write_outputs
 from amethyst_sizer.search import Infeasible, Sizer
 from amethyst_sizer.tables import TableError
@@ -21,12 +20,8 @@ from amethyst_sizer.tables import TableError
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sizes the filter for the worst case over the corner grid.")
     parser.add_argument("design", help="design file, such as design/aaf.toml")
-    parser.add_argument("--limits", default="signoff/aaf.limits.toml")
-    parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--passives", default="build/passives")
-    parser.add_argument("--junctions", default="build/junctions")
     parser.add_argument("--output", default="build/sizing")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    add_inputs(parser)
     args = parser.parse_args(argv)
     started, cpu = time.time(), cpu_seconds()
     output = Path(args.output)
@@ -35,10 +30,7 @@ def main(argv=None):
     for name in ("aaf.json", "aaf.md", "aaf_points.json", "aaf_grid.json"):
         (output / name).unlink(missing_ok=True)
     try:
-        design = load_design(args.design)
-        limits = load_limits(args.limits)
-        sizer = Sizer(design, limits, Tables(args.tables), Passives(args.passives), Junctions(args.junctions),
-                      workers=max(1, args.workers))
+        sizer = Sizer.from_arguments(args.design, args)
         choice, evaluation = sizer.size()
         sizer.start()
         try:

@@ -1,6 +1,10 @@
 """Agreement run of the sizer against ngspice"""
 
+import json
 import math
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -144,3 +148,104 @@ def test_bad_predictions_fail_the_run(case, tmp_path, capsys):
     assert status == 1
     assert out.strip().splitlines()[-1] == "agreement: FAIL"
     assert "predictions file" in out
+
+
+# geometry of the netlist against the sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlist" / "aaf.spice"
+SIZING = ROOT / "build" / "sizing" / "aaf.json"
+
+
+def misses(text):
+    shapes = agreement.geometry(agreement.netlist_geometry(text, "aaf.spice"), agreement.sized_geometry(SIZING))
+    wrong = [item for item in shapes if not item.within]
+    for item in wrong:
+        print(f"{item.row}: {item.values()}")
+    return shapes, wrong
+
+
+def test_written_netlists_match_their_sizing(tmp_path):
+    plain = tmp_path / "aaf_plain.spice"
+    subprocess.run([sys.executable, str(ROOT / "generator" / "aaf_plain.py"), str(SIZING), str(plain)], check=True)
+    for path in (NETLIST, plain):
+        shapes, wrong = misses(path.read_text())
+        print(f"{path.name}: {len(shapes)} devices compared, {len(wrong)} differ")
+        assert len(shapes) > 40
+        assert wrong == []
+
+
+def test_one_finger_fewer_gives_one_geometry_miss():
+    fingers = json.loads(SIZING.read_text())["devices"]["M1"]["fingers"]
+    text, count = re.subn(r"(xM1\s.*?ng=)'?%d'?" % fingers, r"\g<1>%d" % (fingers - 1), NETLIST.read_text(),
+                          count=1, flags=re.S | re.I)
+    assert count == 1
+    shapes, wrong = misses(text)
+    assert [item.row for item in wrong] == ["agreement:geometry:M1"]
+    assert wrong[0].netlist[2] == fingers - 1 and wrong[0].sizing[2] == fingers
+
+
+@pytest.mark.parametrize("factor, within", [(1 + 0.9e-5, True), (1 + 1.1e-5, False), (1 - 1.1e-5, False)])
+def test_geometry_band_edges(factor, within):
+    item = agreement.Geometry("M5", (40.0 * factor, 0.5, 8), (40.0, 0.5, 8))
+    assert item.within is within
+    assert agreement.Geometry("M5", (40.0, 0.5 * factor, 8), (40.0, 0.5, 8)).within is within
+
+
+def test_device_absent_from_the_netlist_or_the_sizing():
+    text = re.sub(r"^xCCM2P\b.*?(?=^x)", "", NETLIST.read_text(), count=1, flags=re.S | re.M | re.I)
+    text = text.replace(".ENDS", "xMEXTRA a b c d sg13_hv_nmos w='1u' l='1u' ng='1' m='1'\n.ENDS")
+    shapes, wrong = misses(text)
+    assert sorted(item.row for item in wrong) == ["agreement:geometry:CCM2P", "agreement:geometry:MEXTRA"]
+    assert all("absent from the" in item.values() for item in wrong)
+
+
+def test_segments_of_a_resistor_are_its_fingers():
+    text = "\n".join([".subckt aaf a b vss", "xrfp_0 a n1 vss rppd w=1u l=9.46u b=0",
+                      "xrfp_1 n1 b vss rppd w=1u l=9.46u b=0", "xccp a b cap_cmim w='17.6u' l='17.6u' m='3'",
+                      "xm5 a b vss vss sg13_hv_nmos w=40u l=0.5u ng=4 m=2", ".ends"])
+    drawn = agreement.netlist_geometry(text, "case.spice")
+    assert drawn == {"RFP": (1.0, 9.46, 2), "CCP": (17.6, 17.6, 3), "M5": (40.0, 0.5, 8)}
+
+
+def test_garbled_netlist_size_fails():
+    text = re.sub(r"(xM1\s.*?w=)'?[0-9.]+u'?", r"\g<1>wide", NETLIST.read_text(), count=1, flags=re.S | re.I)
+    with pytest.raises(AgreementError, match="gives M1 no readable w, l, ng and m"):
+        agreement.netlist_geometry(text, "aaf.spice")
+
+
+def test_geometry_miss_fails_unless_listed(capsys):
+    wrong = agreement.Geometry("M1", (404.88, 0.5, 83), (404.88, 0.5, 84))
+    assert not agreement.judge([], {"agreement:*": "locked"}, "pending", [wrong])
+    out = capsys.readouterr().out
+    print(out)
+    assert "FAIL agreement:geometry:M1 misses and is not listed" in out
+    assert agreement.judge([], {"agreement:geometry:M1": "one finger fewer"}, "pending", [wrong])
+
+
+# summary line
+
+def test_summary_line_gives_wall_and_cpu_time_apart(tmp_path, monkeypatch, capsys):
+    point = Point("tt", "typ", 3.3, 27, 0, 0)
+    device = {"id_a": 1e-4, "gm_s": 1e-3, "gds_s": 1e-5, "vgs_v": 0.8}
+    entry = {"devices": {name: device for name in ("M1", "M3", "M5", "M7", "MR", "MT", "MCM")}, "gbw_hz": 3e8,
+             "noise_a_rthz": 2e-11}
+    simulated = {name: {"id": 1e-4, "gm": 1e-3, "gds": 1e-5, "vgs": 0.8} for name in agreement.DEVICES}
+
+    # every input and the runs are stubbed, and the CPU clock reads 0 s and then 1000 s
+    clock = iter([0.0, 1000.0])
+    monkeypatch.setattr(agreement, "cpu_seconds", lambda: next(clock))
+    monkeypatch.setattr(agreement, "read_predictions", lambda path: {point: entry})
+    monkeypatch.setattr(agreement, "read_netlist", lambda path: ("", {}, {}))
+    monkeypatch.setattr(agreement, "read_sizing", lambda path: {})
+    monkeypatch.setattr(agreement, "sized_geometry", lambda path: {})
+    monkeypatch.setattr(agreement, "read_pending", lambda path: {})
+    monkeypatch.setattr(agreement, "sweep", lambda netlist, transistors, grid, folder, sized:
+                        [Run(point, tmp_path, simulated, 3e8, 2e-11)])
+    assert agreement.main(["aaf.spice", "aaf_points.json", "pending", str(tmp_path / "agreement")]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    line = re.search(r"^agreement: 1 runs in ([0-9.]+) s wall and ([0-9.]+) s CPU$", out, re.M)
+    assert line, out
+    assert float(line.group(2)) == 1000.0
+    assert float(line.group(1)) < 100

@@ -299,6 +299,16 @@ def test_gbw_for_input_impedance_round_trip_and_just_past():
     assert eq.input_impedance(2500, 5.6e-12, 5.6e6, gbw * 1.001) < 100
 
 
+def test_gbw_for_input_impedance_with_a_large_a0():
+    # A0 = 120 dB puts the pole far under 5.6 MHz, so A is GBW/jf nearly: |1 + A| = 2242.67/100 = 22.427 needs
+    # GBW/f = sqrt(22.427² - 1) = 22.404, a GBW of 125.46 MHz
+    gbw = eq.gbw_for_input_impedance(2500, 5.6e-12, 5.6e6, 100, a0_db=120)
+    zin = eq.input_impedance(2500, 5.6e-12, 5.6e6, gbw, a0_db=120)
+    print(f"|Zin| of 100 ohm at 5.6 MHz with A0 of 120 dB needs {gbw / 1e6:.3f} MHz, where |Zin| is {zin:.4f} ohm")
+    assert gbw == pytest.approx(125.46e6, rel=1e-4)
+    assert zin == pytest.approx(100, rel=1e-9)
+
+
 def test_input_impedance_out_of_reach_of_a0_fails():
     # 20 dB leaves |Zin| near 2242.6/11 = 204 ohm at any GBW
     with pytest.raises(EquationError, match="no GBW"):

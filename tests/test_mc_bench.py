@@ -1,7 +1,10 @@
 """Monte Carlo bench of the filter"""
 
+import json
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -85,6 +88,24 @@ def test_supply_check_just_past_half_the_least_current(idd, alive):
     figures, reason = mc_post.judge(f"idd_ma = {idd}\n", 1.0)
     assert figures["alive"] == alive
     assert bool(reason) == (alive == 0)
+
+
+def test_post_script_passes_a_live_sample(tmp_path):
+    # signoff runs the post from the project folder with the sample's folder in SIGNOFF_DIR; 2.0 mA is over half
+    # of a least predicted 1.5 mA
+    project, sample = tmp_path / "project", tmp_path / "sample"
+    (project / "build" / "sizing").mkdir(parents=True)
+    (project / "build" / "sizing" / "aaf.json").write_text(json.dumps({"predicted": {"least_idd_ma": 1.5}}))
+    sample.mkdir()
+    (sample / "run.log").write_text("idd_ma = 2.0\n")
+    environment = {**os.environ, "SIGNOFF_DIR": str(sample),
+                   "PYTHONPATH": os.pathsep.join(filter(None, (str(ROOT), os.environ.get("PYTHONPATH"))))}
+    print(f"running mc_post.py on {sample}")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "mc_post.py")], cwd=project, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(f"exit {result.returncode}: {result.stdout.strip()!r} {result.stderr.strip()[-300:]!r}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert printed(result.stdout) == {"alive": 1}
 
 
 # histograms

@@ -13,7 +13,7 @@ import pytest
 from amethyst_sizer import design_input, equations, model, search, sizer
 from amethyst_sizer.design_input import SizingError, load_design, load_limits
 from amethyst_sizer.equations import KELVIN
-from amethyst_sizer.evaluation import NOISE_BAND, SPOT_FREQUENCY, Evaluation, compute
+from amethyst_sizer.evaluation import NOISE_BAND, SPOT_FREQUENCY, Evaluation, Worst, compute
 from amethyst_sizer.lookup import Tables
 from amethyst_sizer.model import NMOS, PMOS, Conditions, DeviceOp, ModelError, OperatingPoint, Point, Slices
 from amethyst_sizer.passives import Passives
@@ -735,6 +735,38 @@ def test_loop_that_never_crosses_has_no_margin():
     assert "does not cross 0 dB" in margin.error
 
 
+# the tail search
+
+class NoiseFromTail(Sizer):
+    """A sizer whose noise row is met from a given tail up and whose supply stays low, with no tables behind it"""
+
+    def __init__(self, least):
+        self.least = least
+        self.tried = []
+        self.limits = {"idd": {"max": 3.5}}
+        self.design = SimpleNamespace(margins={"idd_fraction": 0.1})
+
+    def noise_met(self, choice):
+        self.tried.append(choice.tail_fingers)
+        return choice.tail_fingers >= self.least
+
+    def with_tail(self, choice, fingers):
+        return Choice(fingers, choice.m5_fingers, choice.cc, choice.ccm1, choice.ccm2, choice.cf)
+
+    def evaluation(self, choice):
+        return SimpleNamespace(worst=lambda row: Worst(1.0, 0, "tt/typ, 3.3 V, 27 C"))
+
+
+@pytest.mark.parametrize("start", [64, 8])
+def test_tail_search_finds_the_least_tail_that_meets_noise(start):
+    # from 64 the search halves to 16, which fails, and bisects 16 to 32; from 8 it grows by a quarter to 28 and
+    # bisects 22 to 28
+    run = NoiseFromTail(23)
+    choice = run.tail_for_noise(Choice(start, 8, 0.5e-12, 0.1e-12, 0.1e-12, 7e-12))
+    print(f"from {start} fingers the search tried {run.tried} and chose {choice.tail_fingers}")
+    assert choice.tail_fingers == 23
+
+
 # command line
 
 def arguments(design, output, limits=LIMITS_FILE):
@@ -764,8 +796,9 @@ def test_main_with_an_idd_limit_it_cannot_meet(tmp_path, capsys):
     output = tmp_path / "sizing"
     assert sizer.main(arguments(DESIGN_FILE, output, limits)) == 1
     printed = capsys.readouterr().err
-    rows = re.findall(r"^sizer: row (\w+) fails at ", printed, re.M)
-    assert rows and set(rows) <= set(design_input.ROWS), printed
+    rows = re.findall(r"^sizer: row (.+?) fails at ", printed, re.M)
+    print(f"rows that fail under a 0.5 mA limit: {rows}")
+    assert set(rows) == {"noise", "idd"}, printed
 
     # 0.5 mA less the 10 % margin leaves 0.45 mA, which the least tail already passes
     line = re.search(r"^sizer: row idd fails at ff/bcs, 3.6 V, .*: ([0-9.]+) mA .* over the 0.450 mA .* 0.5 mA limit$",

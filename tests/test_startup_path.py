@@ -73,6 +73,21 @@ def test_run_without_figures_fails():
         startup_post.judge("settled = 1\n", 1.0)
 
 
+def test_trim_inputs_reach_vdd_with_the_ramp(tmp_path):
+    # at codes 3/3 every trim input is tied to the rail, so each must reach vdd as the ramp ends at 10 us; the
+    # stand-in filter of the 19 mV case leaves them unloaded
+    inputs = ("trim_tail0", "trim_tail1", "trim_icm0", "trim_icm1")
+    measures = [f"meas tran {name}_at_10u find v({name}) at=10u" for name in ("vdd", *inputs)]
+    lines = [(".param vdd=3.0 trim_tail=0 trim_icm=0", ".param vdd=3.0 trim_tail=3 trim_icm=3"),
+             ("tran 20n 30u", "\n".join(["tran 20n 30u", *measures, "quit 0"]))]
+    values, _ = run_deck(tmp_path, CASES / "settle_19mv.spice", lines)
+    print(f"at 10 us: vdd {values['vdd_at_10u']:.4f} V, " + ", ".join(f"{name} {values[name + '_at_10u']:.4f} V"
+                                                                     for name in inputs))
+    assert values["vdd_at_10u"] == pytest.approx(3.0, abs=1e-3)
+    for name in inputs:
+        assert values[f"{name}_at_10u"] == pytest.approx(values["vdd_at_10u"], abs=1e-3), name
+
+
 # the filter
 
 def built():

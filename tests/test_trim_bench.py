@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from bench_alone import run_alone
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -88,3 +89,22 @@ def test_common_mode_step_by_hand(tmp_path):
     figures, reason = trim_post.judge(result.stdout, sizing["predicted"]["least_idd_ma"], (1, 1))
     print(f"tt, 3.3 V, 27 C: {figures}")
     assert reason == "" and figures["cm_range_mv"] > 100
+
+
+def test_supply_current_at_the_nominal_codes_is_the_sum_of_its_branches(tmp_path):
+    # at tt, 3.3 V, 27 C and codes 1/1: reference, tail with its on leg, both second-stage branches and the
+    # start-up leg, each from the sizing
+    for path, command in ((NETLIST, "make netlist"), (SIZING, "make sizing")):
+        if not path.is_file():
+            pytest.fail(f"no {path}; run {command}")
+    devices = json.loads(SIZING.read_text())["devices"]
+    branches = (20.0 + devices["MT"]["id_ua"] + devices["MT_LEG0"]["id_ua"] + devices["MT_LEG1"]["id_ua"]
+                + devices["M5"]["id_ua"] + devices["M6"]["id_ua"] + devices["MS_BIAS"]["id_ua"]) / 1e3
+
+    # run the nominal codes alone
+    lines = [("foreach tail 0 1 2 3", "foreach tail 1"), ("foreach icm 0 1 2 3", "foreach icm 1")]
+    result = run_alone(tmp_path, DECK, NETLIST.read_text(), replace=lines)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values = trim_post.printed(result.stdout)
+    print(f"idd at codes 1/1: bench {values['idd_11']:.4f} mA, branches of the sizing {branches:.4f} mA")
+    assert values["idd_11"] == pytest.approx(branches, rel=0.01)

@@ -174,6 +174,7 @@ The code is split by job:
 | `amethyst_sizer/search.py` | sizes the devices and chooses the tail, the second stage and the capacitors |
 | `amethyst_sizer/evaluation.py` | predicts every figure at every grid point and judges each row and design rule |
 | `amethyst_sizer/report.py` | writes `aaf.json` and `aaf.md` |
+| `amethyst_sizer/predictions.py` | predicts a sizing over the grid and at the agreement points, for `make sizing` and `make predictions` |
 | `amethyst_sizer/sizer.py` | the command that `make sizing` runs |
 
 ### Predicted figures
@@ -272,28 +273,45 @@ There the simulation differs from the sizing by at most 0.51 µA in ID (M7) and 
 
 ## Agreement of the sizer with ngspice
 
-The sizer writes its predictions at 36 points to `build/sizing/aaf_points.json`: tt, ss and ff with their passive corners, 3.0 and 3.6 V, -40, 27 and 125 °C, and trim codes 0/0 and 3/3. `make agreement` runs `amethyst_sizer/agreement.py`, which simulates the schematic at those points (one ngspice run a point, shared over the cores) with the testbench of the specification's conditions and compares each prediction with the simulation:
+### Predictions
+
+`make predictions` reads the sizing in `build/sizing/aaf.json` as it stands, builds the sizer's model of it and writes `build/sizing/aaf_points.json`, the predictions at the 36 agreement points (tt, ss and ff with their passive corners, 3.0 and 3.6 V, -40, 27 and 125 °C, and trim codes 0/0 and 3/3), and `build/sizing/aaf_grid.json`, every row's prediction at every point of the sizer's grid. It never sizes again, even where the sizer's sources are newer than the sizing. `make sizing` writes both files with the same code (`amethyst_sizer/predictions.py`) from the circuit it has just chosen, and `tests/test_predictions.py` requires the two to be equal.
+
+To predict a sizing that you change by hand, edit `build/sizing/aaf.json` and run:
+
+```
+make predictions
+```
+
+The model holds M1 to M8, MR, the tail and ICM mirrors with their legs, the start-up leg MS_BIAS and every resistor and capacitor. A device's `w_um` must equal its `fingers` times its `finger_w_um`, M2, M4, M6 and M8 must keep the sizes of M1, M3, M5 and M7, each trim leg must stay one or two units of its mirror's finger, and a passive's value must match its geometry at typ and 27 °C. A sizing that breaks one of these rules, or that cannot be read, stops the command with an error that names the entry, and nothing is written. The trim switches, the start-up sense device and the pull-downs carry no current at the operating point and are not in the model.
+
+### Agreement run
+
+`make agreement` runs `amethyst_sizer/agreement.py`, which simulates the schematic at the agreement points (one ngspice run a point, shared over the cores) with the testbench of the specification's conditions and compares each prediction with the simulation:
 
 | Figure | Compared | Band |
 |---|---|---|
+| geometry | W, L and fingers of every transistor, resistor and capacitor of the netlist against the sizing, before any run | exact fingers, W and L within 0.001 % |
 | id, gm, gds | M1 to M8, MR, and MT and MCM with the legs that the code switches on | ±15 % of the simulation |
 | vgs | the same devices | ±20 mV |
 | gbw | f·\|A(j2πf)\| at 5.6 MHz, A from the input-pair gates to the outputs with the filter network as the load | ±20 % |
 | noise | per-node input-referred noise averaged over 100 kHz to 5.6 MHz | ±20 % |
 
-The GBW run moves the gates of M1 and M2 to two new ports of a copy of the netlist and drives them in antiphase through 0 V sources between each input and its gate. It writes `build/agreement/agreement.csv` with every comparison and `build/agreement/agreement.md` with the worst of each figure. A miss must stand in `signoff/pending` as a row such as `agreement:gm:M1:ss:125`. The run fails on a miss that is not listed and on a listed row that no longer misses, so the list stays true.
+A resistor's fingers are its rppd segments in series and a capacitor's are its cap_cmim units. A device that stands in the netlist and not in the sizing, or the reverse, is a geometry miss. The GBW run moves the gates of M1 and M2 to two new ports of a copy of the netlist and drives them in antiphase through 0 V sources between each input and its gate. The run writes `build/agreement/agreement.csv` with every comparison and `build/agreement/agreement.md` with the worst of each figure and every geometry miss. A miss must stand in `signoff/pending` as a row such as `agreement:gm:M1:ss:125` or `agreement:geometry:M1`. The run fails on a miss that is not listed and on a listed row that no longer misses, so the list stays true. `make agreement` does not remake the netlist or the sizing, so run `make sizing netlist` first.
 
-In `make agreement` on this machine (36 runs, 2.7 s wall and 16.5 s CPU on 8 cores), none of the 1656 comparisons missed. The largest differences were -3.1 % in ID, -2.2 % in gm and -2.6 % in gds (all of M1 at tt, 3.6 V, 125 °C), -2.6 mV in VGS, -2.5 % in GBW and -1.9 % in noise.
+In `make agreement` on this machine (36 runs, 3.4 s wall and 19.5 s CPU on 8 cores), the 51 devices of the netlist matched the sizing and none of the 1656 comparisons missed. In the run before the geometry check (2.7 s wall and 16.5 s CPU), the largest differences were -3.1 % in ID, -2.2 % in gm and -2.6 % in gds (all of M1 at tt, 3.6 V, 125 °C), -2.6 mV in VGS, -2.5 % in GBW and -1.9 % in noise.
 
-Three planted faults of the sizer are [[fault]] entries of `signoff/aaf.toml`. Each runs `make sizing build/netlist/aaf.spice agreement` in a copy with the patch applied:
+### Sizer faults
 
-| Fault | Patch | What catches it |
+Three planted faults of the sizer are [[fault]] entries of `signoff/aaf.toml`, each caught by the agreement run. The two faults in the model predict the sizing that the clean sizer wrote, so they run `make predictions agreement` in the patched copy. The fault in the writer runs the patched sizer, the netlist it writes and the agreement, `make sizing build/netlist/aaf.spice agreement`.
+
+| Fault | Patch | Agreement run in a patched scratch copy |
 |---|---|---|
-| sizer_tables_swapped | the sizer reads the PMOS table for NMOS devices and the reverse | the sizer itself: no sizing meets gain_dc and idd, and nothing is written, so the agreement run never starts |
-| sizer_table_27c_at_125c | the sizer uses the 27 °C table at 125 °C | the agreement run: 317 misses in 87 rows, all at 125 °C, the worst +115.7 mV in VGS of M1, +34.5 % in gm of M5 and +34.1 % in GBW |
-| sizer_w_l_swapped | the sizer writes W and L interchanged | the agreement run: 1614 of 1656 comparisons miss, with the gm of M1 at 0 |
+| sizer_tables_swapped | the model reads the PMOS table for NMOS devices and the reverse | 1292 of 1656 comparisons miss in 335 rows, every gm and gds among them, the worst +88.7 % in gm of M7, +462.6 mV in VGS of M3 and -31.4 % in noise |
+| sizer_table_27c_at_125c | the model uses the 27 °C table at 125 °C | 329 misses in 90 rows, all at 125 °C, the worst +115.9 mV in VGS of M1, +34.5 % in gm of M5 and +30.4 % in GBW |
+| sizer_w_l_swapped | the sizing file gets W and L interchanged | 1614 misses in 405 rows, with ID and gm of M1 at 0; the geometry check finds none, because the netlist follows the sizing file it was written from |
 
-The schematic of the input pair cell also refuses the interchanged sizing (`generator/input_pair.py` finds a width of 0.5 µm for 84 fingers), which is why the fault's command builds only the filter's netlist before the agreement run.
+The schematic of the input pair cell also refuses the interchanged sizing (`generator/input_pair.py` finds a width of 0.5 µm for 84 fingers), which is why the writer fault builds only the filter's netlist before the agreement run.
 
 ## Loop bench
 
@@ -527,9 +545,9 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## Sign-off, pending list and release
 
-`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench and to zin, noise, f3db and idd by the closed bench, as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench, to zin, noise, f3db and idd by the closed bench and to startup by the start-up bench, as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
 
-`signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
+`signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. A row that waits for the layout names the layout's item alone (`aaf:spec:gain_dc`, never `aaf:spec:gain_dc*`), so the /schematic item stays judged, and a schematic that stops meeting its row ends the run in `SIGNOFF FAIL`. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
 
 ## CI
 
