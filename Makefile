@@ -3,13 +3,20 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 KLAYOUT ?= klayout
+# The kit's PCell library writes and deletes a file of fixed name in TMPDIR as it loads, so KLayout runs that
+# start together under make -j would break each other; each run gets a folder of its own.
+DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds
-NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice
+OTA_CELLS := nmos_load_pair nmos_stage_pair pmos_load_pair mirror_bank trim_logic startup
+CHECKED := input_pair rpair $(OTA_CELLS)
+LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds $(OTA_CELLS:%=build/gds/%.gds)
+NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice \
+	$(OTA_CELLS:%=build/netlist/%.spice)
+PICTURES := doc/nmos_stage_pair.png doc/mirror_bank.png
 HDL21_PYTHON := .venv-hdl21/bin/python
 
-.PHONY: all venv build layout netlist tables passives junctions sizing predictions plots accuracy check op agreement histograms signoff test clean
+.PHONY: all venv build layout netlist pictures tables passives junctions sizing predictions plots accuracy check op agreement histograms signoff test clean
 
 all: tables sizing build check op agreement signoff
 
@@ -29,13 +36,24 @@ netlist: $(NETLISTS)
 
 # layouts
 build/gds/guard_ring.gds: layout/guard_ring.py layout/kit.py
-	$(KLAYOUT) -zz -r $< -rd gds=$@
+	$(DRAW) $< -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-build/gds/input_pair.gds: layout/input_pair.py layout/guard_ring.py layout/kit.py generator/input_pair.py design/input_pair.toml build/sizing/aaf.json
-	$(KLAYOUT) -zz -r $< -rd design=design/input_pair.toml -rd gds=$@
+build/gds/input_pair.gds: layout/input_pair.py layout/pair.py layout/guard_ring.py layout/kit.py generator/input_pair.py design/input_pair.toml build/sizing/aaf.json
+	$(DRAW) $< -rd design=design/input_pair.toml -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 build/gds/rpair.gds: layout/rpair.py layout/guard_ring.py layout/kit.py generator/rpair.py build/sizing/rpair.json
-	$(KLAYOUT) -zz -r $< -rd sizing=build/sizing/rpair.json -rd gds=$@
+	$(DRAW) $< -rd sizing=build/sizing/rpair.json -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# the OTA's device cells, each drawn from the sizing, the pairs through one pair module
+$(OTA_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/pair.py layout/small_devices.py layout/guard_ring.py \
+		layout/kit.py generator/cells.py generator/aaf_plain.py build/sizing/aaf.json
+	$(DRAW) $< -rd sizing=build/sizing/aaf.json -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# pictures of one pair and of the mirror bank, with the kit's layer colours
+pictures: $(PICTURES)
+
+doc/%.png: build/gds/%.gds layout/picture.py
+	$(DRAW) layout/picture.py -rd gds=$< -rd png=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # schematics; Hdl21 and ihp-hdl21 get a venv of their own, and where they cannot be installed the venv is
 # removed and the plain writer gives the same netlist
@@ -55,6 +73,10 @@ build/netlist/input_pair.spice: generator/input_pair.py design/input_pair.toml b
 
 build/netlist/rpair.spice: generator/rpair.py build/sizing/rpair.json | $(PYTHON)
 	$(PYTHON) $< build/sizing/rpair.json $@
+
+$(OTA_CELLS:%=build/netlist/%.spice): build/netlist/%.spice: generator/cells.py generator/aaf_plain.py \
+		build/sizing/aaf.json | $(PYTHON)
+	$(PYTHON) generator/cells.py $* build/sizing/aaf.json $@
 
 # gm/ID tables, one ngspice run a worker on every core
 tables: build/tables/manifest.json
@@ -113,9 +135,10 @@ histograms: | $(PYTHON)
 	$(PYTHON) benches/mc_histograms.py build/signoff/aaf/spec build/mc
 
 # project rule checks
-check: build/gds/input_pair.gds build/gds/rpair.gds | $(PYTHON)
-	$(PYTHON) checks/guard_ring.py build/gds/input_pair.gds
-	$(PYTHON) checks/guard_ring.py build/gds/rpair.gds
+check: $(CHECKED:%=build/gds/%.gds) | $(PYTHON)
+	@status=0; for cell in $(CHECKED); do \
+		echo "guard_ring: $$cell"; $(PYTHON) checks/guard_ring.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
 
 # sign-off; a failed run still lets the second one report
 signoff: build

@@ -12,6 +12,10 @@ SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40, 27, 125)
 CODES = (0, 3)
 ROWS = ("gain_dc", "zin", "noise", "pm_dm", "pm_cm", "f3db", "idd")
+# nodes of the half circuits and the nets whose wiring loads each
+WIRING_NODES = {"vin": ("vinp", "vinn"), "o1": ("o1p", "o1n"), "vout": ("voutp", "voutn"), "cm1": ("cm1",),
+                "cm2": ("cm2",), "tail": ("tail",)}
+WIRING_NETS = tuple(net for nets in WIRING_NODES.values() for net in nets)
 DEVICE_NAMES = ("M1", "M3", "M5", "M7", "MR", "MT", "MCM", "MS", "MSW")
 
 
@@ -54,6 +58,7 @@ class Design:
     ccm_ladder: list
     ratio_start: float
     margins: dict
+    wiring: dict
 
 
 def load_design(path):
@@ -84,7 +89,7 @@ def load_design(path):
             raise SizingError(f"{where} gives devices.{name} = {spec!r}, not a table")
         if name in ("M1", "M3", "M7", "MR"):
             parsed[name] = {"gm_id": entry(spec, "gm_id", at), "l": entry(spec, "l_um", at)}
-        if name == "M1":
+        if name in ("M1", "M3", "M7"):
             parsed[name]["multiple"] = entry(spec, "finger_multiple", at, int)
         if name == "MR":
             parsed[name]["fingers"] = entry(spec, "fingers", at, int)
@@ -93,7 +98,7 @@ def load_design(path):
             if spec.get("mirror_of") != expected:
                 raise SizingError(f"{at} must give mirror_of = \"{expected}\"")
         if name == "M5":
-            parsed[name] = {"l": entry(spec, "l_um", at)}
+            parsed[name] = {"l": entry(spec, "l_um", at), "multiple": entry(spec, "finger_multiple", at, int)}
         if name == "MT":
             parsed[name] = {"step": entry(spec, "step", at)}
         if name == "MCM":
@@ -119,13 +124,36 @@ def load_design(path):
     margin = {key: entry(margins, key, f"{where} [margins]") for key in
               ("noise_fraction", "f3db_edge_fraction", "phase_deg", "gain_db", "zin_fraction", "idd_fraction",
                "headroom_v", "gate_noise_fraction", "slow_gbw_mhz")}
+    wiring = read_wiring(data.get("wiring"), where)
     return Design(str(path), entry(conditions, "iref_ua", f"{where} [conditions]") * 1e-6,
                   entry(conditions, "rm_eff_ohm", f"{where} [conditions]"),
                   entry(conditions, "conversion_gain", f"{where} [conditions]"),
                   entry(conditions, "load_pf", f"{where} [conditions]") * 1e-12,
                   point, parsed, entry(data.get("fingers", {}), "width_um", f"{where} [fingers]"),
                   passive, [v * 1e-12 for v in ladder],
-                  entry(search, "second_stage_ratio_start", f"{where} [search]"), margin)
+                  entry(search, "second_stage_ratio_start", f"{where} [search]"), margin, wiring)
+
+
+def read_wiring(table, where):
+    """Wiring capacitance to ground of each node of the half circuits in F, from the nets' own values in pF
+
+    The half circuits take one value for both sides of a pair of nets, so the two must be equal.
+    """
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} lacks its [wiring] table")
+    unknown = sorted(set(table) - set(WIRING_NETS))
+    if unknown:
+        raise SizingError(f"{where} [wiring] names {', '.join(unknown)}; the nets are {', '.join(WIRING_NETS)}")
+    values = {net: entry(table, net, f"{where} [wiring]", positive=False) for net in WIRING_NETS}
+    wiring = {}
+    for node, nets in WIRING_NODES.items():
+        if len({values[net] for net in nets}) > 1:
+            raise SizingError(f"{where} [wiring] gives {' and '.join(nets)} unequal capacitances; the half circuits "
+                              "take one value for both sides")
+        if values[nets[0]] < 0:
+            raise SizingError(f"{where} [wiring] gives {nets[0]} a negative capacitance")
+        wiring[node] = values[nets[0]] * 1e-12
+    return wiring
 
 
 def load_limits(path):

@@ -236,6 +236,7 @@ class Circuit:
     gate: dict = field(default_factory=dict)
     junctions: object = None
     startup: Device = None
+    wiring: dict = field(default_factory=dict)
 
 
 # operating point
@@ -356,7 +357,7 @@ def operating_point(circuit, slices, point):
         device = sized[name]
         op.values["cdb"] = 0.0 if circuit.junctions is None else circuit.junctions.drain_capacitance(
             device.type, device.w, device.fingers, corner, temperature, op.vds)
-    return OperatingPoint(point, ops, passive, vcm, circuit.conditions, vdd)
+    return OperatingPoint(point, ops, passive, vcm, circuit.conditions, vdd, circuit.wiring)
 
 
 @dataclass
@@ -367,6 +368,7 @@ class OperatingPoint:
     vcm: float
     conditions: Conditions
     vdd: float
+    wiring: dict = field(default_factory=dict)
 
     @property
     def i_tail(self):
@@ -470,6 +472,13 @@ class Small:
         self.rs = stack(ops, lambda op: op.conditions.rs)
         self.cl = stack(ops, lambda op: op.conditions.cl)
 
+        # wiring to ground of each node, with the nets that both halves share split between them
+        for node in WIRING_NODES:
+            setattr(self, "wire_" + node, stack(ops, lambda op: op.wiring.get(node, 0.0)))
+
+
+
+WIRING_NODES = ("vin", "o1", "vout", "cm1", "cm2", "tail")
 
 # node numbers of the differential half circuit
 IN, O1, X, OUT = range(4)
@@ -487,6 +496,7 @@ def differential(small, rs=True, gate="input", gm1=True):
     net = Network(small.count, 6 if gate == "probe" else 4)
     if rs:
         net.branch(IN, None, g=1 / small.rs)
+    net.branch(IN, None, c=small.wire_vin)
     net.cross(IN, OUT, g=1 / small.rf, c=small.cf)
     if gate == "driven":
         net.branch(O1, None, c=small.cgd1)
@@ -498,13 +508,14 @@ def differential(small, rs=True, gate="input", gm1=True):
             net.source(O1, None, node, None, small.gm1)
             net.transcapacitance(O1, node, small.cdg1 - small.cgd1)
     net.branch(O1, None, g=small.gds1 + small.gds3 + 1 / small.rcm1,
-               c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3)
+               c=small.ccm1 + small.cgd3 + small.cgg5 - small.cgd5 + small.cdb1 + small.cdb3 + small.wire_o1)
     net.branch(O1, OUT, c=small.cgd5)
     net.branch(O1, X, g=1 / small.rz)
     net.branch(X, OUT, c=small.cc)
     net.source(OUT, None, O1, None, small.gm5)
     net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
-    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2, c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7)
+    net.branch(OUT, None, g=small.gds5 + small.gds7 + 1 / small.rcm2,
+               c=small.ccm2 + small.cl + small.cgd7 + small.cdb5 + small.cdb7 + small.wire_vout)
 
     # probe source from the input node to the gate
     if gate == "probe":
@@ -516,22 +527,22 @@ def differential(small, rs=True, gate="input", gm1=True):
 def common_mode(small, cut):
     """Common-mode half circuit with one transconductance (gm3 or gm7) left out for its return ratio"""
     net = Network(small.count, 7)
-    net.branch(IN, None, g=1 / small.rs)
+    net.branch(IN, None, g=1 / small.rs, c=small.wire_vin)
     net.branch(IN, OUT, g=1 / small.rf, c=small.cf)
     net.source(S, O1, S, IN, small.gm1)
     net.transcapacitance(O1, IN, small.cdg1 - small.cgd1)
     net.branch(S, O1, g=small.gds1)
     net.branch(IN, S, c=small.cgg1 - small.cgd1)
     net.branch(IN, O1, c=small.cgd1)
-    net.branch(S, None, g=small.gds_tail / 2, c=small.cdb_tail / 2)
+    net.branch(S, None, g=small.gds_tail / 2, c=(small.cdb_tail + small.wire_tail) / 2)
     if cut != "m3":
         net.source(O1, None, J1, None, small.gm3)
         net.transcapacitance(O1, J1, small.cdg3 - small.cgd3)
-    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb3)
+    net.branch(O1, None, g=small.gds3, c=small.cgg5 - small.cgd5 + small.cdb3 + small.wire_o1)
 
     # the pair's well is its common source, so M1's drain junction moves with the source in common mode
     net.branch(O1, S, c=small.cdb1)
-    net.branch(J1, None, c=small.cgg3 - small.cgd3)
+    net.branch(J1, None, c=small.cgg3 - small.cgd3 + small.wire_cm1 / 2)
     net.branch(O1, J1, g=1 / small.rcm1, c=small.ccm1 + small.cgd3)
     net.source(OUT, None, O1, None, small.gm5)
     net.transcapacitance(OUT, O1, small.cdg5 - small.cgd5)
@@ -541,8 +552,8 @@ def common_mode(small, cut):
     if cut != "m7":
         net.source(OUT, None, J2, None, small.gm7)
         net.transcapacitance(OUT, J2, small.cdg7 - small.cgd7)
-    net.branch(OUT, None, g=small.gds5 + small.gds7, c=small.cl + small.cdb5 + small.cdb7)
-    net.branch(J2, None, g=small.gds_cm / 2, c=small.cgg7 - small.cgd7 + small.cdb_cm / 2)
+    net.branch(OUT, None, g=small.gds5 + small.gds7, c=small.cl + small.cdb5 + small.cdb7 + small.wire_vout)
+    net.branch(J2, None, g=small.gds_cm / 2, c=small.cgg7 - small.cgd7 + (small.cdb_cm + small.wire_cm2) / 2)
     net.branch(OUT, J2, g=1 / small.rcm2, c=small.ccm2 + small.cgd7)
     return net
 

@@ -6,6 +6,7 @@ import math
 import numbers
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from amethyst_sizer import measure
@@ -148,6 +149,11 @@ def evaluate(sizer, circuit, points, need):
     return evaluation
 
 
+def unwired(circuit):
+    """The circuit without the layout's wiring, as the schematic has it"""
+    return replace(circuit, wiring={})
+
+
 def agreement_points(sizer, circuit):
     """Predicted operating point, GBW and noise at the points that the agreement run simulates
 
@@ -169,9 +175,8 @@ def agreement_points(sizer, circuit):
     return result
 
 
-def grid_rows(sizer, circuit):
-    """Every row's predicted figure at every point of the sizer's grid, in the units of the limits file"""
-    evaluation = evaluate(sizer, circuit, sizer.points, ("loops", "corner", "rest"))
+def grid_rows(evaluation):
+    """Every row's predicted figure at every point of an evaluation, in the units of the limits file"""
     figures = {row: evaluation.values(row) for row in ROWS}
     result = []
     for index, point in enumerate(evaluation.points):
@@ -183,16 +188,22 @@ def grid_rows(sizer, circuit):
 
 
 def write(folder, sizer, circuit, generator, source):
-    """aaf_points.json and aaf_grid.json of a circuit"""
+    """aaf_points.json and aaf_grid.json of a circuit without its wiring, which the schematic lacks, and the
+    evaluation of the grid"""
     folder, script = Path(folder), generator.replace(".", "/") + ".py"
+    schematic = unwired(circuit)
+    evaluation = evaluate(sizer, schematic, sizer.points, ("loops", "corner", "rest"))
     points = {"format": POINTS_FORMAT, "generator": generator,
-              "about": f"written by {script} from {source}; predictions for make agreement; do not edit",
-              "points": agreement_points(sizer, circuit)}
+              "about": f"written by {script} from {source}; predictions of the schematic for make agreement; "
+                       "do not edit",
+              "points": agreement_points(sizer, schematic)}
     grid = {"format": GRID_FORMAT, "generator": generator,
-            "about": f"written by {script} from {source}; every row's prediction at every grid point; do not edit",
-            "units": {row: sizer.limits[row]["unit"] for row in ROWS}, "points": grid_rows(sizer, circuit)}
+            "about": f"written by {script} from {source}; every row's prediction of the schematic at every grid "
+                     "point; do not edit",
+            "units": {row: sizer.limits[row]["unit"] for row in ROWS}, "points": grid_rows(evaluation)}
     (folder / OUTPUTS[0]).write_text(json.dumps(points, indent=1, default=float) + "\n")
     (folder / OUTPUTS[1]).write_text(json.dumps(grid, indent=1, default=float) + "\n")
+    return evaluation
 
 
 def preload(sizer, circuit):

@@ -131,8 +131,9 @@ def summary(sizer, evaluation):
 
 
 def point_evaluation(sizer, evaluation, points):
-    """Every figure at a few extra points, with the loops of the sizing"""
-    return predictions.evaluate(sizer, evaluation.circuit, points, ("loops", "corner", "rest", "injected"))
+    """Every figure of the schematic, without wiring, at a few extra points"""
+    return predictions.evaluate(sizer, predictions.unwired(evaluation.circuit), points,
+                                ("loops", "corner", "rest", "injected"))
 
 
 def trim_table(sizer, evaluation):
@@ -177,6 +178,8 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
     figures_nominal = figure_table(nominal.figures, 0)
     trims = trim_table(sizer, evaluation)
     circuit = evaluation.circuit
+    schematic = predictions.write(folder, sizer, circuit, "amethyst_sizer.sizer", design.path)
+    unwired = summary(sizer, schematic)
     data = {
         "format": FORMAT,
         "generator": "amethyst_sizer.sizer",
@@ -191,7 +194,8 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
             "icm": {"base_fingers": circuit.icm.base.fingers, "leg_unit_fingers": circuit.icm.unit.fingers},
             "finger_current_ua": sizer.finger_current * 1e6,
         },
-        "predicted": {"worst": rows, "nominal": {**figures_nominal, "output_cm_v": nominal.ops[0].vcm,
+        "wiring_pf": {node: value * 1e12 for node, value in design.wiring.items()},
+        "predicted": {"worst": rows, "worst_without_wiring": unwired, "nominal": {**figures_nominal, "output_cm_v": nominal.ops[0].vcm,
                                                  "tail_vsd_v": nominal.ops[0].devices["MT"].vds,
                                                  "pm_dm_injected_deg": nominal.figures["pm_dm_injected"][0],
                                                  "headroom_mv": {name: value * 1e3 for name, value
@@ -200,11 +204,19 @@ def write_outputs(folder, sizer, choice, evaluation, seconds):
         "run": seconds,
     }
     (folder / "aaf.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
-    predictions.write(folder, sizer, circuit, "amethyst_sizer.sizer", design.path)
-    (folder / "aaf.md").write_text(report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds))
+    (folder / "aaf.md").write_text(report(sizer, evaluation, schematic, nominal, rows, unwired, devices, passives, trims,
+                                          seconds))
 
 
-def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
+def worst_text(evaluation, row, entry):
+    """A row's worst figure, or the f3db window's least and greatest corner"""
+    if row != "f3db":
+        return f"{entry['worst']:.4g}"
+    values = np.where(evaluation.mask(row), evaluation.values(row), np.nan)
+    return f"{np.nanmin(values):.3f} to {np.nanmax(values):.3f}"
+
+
+def report(sizer, evaluation, schematic, nominal, rows, unwired, devices, passives, trims, seconds):
     design, limits = sizer.design, sizer.limits
     kept = {"noise": f"{design.margins['noise_fraction'] * 100:.0f} %",
             "f3db": f"{design.margins['f3db_edge_fraction'] * 100:.0f} % at each edge",
@@ -225,8 +237,12 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
         "",
         "## Rows",
         "",
-        "| Row | Limit | Predicted worst | Where | Margin | Kept |",
-        "|---|---|---|---|---|---|",
+        "Every row is judged with the wiring capacitance of the design file on its nodes "
+        f"({', '.join(f'{node} {value * 1e12:g} pF' for node, value in design.wiring.items())}). "
+        "The schematic has no wiring, so its figures are given beside them.",
+        "",
+        "| Row | Limit | Predicted worst | Where | Margin | Kept | Schematic, without wiring | Where |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row, entry in rows.items():
         limit = " to ".join(f"{v:g}" for v in (entry["limit_min"], entry["limit_max"]) if v is not None)
@@ -234,21 +250,17 @@ def report(sizer, evaluation, nominal, rows, devices, passives, trims, seconds):
         if row == "trim_range":
             lines.append(f"| {row} (stretch) | ≥ {entry['limit_min']:g} {entry['unit']} | {entry['worst']:.0f} | "
                          f"{entry['at']}, from codes {design.nominal.trim_tail} and {design.nominal.trim_icm} | "
-                         f"{entry['margin']:+.0f} {entry['unit']} | not required of the sizing |")
+                         f"{entry['margin']:+.0f} {entry['unit']} | not required of the sizing | the same | |")
             continue
-        if row == "f3db":
-            low = np.nanmin(np.where(evaluation.mask(row), evaluation.values(row), np.nan))
-            high = np.nanmax(np.where(evaluation.mask(row), evaluation.values(row), np.nan))
-            value = f"{low:.3f} to {high:.3f}"
-        else:
-            value = f"{entry['worst']:.4g}"
-        lines.append(f"| {row} | {sense}{limit} {entry['unit']} | {value} | {entry['at']} | "
-                     f"{format_margin(row, entry['margin'])} | {kept[row]} |")
+        lines.append(f"| {row} | {sense}{limit} {entry['unit']} | {worst_text(evaluation, row, entry)} | {entry['at']} | "
+                     f"{format_margin(row, entry['margin'])} | {kept[row]} | "
+                     f"{worst_text(schematic, row, unwired[row])} | {unwired[row]['at']} |")
     for name in limits["other"]:
         if name not in rows:
-            lines.append(f"| {name} | | not predicted | | | {UNPREDICTED.get(name, 'not predicted')} |")
+            lines.append(f"| {name} | | not predicted | | | {UNPREDICTED.get(name, 'not predicted')} | | |")
 
-    lines += ["", f"## Nominal point ({design.nominal.label()})", "", "| Figure | Value |", "|---|---|"]
+    lines += ["", f"## Nominal point ({design.nominal.label()})", "", "Figures of the schematic, without wiring.", "",
+              "| Figure | Value |", "|---|---|"]
     units = {"a1_db": "dB", "a2_db": "dB", "gain_dc_db": "dB", "gbw_mhz": "MHz", "pm_dm_deg": "deg", "pm_cm1_deg": "deg",
              "pm_cm2_deg": "deg", "f3db_mhz": "MHz", "zin_ohm": "ohm", "noise_pa": "pA/rtHz", "idd_ma": "mA"}
     for name, value in figure_table(nominal.figures, 0).items():

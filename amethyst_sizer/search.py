@@ -183,7 +183,7 @@ class Sizer:
                                         vgs=vgs3).id_w * m5.w
             m7 = self.sized("M7", PMOS, i5 - i_cm / 2, vds["M7"])
             circuit = Circuit(m1, m3, m5, m7, reference, tail, icm, passives, self.conditions,
-                              self.gate_resistances(m1, m3, m5, m7), self.junctions, startup)
+                              self.gate_resistances(m1, m3, m5, m7), self.junctions, startup, design.wiring)
             op = model.operating_point(circuit, self.slices, nominal)
             vds = {"M1": op.devices["M1"].vds, "M7": op.devices["M7"].vds}
             i_tail, i_cm, i5 = op.i_tail, op.i_cm, op.devices["M5"].ids
@@ -270,7 +270,8 @@ class Sizer:
         vgs3 = self.tables.lookup(NMOS, nominal.corner, nominal.temperature, l=spec["l"], vds=1.0, gm_id=spec["gm_id"]).vgs
         per_finger = self.tables.lookup(NMOS, nominal.corner, nominal.temperature, l=design.devices["M5"]["l"],
                                         vds=1.8, vgs=vgs3).id_w * design.finger_width
-        return max(1, round(design.ratio_start * tail_fingers * self.finger_current / 2 / per_finger))
+        step = design.devices["M5"]["multiple"]
+        return step * max(1, round(design.ratio_start * tail_fingers * self.finger_current / 2 / per_finger / step))
 
     def noise_met(self, choice):
         evaluation = self.evaluation(choice)
@@ -342,14 +343,18 @@ class Sizer:
         return Choice(choice.tail_fingers, fingers, choice.cc, choice.ccm1, choice.ccm2, choice.cf)
 
     def second_stage(self, choice):
-        """The least second stage for which the loops and the -3 dB window keep their margins (design review R5, R6)"""
-        high = choice.m5_fingers
+        """The least second stage for which the loops and the -3 dB window keep their margins (design review R5, R6)
+
+        M5 is searched in whole units of its finger multiple.
+        """
+        step = self.design.devices["M5"]["multiple"]
+        high = choice.m5_fingers // step
         met, best = self.loops_met(choice)
         if met:
             low = high
             while low > 1:
                 low = max(1, low * 4 // 5)
-                met, loops = self.loops_met(self.with_m5(best, low))
+                met, loops = self.loops_met(self.with_m5(best, low * step))
                 if not met:
                     break
                 high, best = low, loops
@@ -358,17 +363,17 @@ class Sizer:
         else:
             while True:
                 low, high = high, math.ceil(high * 1.25)
-                met, loops = self.loops_met(self.with_m5(best, high))
+                met, loops = self.loops_met(self.with_m5(best, high * step))
                 if met:
                     best = loops
                     break
-                evaluation = self.evaluation(self.with_m5(best, high))
+                evaluation = self.evaluation(self.with_m5(best, high * step))
                 if evaluation.worst("idd").value > self.limits["idd"]["max"] * (1 - self.design.margins["idd_fraction"]):
                     raise Infeasible(evaluation.failures())
                 best = loops
         while high - low > 1:
             middle = (low + high) // 2
-            met, loops = self.loops_met(self.with_m5(best, middle))
+            met, loops = self.loops_met(self.with_m5(best, middle * step))
             if met:
                 high, best = middle, loops
             else:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U2 and U4 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. The input_pair cell passes DRC, LVS and extraction and the guard-ring check, and the matched resistor pair is signed off. The filter's layout, its extraction and the views are not built yet, so every run on the extracted filter waits for them and the filter's rows stay in ``signoff/pending``.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U2 and U4 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. Every transistor of the OTA lies in one of seven cells (the input pair, three more device pairs, the mirror bank, the trim logic and the start-up devices), each drawn from the sizing and passing DRC, LVS, extraction and the guard-ring check, and the sizer judges every row with a wiring budget for the layout. The matched resistor pair is signed off. The passive banks, the filter's top cell, its extraction and the views are not built yet, so every run on the extracted filter waits for them and the filter's rows stay in ``signoff/pending``.
 
 Findings
 --------
@@ -39,25 +39,25 @@ Findings
      - At ss, wcs, 125 °C and tail code 0 the hand-sized design gives about 23.8 pA/√Hz per node against 23.2 allowed, much of it flicker noise of the small NMOS loads.
      - The sizer budgets noise device by device at that point with 10 % margin in pA, keeps W3·L3 large and gm3/gm1 low, and books the supply as Iref + Itail·(1 + k·(1 + λ·ΔV)).
      - The noise row at ss, 125 °C, 3.0 V and tail code 0, the sizer's report split by device, and the agreement run on noise.
-     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0, where the input pair gives about three quarters of the PSD and the M3 loads most of the rest. In ``make sizing`` the predicted worst is 20.79 pA/√Hz at fs, 3.0 V and 125 °C. ``make agreement`` compares the predicted noise with a noise run of the schematic at 36 points, with a worst difference of -1.9 % against the 20 % band. In ``signoff run signoff/aaf.toml --only spec,faults -v`` the closed bench gives a worst of 21.09 pA/√Hz on the schematic at ss, wcs, 3.0 V, 125 °C and codes 0/0, where the sizer predicts 20.76 pA/√Hz. The run on the extracted filter waits for its layout.
+     - The sizer keeps the noise row 10 % under its limit at every grid point and splits it by device at ss, wcs, 125 °C and tail code 0, where the input pair gives about three quarters of the PSD and the M3 loads most of the rest. In ``make sizing`` the predicted worst is 20.79 pA/√Hz at fs, 3.0 V and 125 °C. ``make agreement`` compares the predicted noise with a noise run of the schematic at 36 points, with a worst difference of -1.9 % against the 20 % band. In ``signoff run signoff/aaf.toml -v`` the closed bench gives a worst of 21.09 pA/√Hz on the schematic at ss, wcs, 3.0 V, 125 °C and codes 0/0, within 2.1 % of the sizer's prediction at every point of the row. The run on the extracted filter waits for its layout.
    * - R5
      - high
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
      - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
      - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
-     - The design equations give the exact closed-loop corner, which agrees with ngspice runs of ideal elements within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.16 to 9.90 MHz with Cf of 7.21 pF and 331 MHz at the slow end. In ``tests/test_closed_bench.py`` the ideal OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz. In ``signoff run signoff/aaf.toml --only spec,faults -v`` the schematic gives 6.165 to 9.905 MHz over the f3db row's grid, with the low end at ss, wcs, 3.0 V, 125 °C and codes 0/0, and a worst \|Zin\| of 37.93 Ω. The runs on the extracted filter wait for its layout.
+     - The design equations give the exact closed-loop corner, which agrees with ngspice runs of ideal elements within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.14 to 9.92 MHz with the wiring budget, with Cf of 7.12 pF and 290 MHz at the slow end. In ``tests/test_closed_bench.py`` the ideal OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz. In ``signoff run signoff/aaf.toml -v`` the schematic gives 6.136 to 9.916 MHz over the f3db row's grid, with the low end at ss, wcs, 3.0 V, 125 °C and codes 0/0, and a worst \|Zin\| of 41.69 Ω. The runs on the extracted filter wait for its layout.
    * - R6
      - high
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.
      - CCM1 and CCM2 (cap_cmim) bypass the CM resistors. Cc is the smallest value that keeps pm_dm at 60° or more everywhere.
      - pm_cm at ff, -40 °C and 3.6 V at every trim code, a two-pole loop with a zero in tests/cases, and the cc_halved fault.
-     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. At tt, 3.3 V and 27 °C its three margins agree with Tian probes in ngspice within 3°. ``tests/test_loop_bench.py`` reads the margin of a two-pole loop with a zero in ``tests/cases/loop`` within 1° of its analytic value. In ``signoff run signoff/aaf.toml --only spec -v`` the loop bench judges all 16 pairs of trim codes, and the schematic gives a worst pm_dm of 61.53° (60.04° predicted) and a worst pm_cm of 65.77° (62.99° predicted), both at ff/bcs, 3.6 V and -40 °C. cc_halved fails pm_dm, with the figures given under T3. The runs on the extracted filter wait for its layout.
+     - The sizer takes CCM1 and CCM2 from a ladder and the least Cc that keeps pm_dm at 60° everywhere. At tt, 3.3 V and 27 °C its pm_dm and pm_cm2 agree with Tian probes in ngspice within 3°, and its pm_cm1 reads 4.7° low (82.9° against 87.6°), a listed miss of ``tests/test_nominal_point.py`` since the sizing took a CCM1 of 0.2 pF. ``tests/test_loop_bench.py`` reads the margin of a two-pole loop with a zero in ``tests/cases/loop`` within 1° of its analytic value. In ``signoff run signoff/aaf.toml -v`` the loop bench judges all 16 pairs of trim codes, and the schematic gives a worst pm_dm of 64.91° (63.73° predicted for the schematic) and a worst pm_cm of 64.10° (65.63° predicted), both at ff/bcs, 3.6 V and -40 °C. cc_halved fails pm_dm, with the figures given under T3. The runs on the extracted filter wait for its layout.
    * - R7
      - medium
      - With the pair's n-well at vdd, a VSB near 0.55 V raises the threshold by about 0.19 V and drives the tail source into triode at the top CM code, while gm moves only about 6 %.
      - The pair's n-well and its ntap ring are tied to the pair's common source. The tables add VSB points up to 1.0 V, the agreement run also compares VGS within 20 mV, and the trim bench prints the tail VSD at the top CM code.
      - LVS of input_pair, whose schematic gives the pair's bulk as the common source, so an n-well tied elsewhere fails the match. The guard-ring rule check requires the ntap ring to be tied to the source of every device it encloses. The lookup tests compare table points at VSB of 0.3 and 0.6 V, between the table's nodes, with direct ngspice operating points.
-     - The input_pair cell ties its n-well and ntap ring to the common source, passes LVS in ``signoff run signoff/aaf.toml --only drc,lvs,pex`` and passes the guard-ring check. The tables hold VSB of 0 to 1.0 V in 0.25 V steps, and the lookup tests at VSB of 0.3 and 0.6 V run in ``make test``. ``make agreement`` compares the VGS of every device, M1 and M2 among them, at tt, ss and ff and -40, 27 and 125 °C, with a worst difference of -2.6 mV against 20 mV. The sizer keeps the tail 95 mV above VDSAT at its worst point (ff, 3.0 V, 125 °C and ICM code 0, the top CM code), and ``make op`` measures 94.9 mV for MT on the schematic at ff/bcs, 3.0 V, 125 °C and codes 0/0. The trim bench prints the tail VSD at the pair of codes with the highest output common mode on every netlist. The LVS of the whole filter waits for its layout.
+     - The input_pair cell ties its n-well and ntap ring to the common source, passes LVS in ``signoff run signoff/aaf.toml --only drc,lvs,pex`` and passes the guard-ring check. The tables hold VSB of 0 to 1.0 V in 0.25 V steps, and the lookup tests at VSB of 0.3 and 0.6 V run in ``make test``. ``make agreement`` compares the VGS of every device, M1 and M2 among them, at tt, ss and ff and -40, 27 and 125 °C, with a worst difference of -2.6 mV against 20 mV. The sizer keeps the tail 95 mV above VDSAT at its worst point (ff, 3.0 V, 125 °C and ICM code 0, the top CM code), and ``make op`` measures 94.8 mV for MT on the schematic at ff/bcs, 3.0 V, 125 °C and codes 0/0. The trim bench prints the tail VSD at the pair of codes with the highest output common mode on every netlist. The LVS of the whole filter waits for its layout.
    * - R8
      - medium
      - At 250 µm² per resistor the pair σ is 0.152 %, and 190 of 200 fixed-seed samples pass with a probability of only 0.63.
@@ -121,11 +121,11 @@ A third review read the plan of the benches, the faults and the whole-filter lay
    * - T2
      - Under a layout fault only labelled nets keep their names, and one opened resistor of a bypassed CM pair raises pm_cm instead of lowering it, so rcm_open_pm_cm cannot fail.
      - cm1, cm2, tail, o1p and o1n are labelled in the top cell. A dead or non-crossing loop prints 0°. rcm_open stays as given and is measured, and ccm2_removed proves that the bench sees a lost CM margin.
-     - The loop bench prints 0° with the reason for a loop that starts under 0 dB or never crosses, tested on ideal loops. ccm2_removed is a fault of ``signoff/aaf.toml`` on pm_cm. In ``signoff run signoff/aaf.toml --only faults -v`` it fails the row at 136 of 192 points, with the figures given under T3. The labels, rcm_open_lvs and rcm_open_pm_cm wait for the filter's layout.
+     - The loop bench prints 0° with the reason for a loop that starts under 0 dB or never crosses, tested on ideal loops. ccm2_removed is a fault of ``signoff/aaf.toml`` on pm_cm. In ``signoff run signoff/aaf.toml -v`` it fails the row at 9 of 192 points, with the figures given under T3. That margin is small, because the sizing with the wiring budget takes CCM2 of 0.1 pF. The labels, rcm_open_lvs and rcm_open_pm_cm wait for the filter's layout.
    * - T3
      - A quartered tail patched into the design file comes back re-sized with a larger Cc, so tail_quartered_zin vanishes.
      - Circuit faults patch the sizing after the sizer, the generator or the layout, never the sizer's inputs, and the sizer predicts each faulted row before the patch is written.
-     - cc_halved and tail_quartered patch what the sizer writes, and ccm2_removed and startup_path_removed patch what the generators write. The README gives the sizer's prediction beside each figure measured in ``signoff run signoff/aaf.toml --only faults -v`` (loop faults) and ``--only spec,faults -v`` (tail faults). cc_halved reads 43.57° of pm_dm against 40.0° predicted, ccm2_removed 44.38° of pm_cm against 43.8° of pm_cm2, and tail_quartered 33.68 pA/√Hz of noise against 33.71 and 151.7 Ω of zin against 152.5. The start-up row has no prediction, because the sizer's model has no large-signal figures. The faults that patch the layout (cf_doubled_layout and rcm_open) wait for the filter's layout.
+     - cc_halved and tail_quartered patch what the sizer writes, and ccm2_removed and startup_path_removed patch what the generators write. The README gives the sizer's prediction beside each figure measured in ``signoff run signoff/aaf.toml -v``. cc_halved reads 47.65° of pm_dm against 44.4° predicted, ccm2_removed 49.49° of pm_cm against 51.4° of pm_cm2, and tail_quartered 33.67 pA/√Hz of noise against 33.85 and 168.4 Ω of zin against 169.0. The start-up row has no prediction, because the sizer's model has no large-signal figures. The faults that patch the layout (cf_doubled_layout and rcm_open) wait for the filter's layout.
    * - T4
      - The schematic holds M1 as one instance with 84 fingers and the extraction as 84 one-finger devices on ``gate_p__*`` pieces, so a count of devices voids every extracted loop run.
      - The loop bench compares the summed fingers (ng·m) and the total width on each cut net within 1 % and exits non-zero on no device or a larger difference.

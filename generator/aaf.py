@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from aaf_plain import NMOS, PORTS, SizingError, read_sizing  # noqa: E402
+from aaf_plain import NMOS, PORTS, write_netlist  # noqa: E402
 
 import hdl21 as h  # noqa: E402
 from hdl21.prefix import µ  # noqa: E402
@@ -119,22 +119,14 @@ def main(argv=None):
     parser.add_argument("sizing", help="sizing file, such as build/sizing/aaf.json")
     parser.add_argument("output", help="netlist to write, such as build/netlist/aaf.spice")
     args = parser.parse_args(argv)
-    try:
-        transistors, parts = read_sizing(args.sizing)
-    except SizingError as error:
-        print(error, file=sys.stderr)
-        return 1
 
-    # netlist in memory, so that a failed run leaves no file
-    text = io.StringIO()
-    text.write(f"* aaf schematic, written by generator/aaf.py with Hdl21 from {args.sizing}; do not edit\n")
-    h.netlist(build(transistors, parts), text, fmt="ngspice")
+    def text_of(transistors, parts):
+        text = io.StringIO()
+        text.write(f"* aaf schematic, written by generator/aaf.py with Hdl21 from {args.sizing}; do not edit\n")
+        h.netlist(build(transistors, parts), text, fmt="ngspice")
+        return text.getvalue()
 
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text.getvalue())
-    print(f"aaf: wrote {output} with Hdl21")
-    return 0
+    return write_netlist(args.sizing, args.output, text_of, "aaf: wrote {output} with Hdl21")
 
 
 if __name__ == "__main__":

@@ -160,21 +160,31 @@ def netlist(transistors, parts, source):
     return "\n".join(lines)
 
 
+def write_netlist(sizing, output, text_of, done):
+    """Write the netlist that text_of makes of the sizing's transistors and passives, and give the exit code
+
+    The text is made whole before the file is opened, so a failed run leaves no file.
+    """
+    try:
+        transistors, parts = read_sizing(sizing)
+    except SizingError as error:
+        print(error, file=sys.stderr)
+        return 1
+    text = text_of(transistors, parts)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(done.format(output=output))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes the filter schematic from the sizing.")
     parser.add_argument("sizing", help="sizing file, such as build/sizing/aaf.json")
     parser.add_argument("output", help="netlist to write, such as build/netlist/aaf.spice")
     args = parser.parse_args(argv)
-    try:
-        transistors, parts = read_sizing(args.sizing)
-    except SizingError as error:
-        print(error, file=sys.stderr)
-        return 1
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(netlist(transistors, parts, args.sizing))
-    print(f"aaf: wrote {output} with the plain writer")
-    return 0
+    return write_netlist(args.sizing, args.output, lambda transistors, parts: netlist(transistors, parts, args.sizing),
+                         "aaf: wrote {output} with the plain writer")
 
 
 if __name__ == "__main__":

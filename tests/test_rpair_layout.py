@@ -1,6 +1,5 @@
 """Matched rppd pair schematic and layout tests"""
 
-import importlib.util
 import json
 import os
 import re
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from modules import draw_layout, load
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "rpair.gds"
@@ -30,27 +30,6 @@ EXAMPLE = {
 }
 
 
-def load(name, path):
-    """Import a file under a name of its own, leaving sys.path and the shared module names as they were
-
-    The layout scripts import layout/guard_ring.py as guard_ring, which would hide
-    the check of the same name from test modules collected later.
-    """
-    saved_path, saved = list(sys.path), {key: sys.modules.get(key) for key in ("guard_ring", "kit")}
-    try:
-        spec = importlib.util.spec_from_file_location(name, path)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        return module
-    finally:
-        sys.path[:] = saved_path
-        for key, module in saved.items():
-            if module is None:
-                sys.modules.pop(key, None)
-            else:
-                sys.modules[key] = module
-
-
 check = load("guard_ring_check", ROOT / "checks" / "guard_ring.py")
 rpair = load("rpair_layout", ROOT / "layout" / "rpair.py")
 
@@ -62,13 +41,7 @@ def generate(sizing, output):
 
 
 def draw(sizing, output):
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the folder that holds ihp-sg13g2"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    env = {**os.environ, "KLAYOUT_PATH": str(kit)}
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "rpair.py"),
-               "-rd", f"sizing={sizing}", "-rd", f"gds={output}"]
-    print("running", " ".join(command))
-    return subprocess.run(command, capture_output=True, text=True, timeout=120, env=env)
+    return draw_layout(ROOT / "layout" / "rpair.py", timeout=120, sizing=sizing, gds=output)
 
 
 def write_sizing(folder, **changes):

@@ -45,6 +45,7 @@ BASE = {
     "gds_tail": 1e-6, "gds_cm": 1e-6,
     "rf": 2500.0, "cf": 1e-18, "rz": 200.0, "cc": 1e-18, "rcm1": 50e3, "ccm1": 1e-18, "rcm2": 20e3, "ccm2": 1e-18,
     "rs": 250.0, "cl": 1e-18,
+    "wire_vin": 0.0, "wire_o1": 0.0, "wire_vout": 0.0, "wire_cm1": 0.0, "wire_cm2": 0.0, "wire_tail": 0.0,
 }
 
 # a first stage of near-infinite gain, a 1 S second stage and Rz = 1/gm5, so the OTA is an integrator of 198.9 MHz

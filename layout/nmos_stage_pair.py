@@ -1,0 +1,17 @@
+"""Second-stage devices M5/M6"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pair
+
+
+def main():
+    pair.main("nmos_stage_pair", ("M5", "M6"), "sg13_hv_nmos", gates=("o1p", "o1n"), drains=("voutp", "voutn"),
+              source="vss", sizing=globals().get("sizing", "build/sizing/aaf.json"), gds=globals().get("gds"))
+
+
+if __name__ == "__main__":
+    main()
