@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-OTA_CELLS := nmos_load_pair nmos_stage_pair pmos_load_pair mirror_bank trim_logic startup
+OTA_CELLS := nmos_load_pair nmos_stage_pair pmos_load_pair mirror_bank trim_logic startup resistor_bank capacitor_bank
 CHECKED := input_pair rpair $(OTA_CELLS)
 LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds $(OTA_CELLS:%=build/gds/%.gds)
 NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice \
@@ -44,7 +44,7 @@ build/gds/input_pair.gds: layout/input_pair.py layout/pair.py layout/guard_ring.
 build/gds/rpair.gds: layout/rpair.py layout/guard_ring.py layout/kit.py generator/rpair.py build/sizing/rpair.json
 	$(DRAW) $< -rd sizing=build/sizing/rpair.json -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-# the OTA's device cells, each drawn from the sizing, the pairs through one pair module
+# the filter's device cells, each drawn from the sizing, the pairs through one pair module
 $(OTA_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/pair.py layout/small_devices.py layout/guard_ring.py \
 		layout/kit.py generator/cells.py generator/aaf_plain.py build/sizing/aaf.json
 	$(DRAW) $< -rd sizing=build/sizing/aaf.json -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status

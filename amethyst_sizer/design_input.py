@@ -114,6 +114,7 @@ def load_design(path):
     at = f"{where} [passives]"
     passive = {key: entry(passives, key, at) for key in
                ("rppd_width_um", "rz_width_um", "rcm_width_um", "rcm1_ohm", "rcm2_ohm", "rz_times_gm5")}
+    passive["cf_units"] = entry(passives, "cf_units", at, int)
     search = data.get("search", {})
     ladder = search.get("ccm_ladder_pf")
     if (not isinstance(ladder, list) or not ladder

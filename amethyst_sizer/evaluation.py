@@ -50,9 +50,7 @@ class Evaluation:
 
     def set_loops(self, choice, need=("loops", "corner", "rest")):
         """Set Cc, CCM1, CCM2 and Cf, as kit geometry, and compute the figures"""
-        kit = self.sizer.kit
-        geometry = {"cc": kit.capacitor(choice.cc), "ccm1": kit.capacitor(choice.ccm1),
-                    "ccm2": kit.capacitor(choice.ccm2), "cf": kit.capacitor(choice.cf)}
+        geometry = {name: self.sizer.capacitor(name, getattr(choice, name)) for name in ("cc", "ccm1", "ccm2", "cf")}
         for name, item in geometry.items():
             setattr(self.small, name, self.passive_values(item))
         self.circuit.passives = self.circuit.passives.replaced(**geometry)
@@ -60,9 +58,8 @@ class Evaluation:
         self.figures = compute(self.small, self.ops, need)
 
     def margins_only(self, choice, need):
-        kit = self.sizer.kit
         for name in ("cc", "ccm1", "ccm2", "cf"):
-            setattr(self.small, name, self.passive_values(kit.capacitor(getattr(choice, name))))
+            setattr(self.small, name, self.passive_values(self.sizer.capacitor(name, getattr(choice, name))))
         return compute(self.small, self.ops, need)
 
     def choose_loops(self, choice):

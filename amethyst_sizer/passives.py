@@ -420,8 +420,9 @@ class Passives:
         l = check_range("rppd l", resistor.l_um, RPPD_MIN_L_UM, RPPD_MAX_L_UM)
         return check_count("rppd segments", resistor.segments) * self.rppd(w, l, corner, temperature)
 
-    def capacitor(self, capacitance, corner="typ", temperature=27, max_side_um=CMIM_MAX_SIDE_UM):
-        """Fewest equal square cap_cmim units, each side no more than max_side_um, in parallel"""
+    def capacitor(self, capacitance, corner="typ", temperature=27, max_side_um=CMIM_MAX_SIDE_UM, units=None):
+        """Fewest equal square cap_cmim units, each side no more than max_side_um, in parallel, or as many as units
+        asks where that is no fewer"""
         capacitance = positive("cmim capacitance", capacitance)
         largest = on_grid(limit_steps("max_side_um", max_side_um, CMIM_MIN_SIDE_UM, CMIM_MAX_SIDE_UM))
         coefficients = self.fits["cmim"][check_corner(corner), check_temperature(temperature)]
@@ -433,6 +434,11 @@ class Passives:
         # take the fewest units that the largest one allows
         most = model("cmim", coefficients, largest, largest)
         count = max(1, math.ceil(capacitance / most * (1 - 1e-12)))
+        if units is not None:
+            if check_count("cmim units", units) < count:
+                raise PassiveError(f"cmim capacitance {capacitance:g} F needs at least {count} units of at most "
+                                   f"{largest:g} um square, more than the {units} asked")
+            count = units
         side = self.cmim_side(capacitance / count, corner, temperature)
         side_um = on_grid(math.floor(side / GRID_UM + 0.5))
         if side_um < CMIM_MIN_SIDE_UM:

@@ -219,7 +219,7 @@ class Sizer:
         design, kit = self.design.passives, self.kit
         return PassiveSet(kit, {
             "rf": kit.resistor(self.rf, design["rppd_width_um"]),
-            "cf": kit.capacitor(choice.cf),
+            "cf": self.capacitor("cf", choice.cf),
             "rz": kit.resistor(design["rz_times_gm5"] / gm5, design["rz_width_um"]),
             "cc": kit.capacitor(choice.cc),
             "rcm1": kit.resistor(design["rcm1_ohm"], design["rcm_width_um"]),
@@ -227,6 +227,11 @@ class Sizer:
             "rcm2": kit.resistor(design["rcm2_ohm"], design["rcm_width_um"]),
             "ccm2": kit.capacitor(choice.ccm2),
         })
+
+    def capacitor(self, name, value):
+        """Kit geometry of a capacitor of the filter; Cf takes the design's count of equal units, which its layout
+        places in common centroid with the other side's"""
+        return self.kit.capacitor(value, units=self.design.passives["cf_units"] if name == "cf" else None)
 
     # operating points of one tail and second stage, kept
     def evaluation(self, choice):

@@ -19,6 +19,7 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 POLYRES = (128, 0)
+MIM = (36, 0)
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
 
@@ -205,7 +206,12 @@ def check(path, top_name, ptap_net, ntap_net):
     devices = devices_of(l2n, layers, dbu)
     resistors = resistors_of(layers, dbu)
     if not devices and not resistors:
-        raise Undecided(f"no MOS devices or resistors in {top.name}")
+        # A cell of MIM capacitors alone has nothing that the rule covers; any other empty layout is undecided
+        capacitors = db.Region(top.begin_shapes_rec(layout.layer(*MIM))).merged().count()
+        if not capacitors:
+            raise Undecided(f"no MOS devices or resistors in {top.name}")
+        print(f"guard_ring: PASS, no MOS devices or resistors, {capacitors} MIM capacitor{'s' * (capacitors != 1)}")
+        return 0
     ptap_rings = rings_of(l2n, layers["ptap"], layers["nwell"], dbu)
     ntap_rings = rings_of(l2n, layers["ntap"], layers["nwell"], dbu)
     count = {kind: sum(device.kind == kind for device in devices) for kind in ("nmos", "pmos")}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U2 and U4 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. Every transistor of the OTA lies in one of seven cells (the input pair, three more device pairs, the mirror bank, the trim logic and the start-up devices), each drawn from the sizing and passing DRC, LVS, extraction and the guard-ring check, and the sizer judges every row with a wiring budget for the layout. The matched resistor pair is signed off. The passive banks, the filter's top cell, its extraction and the views are not built yet, so every run on the extracted filter waits for them and the filter's rows stay in ``signoff/pending``.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U2 and U4 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. Every device of the filter lies in one of nine cells (the input pair, three more device pairs, the mirror bank, the trim logic, the start-up devices and the resistor and capacitor banks), each drawn from the sizing and passing DRC, LVS, extraction and the guard-ring check, and the sizer judges every row with a wiring budget for the layout. The matched resistor pair is signed off. The filter's top cell, its extraction and the views are not built yet, so every run on the extracted filter waits for them and the filter's rows stay in ``signoff/pending``.
 
 Findings
 --------
@@ -45,7 +45,7 @@ Findings
      - A GBW of 120 MHz puts the closed-loop corner at 4.5 MHz at tt and 3.8 MHz at ss, wcs and 125 °C, both below the 5.6 MHz floor.
      - The sizer computes the closed-loop corner at both ends of the window and picks Cf and GBW together, with GBW ≥ 200 MHz at the slow end, Cf near 5.6 pF and at least 4 % margin at each edge. The Zin budget is redone for the larger Zf and needs GBW ≥ 135 MHz at the slow end.
      - Ideal single-pole OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz in the closed bench. The f3db row at ss, 125 °C, 3.0 V, code 0 and at ff, -40 °C, 3.6 V, code 3.
-     - The design equations give the exact closed-loop corner, which agrees with ngspice runs of ideal elements within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.14 to 9.92 MHz with the wiring budget, with Cf of 7.12 pF and 290 MHz at the slow end. In ``tests/test_closed_bench.py`` the ideal OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz. In ``signoff run signoff/aaf.toml -v`` the schematic gives 6.136 to 9.916 MHz over the f3db row's grid, with the low end at ss, wcs, 3.0 V, 125 °C and codes 0/0, and a worst \|Zin\| of 41.69 Ω. The runs on the extracted filter wait for its layout.
+     - The design equations give the exact closed-loop corner, which agrees with ngspice runs of ideal elements within 0.01 %. The sizer takes the corner from the closed-loop response of its small-signal model at every grid point, centres Cf in the window and requires GBW of 200 MHz at the slow end. The present sizing predicts 6.14 to 9.92 MHz with the wiring budget, with Cf of 7.12 pF in four units a side and 290 MHz at the slow end. In ``tests/test_closed_bench.py`` the ideal OTAs of 120 and 270 MHz give 4.51 and 5.78 MHz. In ``signoff run signoff/aaf.toml -v`` the schematic gives 6.138 to 9.918 MHz over the f3db row's grid, with the low end at ss, wcs, 3.0 V, 125 °C and codes 0/0, and a worst \|Zin\| of 41.70 Ω. The runs on the extracted filter wait for its layout.
    * - R6
      - high
      - RCM2 of 20 kΩ with about 1 pF at the M7/M8 gates adds a pole near 16 MHz and leaves pm_cm at 6° at ff, -40 °C and code 3. Halving Cc would still leave 64° of pm_dm.

@@ -45,3 +45,25 @@ def draw_layout(script, timeout=300, **settings):
     with tempfile.TemporaryDirectory() as folder:
         return subprocess.run(command, capture_output=True, text=True, timeout=timeout,
                               env={**os.environ, "KLAYOUT_PATH": str(kit), "TMPDIR": folder})
+
+
+def copy_sizing(folder, sizing=Path(__file__).resolve().parent.parent / "build" / "sizing" / "aaf.json"):
+    """A copy of the sizer's output in folder, so a test draws from a file that no later sizer run rewrites"""
+    if not sizing.is_file():
+        raise AssertionError(f"{sizing} is missing; run make sizing")
+    path = Path(folder) / "aaf.json"
+    path.write_text(sizing.read_text())
+    print(f"copied {sizing} to {path}")
+    return path
+
+
+def assert_refused(result, output, message, sizing=None):
+    """A drawing run that stopped with one line naming the trouble, and with no GDS written"""
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    if sizing is None:
+        assert len(result.stderr.strip().splitlines()) == 1
+    else:
+        assert f"sizing file {sizing}" in result.stderr
+    assert not output.exists()

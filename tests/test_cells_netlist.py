@@ -19,23 +19,31 @@ FILTER = ROOT / "build" / "netlist" / "aaf.spice"
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
 
 
-def transistors(text):
-    """Nets, model, W and L in um and fingers of every transistor of a netlist, by name, with its subckt ports"""
-    devices, ports = {}, None
+def devices(text):
+    """Nets, model, W and L in um and multiplicity of every instance of a netlist, by name, with its subckt ports
+
+    A transistor's multiplicity is ng times m, and each segment of a resistor is an instance of its own.
+    """
+    found, ports = {}, None
     for line in logical_lines(text):
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             ports = [word.lower() for word in words[2:]]
-        elif words[0].lower().startswith("xm"):
+        elif words[0].lower().startswith("x"):
             parameters = {key.lower(): spice_number(value) for key, value in
                           (word.split("=", 1) for word in words[1:] if "=" in word)}
-            nets = [word.lower() for word in words[1:5]]
-            devices[words[0][1:].upper()] = (nets, words[5].lower(), round(parameters["w"] * 1e6, 4),
-                                              round(parameters["l"] * 1e6, 4),
-                                              round(parameters.get("ng", 1) * parameters.get("m", 1)))
-    return devices, ports
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            found[words[0][1:].upper()] = (terminals[:-1], terminals[-1], round(parameters["w"] * 1e6, 4),
+                                           round(parameters["l"] * 1e6, 4),
+                                           round(parameters.get("ng", 1) * parameters.get("m", 1)))
+    return found, ports
+
+
+def base(name):
+    """The device an instance belongs to, a resistor's segments to their resistor"""
+    return name.rsplit("_", 1)[0] if name.startswith("R") else name
 
 
 def write(cell, tmp_path, sizing=SIZING):
@@ -50,29 +58,30 @@ def write(cell, tmp_path, sizing=SIZING):
 def filter_devices():
     if not FILTER.is_file():
         pytest.fail(f"no {FILTER}; run make netlist")
-    return transistors(FILTER.read_text())[0]
+    return devices(FILTER.read_text())[0]
 
 
 @pytest.mark.parametrize("cell", sorted(cells.CELLS))
 def test_cell_devices_equal_the_filter_schematics(cell, tmp_path, filter_devices):
     result, output = write(cell, tmp_path)
     assert result.returncode == 0
-    devices, ports = transistors(output.read_text())
+    drawn, ports = devices(output.read_text())
     names, expected_ports = cells.CELLS[cell]
-    assert sorted(devices) == sorted(names)
+    assert sorted({base(name) for name in drawn}) == sorted(names)
+    assert sorted(drawn) == sorted(name for name in filter_devices if base(name) in names)
     assert ports == expected_ports.split()
-    for name, device in devices.items():
+    for name, device in drawn.items():
         print(f"{cell} {name}: {device}")
         assert device == filter_devices[name]
-    used = {net for nets, *_ in devices.values() for net in nets}
+    used = {net for nets, *_ in drawn.values() for net in nets}
     assert set(ports) <= used | {"vss", "vdd"}, f"ports {set(ports) - used} reach no device"
 
 
-def test_every_transistor_of_the_filter_lies_in_one_cell(filter_devices):
+def test_every_device_of_the_filter_lies_in_one_cell(filter_devices):
     # the input pair has a cell of its own
     placed = [name for names, _ in cells.CELLS.values() for name in names] + ["M1", "M2"]
     assert len(placed) == len(set(placed))
-    assert sorted(placed) == sorted(filter_devices)
+    assert sorted(placed) == sorted({base(name) for name in filter_devices})
 
 
 @pytest.mark.parametrize("edit, message", [

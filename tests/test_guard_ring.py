@@ -198,3 +198,25 @@ def test_crash_is_an_error(tmp_path):
                "def crash(*args): raise RuntimeError('extraction crashed')\n"
                "db.LayoutToNetlist.extract_netlist = crash")
     assert_error(run(guard_ring_cases.write("good", tmp_path), prelude=prelude))
+
+
+def mim_only(path, mim=True):
+    """A cell of two MIM plates, or of their Metal5 bottom plates alone"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("capacitors")
+    for x in (0, 20000):
+        top.shapes(layout.layer(36 if mim else 67, 0)).insert(db.Box(x, 0, x + 10000, 10000))
+    layout.write(str(path))
+    return path
+
+
+def test_cell_of_mim_capacitors_alone_passes(tmp_path):
+    # the rule covers MOS devices and poly resistors, so a capacitor bank has nothing to fail
+    result = run(mim_only(tmp_path / "capacitors.gds"))
+    assert_passes(result)
+    assert result.lines[-1] == "guard_ring: PASS, no MOS devices or resistors, 2 MIM capacitors"
+
+
+def test_cell_of_metal_alone_is_an_error(tmp_path):
+    assert_error(run(mim_only(tmp_path / "metal.gds", mim=False)))

@@ -2,12 +2,11 @@
 
 import json
 import sys
-import time
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-from modules import draw_layout, load
+from modules import assert_refused, copy_sizing, draw_layout, load
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "aaf.json"
@@ -55,25 +54,6 @@ def example(fingers=None, finger_w=FINGER_W):
 def write(folder, sizing):
     path = folder / "sizing.json"
     path.write_text(json.dumps(sizing, indent=2))
-    return path
-
-
-def present_sizing(folder):
-    """Copy of the sizer's output, waited for while the sizer writes it again"""
-    for attempt in range(60):
-        if SIZING.is_file():
-            try:
-                sizing = json.loads(SIZING.read_text())
-                break
-            except json.JSONDecodeError:
-                pass
-        print(f"waiting for {SIZING} ({attempt + 1} of 60)")
-        time.sleep(2)
-    else:
-        pytest.fail(f"{SIZING} is missing; run make sizing")
-    path = folder / "aaf.json"
-    path.write_text(json.dumps(sizing, indent=2))
-    print(f"copied {SIZING} to {path}")
     return path
 
 
@@ -186,7 +166,7 @@ def test_plan_keeps_one_net_on_each_shared_column(tmp_path):
 @pytest.fixture(scope="module")
 def drawn_present(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror_bank")
-    sizing = present_sizing(folder)
+    sizing = copy_sizing(folder)
     output = folder / "mirror_bank.gds"
     result = draw(sizing, output)
     print(result.stdout, end="")
@@ -266,12 +246,7 @@ REFUSED = [
 @pytest.mark.parametrize("sizing, message", REFUSED)
 def test_refused_sizing_writes_no_gds(tmp_path, sizing, message):
     output = tmp_path / "mirror_bank.gds"
-    result = draw(write(tmp_path, sizing), output)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert not output.exists()
+    assert_refused(draw(write(tmp_path, sizing), output), output, message)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -284,9 +259,4 @@ def test_garbled_sizing_writes_no_gds(tmp_path, text, message):
     if text is not None:
         sizing.write_text(text)
     output = tmp_path / "mirror_bank.gds"
-    result = draw(sizing, output)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert f"sizing file {sizing}" in result.stderr
-    assert not output.exists()
+    assert_refused(draw(sizing, output), output, message, sizing)

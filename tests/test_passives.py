@@ -507,6 +507,28 @@ def test_capacitor_just_under_the_largest_side_is_one_unit_and_just_over_is_two(
     assert over.count == 2
 
 
+def test_capacitor_in_a_given_count_of_equal_units(kit):
+    # 7.12 pF in four units of about 1.78 pF, each near 34.4 um square at typ and 27 C
+    capacitor = kit.capacitor(7.12e-12, units=4)
+    print(f"7.12 pF in 4 units: {capacitor.count} of {capacitor.w_um} um, {capacitor.value_f * 1e12:.4f} pF")
+    assert capacitor.count == 4 and capacitor.w_um == capacitor.l_um
+    assert capacitor.value_f == pytest.approx(7.12e-12, rel=1e-3)
+    assert kit.capacitance(capacitor, "typ", 27) == pytest.approx(4 * kit.cmim(capacitor.w_um, capacitor.w_um, "typ", 27),
+                                                                  rel=1e-12)
+
+
+def test_capacitor_in_fewer_units_than_the_largest_side_allows_fails(kit):
+    # one unit more than the largest side holds needs two; asking for one must fail, two must hold it
+    side = passives.CMIM_MAX_SIDE_UM + 0.005
+    value = kit.cmim(side, side, "typ", 27)
+    assert kit.capacitor(value, units=2).count == 2
+    with pytest.raises(PassiveError, match="needs at least 2 units .* more than the 1 asked"):
+        kit.capacitor(value, units=1)
+    for units in (0, -1, 1.5, "4"):
+        with pytest.raises(PassiveError, match="cmim units"):
+            kit.capacitor(1e-12, units=units)
+
+
 def test_side_limit_is_held_to_the_pcell_maximum(kit):
     side = passives.CMIM_MAX_SIDE_UM + 0.005
     assert kit.capacitor(kit.cmim(side, side, "typ", 27), max_side_um=100.0).count == 2

@@ -857,8 +857,9 @@ def test_sizing_holds_every_device_on_the_grid(built):
         assert device["finger_w_um"] >= 0.3, name
         assert abs(device["finger_w_um"] * 100 - round(device["finger_w_um"] * 100)) < 1e-6, name
         assert device["w_um"] == pytest.approx(device["fingers"] * device["finger_w_um"], abs=1e-6), name
-    assert built["devices"]["M1"]["fingers"] % 4 == 0
-    assert built["devices"]["M1"] == built["devices"]["M2"]
+    for name, twin in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8")):
+        assert built["devices"][name]["fingers"] % 4 == 0, name
+        assert built["devices"][name] == built["devices"][twin]
 
 
 def test_sizing_holds_every_passive_as_kit_geometry(built):
@@ -866,6 +867,7 @@ def test_sizing_holds_every_passive_as_kit_geometry(built):
     for name, item in built["passives"].items():
         assert item["device"] == ("rppd" if name.startswith("R") else "cap_cmim"), name
     assert built["passives"]["Rf"]["value_ohm"] == pytest.approx(2500, rel=0.01)
+    assert built["passives"]["Cf"]["count"] == DESIGN.passives["cf_units"]
 
 
 def test_sizing_meets_every_row_with_its_margin(built):

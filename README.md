@@ -196,7 +196,7 @@ The code is split by job:
 
 ### Predicted figures
 
-`make sizing` on this machine (8 cores) took 58.6 s wall and 55.6 s CPU, and predicted these worst figures over the grid, with the wiring budget and, for the schematic, without it:
+`make sizing` on this machine (8 cores) took 28.9 s wall and 55.3 s CPU, and predicted these worst figures over the grid, with the wiring budget and, for the schematic, without it:
 
 | Row | Limit | Predicted worst | Where | Schematic, without wiring | Where | Margin kept |
 |---|---|---|---|---|---|---|
@@ -205,11 +205,11 @@ The code is split by job:
 | noise | ≤ 23.2 pA/√Hz | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, tail 0, ICM 0 | 20.79 pA/√Hz | the same | 10 % |
 | pm_dm | ≥ 50° | 60.08° | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 63.73° | the same | 60° |
 | pm_cm | ≥ 50° | 65.71° | ff/bcs, 3.0 V, -40 °C, tail 0, ICM 3 | 65.63° | ff/bcs, 3.6 V, -40 °C, tail 0, ICM 3 | 60° |
-| f3db | 5.6 to 11 MHz | 6.14 to 9.92 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 6.13 to 9.91 MHz | the same | 4 % at each edge |
+| f3db | 5.6 to 11 MHz | 6.14 to 9.92 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C | 6.14 to 9.91 MHz | the same | 4 % at each edge |
 | idd | ≤ 3.5 mA | 2.58 mA | ff/bcs, 3.6 V, -40 °C, tail 3, ICM 3 | 2.58 mA | the same | 10 % |
 | trim_range (stretch) | ≥ 100 mV | 105 mV | ff/bcs, 3.0 V, -40 °C | 105 mV | the same | not required |
 
-The sizing it wrote has an input pair of 84 fingers of 4.82 µm / 0.5 µm per device at 144 µA each, a tail of 56 fingers (280 µA at code 0), M5 of 8 fingers of 5 µm / 0.5 µm at 820 µA, M7 of 100 fingers of 4.87 µm / 0.5 µm, Cc of 0.512 pF with Rz of 294 Ω, Cf of 7.12 pF, CCM1 of 0.2 pF and CCM2 of 0.1 pF. With the wiring, the cm1 node needs the larger CCM1, and the output wiring lets CCM2 fall to the ladder's 0.1 pF. ICM is 15 µA at code 0 and rises by 10 µA a code, which with RCM2 of 23 kΩ moves the output common mode by about 105 mV a code. GBW at the slow end of the window is 290 MHz with the wiring, and the tail keeps 95 mV above VDSAT at its worst point (ff, 3.0 V, 125 °C, ICM code 0). The input-pair noise is 74 % of the total at the slow point, and the M3 loads give 23 %. The report also gives the figures of the schematic at tt, 3.3 V and 27 °C, the noise split by device, the headroom of every device at its worst point and the output common mode and tail VSD at every pair of trim codes.
+The sizing it wrote has an input pair of 84 fingers of 4.82 µm / 0.5 µm per device at 144 µA each, a tail of 56 fingers (280 µA at code 0), M5 of 8 fingers of 5 µm / 0.5 µm at 820 µA, M7 of 100 fingers of 4.87 µm / 0.5 µm, Cc of 0.512 pF with Rz of 294 Ω, Cf of 7.12 pF in four units of 34.4 µm square a side, CCM1 of 0.2 pF and CCM2 of 0.1 pF. With the wiring, the cm1 node needs the larger CCM1, and the output wiring lets CCM2 fall to the ladder's 0.1 pF. ICM is 15 µA at code 0 and rises by 10 µA a code, which with RCM2 of 23 kΩ moves the output common mode by about 105 mV a code. GBW at the slow end of the window is 290 MHz with the wiring, and the tail keeps 95 mV above VDSAT at its worst point (ff, 3.0 V, 125 °C, ICM code 0). The input-pair noise is 74 % of the total at the slow point, and the M3 loads give 23 %. The report also gives the figures of the schematic at tt, 3.3 V and 27 °C, the noise split by device, the headroom of every device at its worst point and the output common mode and tail VSD at every pair of trim codes.
 
 ### Check against ngspice
 
@@ -219,7 +219,7 @@ The sizing it wrote has an input pair of 84 fingers of 4.82 µm / 0.5 µm per de
 |---|---|---|
 | output common mode | 2.1862 V | 2.1863 V |
 | tail current | 287.73 µA | 287.72 µA |
-| -3 dB corner | 7.801 MHz | 7.808 MHz |
+| -3 dB corner | 7.804 MHz | 7.810 MHz |
 | \|Zin\| at 5.6 MHz | 26.83 Ω | 26.70 Ω |
 | noise per node | 16.24 pA/√Hz | 16.33 pA/√Hz |
 | gain_dc | 53.83 dB | 53.81 dB |
@@ -272,7 +272,7 @@ The start-up bench below judges the path. Before the bench existed, the same two
 
 `make op` runs `benches/op.py`, which simulates `.op` of the schematic at tt, ss and ff with their passive corners, at 3.0 and 3.6 V, -40 and 125 °C and at trim codes 0 and 3 of both trims, and at the nominal point, each point twice, with `.nodeset` at the sized voltages and without. It prints ID, VGS, VDS, VDSAT and gm of every device, and the difference in ID and VGS to the sizing, and writes `build/op/op.md` and `build/op/op.csv`. It fails when a device that must be saturated has VDS less than 50 mV above VDSAT, when a run lands in the all-off state (tail current under half its sized value, or an output within 0.5 V of vdd), or when the two runs of a point differ by more than 20 mV at the outputs or the tail.
 
-In `make op` on this machine (98 runs on the Hdl21 netlist, 11.1 s wall and 34.0 s CPU on 8 cores) every point landed on the sized state with and without `.nodeset`. The least headroom is 94.8 mV, of MT at ff/bcs, 3.0 V, 125 °C and codes 0/0. At the nominal point (tt, 3.3 V, 27 °C, codes 1/1) the devices of the OTA are:
+In `make op` on this machine (98 runs on the Hdl21 netlist, 11.5 s wall and 38.2 s CPU on 8 cores) every point landed on the sized state with and without `.nodeset`. The least headroom is 94.8 mV, of MT at ff/bcs, 3.0 V, 125 °C and codes 0/0. At the nominal point (tt, 3.3 V, 27 °C, codes 1/1) the devices of the OTA are:
 
 | Device | W (µm) | L (µm) | Fingers | ID (µA) | gm/ID (1/V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
@@ -316,7 +316,7 @@ The model holds M1 to M8, MR, the tail and ICM mirrors with their legs, the star
 
 A resistor's fingers are its rppd segments in series and a capacitor's are its cap_cmim units. A device that stands in the netlist and not in the sizing, or the reverse, is a geometry miss. The GBW run moves the gates of M1 and M2 to two new ports of a copy of the netlist and drives them in antiphase through 0 V sources between each input and its gate. The run writes `build/agreement/agreement.csv` with every comparison and `build/agreement/agreement.md` with the worst of each figure and every geometry miss. A miss must stand in `signoff/pending` as a row such as `agreement:gm:M1:ss:125` or `agreement:geometry:M1`. The run fails on a miss that is not listed and on a listed row that no longer misses, so the list stays true. `make agreement` does not remake the netlist or the sizing, so run `make sizing netlist` first.
 
-In `make agreement` on this machine (36 runs, 6.9 s wall and 20.6 s CPU on 8 cores), the 51 devices of the netlist matched the sizing and none of the 1656 comparisons missed. The largest differences were -3.1 % in ID, -2.2 % in gm and -2.6 % in gds, -2.6 mV in VGS and -2.5 % in GBW, all of M1 or the filter at tt, 3.6 V, 125 °C and codes 3/3, and -1.9 % in noise.
+In `make agreement` on this machine (36 runs, 7.0 s wall and 21.1 s CPU on 8 cores), the 51 devices of the netlist matched the sizing and none of the 1656 comparisons missed. The largest differences were -3.1 % in ID, -2.2 % in gm and -2.6 % in gds, -2.6 mV in VGS and -2.5 % in GBW, all of M1 or the filter at tt, 3.6 V, 125 °C and codes 3/3, and -1.9 % in noise.
 
 ### Sizer faults
 
@@ -356,7 +356,7 @@ The bench first checks the operating point. The supply current must be at least 
 
 `tests/test_loop_bench.py` runs the bench's deck on ideal amplifiers in `tests/cases/loop/` whose answers are known by hand: a 48.0 dB amplifier reads 48.00 dB behind the mixer branch and its 1 F block, and a 47.9 dB one fails the row; 1000 V/V with β = 250/2750 reads 39.17 dB of loop gain; a two-pole loop with a zero reads its analytic margin within 1°; a loop of 0.5 and a loop that crosses above 10 GHz read 0° with their reasons; and outputs at the rail read `alive = 0`. It also cuts the extracted input pair (84 one-finger devices on the pieces of each gate net against 84 fingers in the schematic), and a schematic with no device on cm2 or with one finger of M1 missing, which both stop the bench.
 
-In `signoff run signoff/aaf.toml -v` on this machine (9 min 39 s wall and 38.7 CPU-minutes on 8 cores for the whole run, 91 s for the spec step over 192 loop points and the other benches) the schematic gave:
+In `signoff run signoff/aaf.toml -v` on this machine (10 min 52 s wall and 41.3 CPU-minutes on 8 cores for the whole run, 102 s for the spec step over 192 loop points and the other benches) the schematic gave:
 
 | Row | Limit | Measured worst | Where | Sizer's predicted worst of the schematic | Where |
 |---|---|---|---|---|---|
@@ -397,9 +397,9 @@ In `signoff run signoff/aaf.toml -v` on this machine the schematic gave, at ever
 
 | Row | Limit | Measured worst | Where | Sizer's predicted worst of the schematic | Where |
 |---|---|---|---|---|---|
-| zin | ≤ 100 Ω | 41.69 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 41.79 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+| zin | ≤ 100 Ω | 41.70 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 41.80 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
 | noise | ≤ 23.2 pA/√Hz | 21.09 pA/√Hz | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, codes 0/0 |
-| f3db | 5.6 to 11 MHz | 6.136 to 9.916 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) | 6.132 to 9.909 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C |
+| f3db | 5.6 to 11 MHz | 6.138 to 9.918 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) | 6.135 to 9.910 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C |
 | idd | ≤ 3.5 mA | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
 
 The sizer's noise worst lies at fs, a corner that the sizer judges and the specification does not. In the closed bench's comparison of `tests/test_closed_bench.py` (`signoff sim signoff/aaf.toml closed --schematic`) the largest difference of the 225 figures of the four rows from the prediction at the same point is -2.1 %, in noise at ff/bcs, 3.0 V, 125 °C, so no agreement row is listed. The rows stay pending until the filter is laid out.
@@ -480,9 +480,9 @@ The n-well of the pair is closed by an ntap ring tied to the common source, so t
 
 The schematic `build/netlist/input_pair.spice` is written by `generator/input_pair.py` from the same design file. It gives the pair's bulk as the common source, so a well tied elsewhere fails LVS.
 
-## OTA device cells
+## Device cells
 
-Every transistor of the OTA lies in one of seven cells, each drawn by `make layout` from `build/sizing/aaf.json`, so a new sizing redraws it. `generator/cells.py` writes each cell's schematic from the same sizing, with the cell's devices exactly as the filter schematic has them, and the cell's ports named as the filter's nets. The filter schematic `build/netlist/aaf.spice` stays flat, because LVS flattens the layout and the loop bench cuts devices inside the aaf subcircuit.
+Every device of the filter lies in one of nine cells: seven hold the transistors of the OTA, and two banks hold the resistors and capacitors. Each is drawn by `make layout` from `build/sizing/aaf.json`, so a new sizing redraws it. `generator/cells.py` writes each cell's schematic from the same sizing, with the cell's devices exactly as the filter schematic has them, and the cell's ports named as the filter's nets. The filter schematic `build/netlist/aaf.spice` stays flat, because LVS flattens the layout and the loop bench cuts devices inside the aaf subcircuit.
 
 | Cell | Devices | Ports | Pattern | Size (µm) | Area (µm²) |
 |---|---|---|---|---|---|
@@ -493,10 +493,12 @@ Every transistor of the OTA lies in one of seven cells, each drawn by `make layo
 | mirror_bank | MR, MT, MT_LEG0, MT_LEG1, MCM, MCM_LEG0, MCM_LEG1, MS_BIAS | ibias tail tail_leg0 tail_leg1 cm2 icm_leg0 icm_leg1 startup vdd vss | one row of the 1 µm fingers with vdd sources, MR's fingers between MT's, dummies at both ends, ntap ring at vdd inside a ptap ring at vss | 118.06 × 14.93 | 1762.6 |
 | trim_logic | the inverter, pass and off switches of each trim bit | trim_tail0 trim_tail1 trim_icm0 trim_icm1 tail_leg0 tail_leg1 icm_leg0 icm_leg1 ibias vdd vss | one column a bit, the PMOS in an n-well with an ntap ring at vdd, the NMOS below it, a ptap ring at vss around both | 13.97 × 14.60 | 203.96 |
 | startup | MS_SENSE, MS_PULL_P, MS_PULL_N | startup cm1 voutp voutn vss | the pull-downs mirrored about the centre line over the sense device, ptap ring at vss | 6.76 × 7.15 | 48.334 |
+| resistor_bank | Rf, Rz, RCM1, RCM2 of both sides | voutp voutn vinp vinn o1p o1n zp zn cm1 cm2 vss | rppd strips mirrored about the centre line, each P/N pair in one row with a shorted dummy at each end (A B B A of RCM1's two segments a side, A B of the others), ptap ring at vss | 55.82 × 39.85 | 2224.4 |
+| capacitor_bank | Cf, Cc, CCM1, CCM2 of both sides | vinp vinn voutp voutn o1p o1n zp zn cm1 cm2 | cap_cmim between Metal5 and TopMetal1, Cf's four units a side in a 2 × 4 array of rows A B B A and B A A B, Cc, CCM1 and CCM2 mirrored about the centre line in a row below it | 155.00 × 108.45 | 16811 |
 
-The areas are the `CELL.area_um2` figures of `signoff run signoff/aaf.toml --only drc,lvs,pex -v` on this machine, in which every cell passed the kit's DRC deck, LVS with pins and device sizes, and RC extraction, and `make check` passed the guard-ring rule on each.
+The areas are the `CELL.area_um2` figures of `signoff run signoff/aaf.toml -v` on this machine, in which every cell passed the kit's DRC deck, LVS with pins and device sizes, and RC extraction, and `make check` passed the guard-ring rule on each.
 
-The four pairs are drawn by one module, `layout/pair.py`, which places two-finger units in the order ABBA with a shorted dummy unit at each end, so both devices of a pair share one centroid. The finger count of each pair device must therefore be a multiple of 4, which the sizer keeps. Sources run on the middle Metal2 strap and the two drains on straps mirrored about it, and the gates leave to the left on one port where both share a net. The mirror bank splits MT into groups of two-finger units with MR's units placed between them, so the reference shares the tail's gradients, and it ends its diffusion where a device with an odd finger count (MCM, MS_BIAS) needs it. Each cell refuses a sizing with a device left out, a width that is not a number, or a size that its pattern cannot hold, with an error that names the device, and it writes no GDS then.
+The four pairs are drawn by one module, `layout/pair.py`, which places two-finger units in the order ABBA with a shorted dummy unit at each end, so both devices of a pair share one centroid. The finger count of each pair device must therefore be a multiple of 4, which the sizer keeps. Sources run on the middle Metal2 strap and the two drains on straps mirrored about it, and the gates leave to the left on one port where both share a net. The mirror bank splits MT into groups of two-finger units with MR's units placed between them, so the reference shares the tail's gradients, and it ends its diffusion where a device with an odd finger count (MCM, MS_BIAS) needs it. The resistor bank gives each resistor of a pair the same wire on each layer and the same vias in series, so the extracted wiring of P and N agrees to the milliohm (19.3 Ω in series with each Rf, 5.5 Ω with each Rz). A pair of one segment a side, drawn A B between its dummies, cannot share a centroid, so Rf, Rz and RCM2 keep P's centroid 2.0, 5.0 and 1.5 µm from N's along their rows. These three cases of `tests/test_resistor_bank.py` are listed misses. The capacitor bank keeps every top plate on TopMetal1 and every bottom plate on Metal5, with no wire of another net under any plate, and the two Cf sides share one centroid. Cf's unit count is set in `design/aaf.toml` (`cf_units`, 4) and must be a multiple of 4 for the array. Each cell refuses a sizing with a device left out, a width that is not a number, or a size that its pattern cannot hold, with an error that names the device, and it writes no GDS then.
 
 `make pictures` renders `doc/nmos_stage_pair.png` and `doc/mirror_bank.png` from the GDS with the kit's layer colours:
 
@@ -504,7 +506,7 @@ The four pairs are drawn by one module, `layout/pair.py`, which places two-finge
 
 ![mirror_bank](doc/mirror_bank.png)
 
-The tests draw each cell in a temporary folder and read the GDS back: in each pair the centroids of the A and B fingers coincide within 5 nm and a dummy unit stands at each end, each device's finger count, finger width and length equal the sizing's, every finger of MR lies within the span of MT's fingers, and bad sizings are refused. `tests/test_cells_netlist.py` compares every device of each cell's schematic with the filter schematic in nets, W, L and fingers.
+The tests draw each cell in a temporary folder and read the GDS back: in each pair the centroids of the A and B fingers coincide within 5 nm and a dummy unit stands at each end, each device's finger count, finger width and length equal the sizing's, every finger of MR lies within the span of MT's fingers, each resistor's segments and each capacitor's units equal the sizing's, no shape of another net lies under a capacitor plate, and bad sizings are refused. `tests/test_cells_netlist.py` compares every device of each cell's schematic with the filter schematic in nets, W, L and fingers.
 
 ## Matched resistor pair
 
@@ -569,7 +571,7 @@ The kit's DRC deck does not require guard rings, so the project checks them itse
 
 Every NMOS and every poly resistor body must lie inside a closed ptap ring tied to vss. Every PMOS must lie inside a closed ntap ring in its own n-well, and that n-well must lie inside a closed ptap ring tied to vss. An ntap ring is tied to vdd, or to a net wired to a source or drain of every PMOS that it encloses, which is how the input pair's well is tied to its common source. A ring is closed when its tap diffusion has a hole, so a gap of one grid step opens it. Nets are named by the text labels on Metal1 to Metal3 (layers 8/25, 10/25 and 30/25).
 
-Each violation is printed with its place in µm, and the last line is `guard_ring: PASS`, `guard_ring: FAIL` (exit 1) or `guard_ring: ERROR` (exit 2) for a layout that cannot be judged, such as a missing or garbled GDS.
+Each violation is printed with its place in µm, and the last line is `guard_ring: PASS`, `guard_ring: FAIL` (exit 1) or `guard_ring: ERROR` (exit 2) for a layout that cannot be judged, such as a missing or garbled GDS or a cell with nothing in it. A cell of MIM capacitors alone, such as the capacitor bank, holds nothing that the rule covers and passes with a line that says so.
 
 | Message | Meaning |
 |---|---|
@@ -606,7 +608,7 @@ A test that fails on the product as it is stays in and is listed in `signoff/pen
 | `design/` | design files of the cells |
 | `benches/` | ngspice testbenches and bench scripts: the loop, closed, start-up, trim and Monte Carlo benches and the operating-point check of the filter, and the match bench of the resistor pair |
 | `layout/` | one KLayout cell per file, with the shared drawing helpers in `kit.py`, the pair module `pair.py`, the small-device helpers `small_devices.py` and the picture script `picture.py` |
-| `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, the OTA's device cells, and the input pair and resistor pair |
+| `generator/` | schematic writers: the Hdl21 generator of the filter, its plain fallback, the filter's device cells, and the input pair and resistor pair |
 | `checks/` | the project's own layout rule checks |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs, `faults/` for planted faults and `faults/suite/` for the faults that the tests themselves must catch |
