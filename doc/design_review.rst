@@ -69,7 +69,7 @@ Findings
      - The first grids needed about 1070 bench runs, or 110 to 150 minutes on 2 cores against the 60-minute limit.
      - The three loop rows share one grid and one set of runs, one closed-bench run gives zin, f3db, idd and noise, and the three cuts share one ngspice process a grid point at about 10 AC points a decade. The budget is 100 CPU-minutes.
      - ``.ci/run`` prints the CPU and wall time of each step. The total is read against the budget at each review.
-     - gain_dc, pm_dm and pm_cm come from the loop bench at the same 192 points, and the bench runs the operating point and every AC run of the three cuts in one ngspice process a grid point at 10 points a decade. ``signoff run signoff/aaf.toml --only spec -v`` took 42 s wall and 4.4 CPU-minutes on 8 cores. One closed-bench run gives zin, f3db, idd and noise. ``.ci/run`` prints the wall and CPU time of each step, and the last CI run on a clean clone took 966 s in all. The layout, its extraction and the benches on the extracted filter are not built yet, so the budget can be read in full only once they run.
+     - gain_dc, pm_dm and pm_cm come from the loop bench at the same 192 points, and the bench runs the operating point and every AC run of the three cuts in one ngspice process a grid point at 10 points a decade. In ``signoff run signoff/aaf.toml -v`` the spec step over every row's grid took 102 s, and the whole run with its nine faults 10 min 52 s wall and 41.3 CPU-minutes on 8 cores. One closed-bench run gives zin, f3db, idd and noise. ``.ci/run`` prints the wall and CPU time of each step. Its run on a clean clone of the work that drew the OTA's cells took 2036 s in all on 8 cores, 954 s of them in the tests step and 741 s in the filter's sign-off. The top cell, its extraction and the benches on the extracted filter are not built yet, so the budget can be read in full only once they run.
 
 Second review
 -------------
