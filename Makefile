@@ -9,11 +9,13 @@ DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OTA_CELLS := nmos_load_pair nmos_stage_pair pmos_load_pair mirror_bank trim_logic startup resistor_bank capacitor_bank
-CHECKED := input_pair rpair $(OTA_CELLS)
-LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds $(OTA_CELLS:%=build/gds/%.gds)
+FILTER_CELLS := input_pair $(OTA_CELLS)
+CHECKED := input_pair rpair $(OTA_CELLS) aaf
+LAYOUTS := build/gds/guard_ring.gds build/gds/input_pair.gds build/gds/rpair.gds $(OTA_CELLS:%=build/gds/%.gds) \
+	build/gds/aaf.gds
 NETLISTS := build/netlist/aaf.spice build/netlist/input_pair.spice build/netlist/rpair.spice \
 	$(OTA_CELLS:%=build/netlist/%.spice)
-PICTURES := doc/nmos_stage_pair.png doc/mirror_bank.png
+PICTURES := doc/nmos_stage_pair.png doc/mirror_bank.png doc/aaf.png
 HDL21_PYTHON := .venv-hdl21/bin/python
 
 .PHONY: all venv build layout netlist pictures tables passives junctions sizing predictions plots accuracy check op agreement histograms signoff test clean
@@ -26,7 +28,7 @@ venv: $(PYTHON)
 $(PYTHON):
 	python3 -m venv .venv
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e .
+	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 build: layout netlist
 
@@ -49,8 +51,15 @@ $(OTA_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/pair.py layo
 		layout/kit.py generator/cells.py generator/aaf_plain.py build/sizing/aaf.json
 	$(DRAW) $< -rd sizing=build/sizing/aaf.json -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-# pictures of one pair and of the mirror bank, with the kit's layer colours
+# the filter's top cell, placed and routed from the cells as drawn
+build/gds/aaf.gds: layout/aaf.py layout/kit.py $(FILTER_CELLS:%=build/gds/%.gds)
+	$(DRAW) $< -rd cells=build/gds -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# pictures of one pair, of the mirror bank and of the floorplan, with the kit's layer colours
 pictures: $(PICTURES)
+
+doc/aaf.png: build/gds/aaf.gds layout/picture.py
+	$(DRAW) layout/picture.py -rd gds=$< -rd png=$@ -rd depth=1; status=$$?; rm -rf $$tmp; exit $$status
 
 doc/%.png: build/gds/%.gds layout/picture.py
 	$(DRAW) layout/picture.py -rd gds=$< -rd png=$@; status=$$?; rm -rf $$tmp; exit $$status
@@ -134,6 +143,19 @@ agreement: | $(PYTHON)
 histograms: | $(PYTHON)
 	$(PYTHON) benches/mc_histograms.py build/signoff/aaf/spec build/mc
 
+# extracted wiring capacitance of the filter against the [wiring] budget; phony and without the netlist as a
+# prerequisite, so that it judges the last sign-off run and never starts one
+.PHONY: wiring
+wiring: | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.wiring build/signoff/aaf/netlists/aaf.spice design/aaf.toml build/layout
+
+# loop margins of the reduced extracted filter against the unreduced one, at the worst pm_dm and pm_cm point of
+# each corner of the last sign-off run; phony and without prerequisites, so that it never starts a sign-off run
+.PHONY: reduction
+reduction:
+	$(PYTHON) benches/reduction.py build/signoff/aaf/spec/values.csv build/signoff/aaf/spec/loop \
+		build/signoff/aaf/netlists/aaf.spice build/layout
+
 # project rule checks
 check: $(CHECKED:%=build/gds/%.gds) | $(PYTHON)
 	@status=0; for cell in $(CHECKED); do \
@@ -148,8 +170,10 @@ signoff: build
 	$(MAKE) histograms || status=1; \
 	exit $$status
 
+# the tests on one pytest worker a core, each with one numpy thread, and a worker that runs out of tests takes
+# half of the longest queue
 test: tables sizing build | $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 clean:
 	rm -rf build

@@ -23,6 +23,17 @@ GAIN_FREQUENCY = 1e3
 SPOT_FREQUENCY = 5.6e6
 MATCH = 0.01
 RS, LOAD, IREF = 250.0, 1e-12, 20e-6
+# A wire resistor is shorted under WIRE_BOUND, because 3 ohm in series with each terminal of the schematic's
+# devices already moves a margin by 0.6 degrees. Resistors from MESH_BOUND up (well ties, and the 1e15 ohm
+# ties of floating nets to ground) are kept as they are and left out of the meshes, so that a floating net
+# keeps its own node and its coupling capacitors stay in series.
+WIRE_BOUND = 1.0
+MESH_BOUND = 1e5
+TREE_PORTS = 12
+SERIES = 1e-3
+LEAST_CONDUCTANCE = 1e-12
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd", "sa": "sb", "sb": "sa"}
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
 SIZING = Path("build/sizing/aaf.json")
 SCHEMATIC = Path("build/netlist/aaf.spice")
 QUANTITY = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
@@ -92,6 +103,424 @@ def gates_on(lines, start, end, name, model):
     return found, fingers, width
 
 
+# reduction
+
+def resistor(line):
+    """Nodes and value in ohm of an R line"""
+    tokens = line.split()
+    value = tokens[3] if len(tokens) >= 4 else ""
+    if value.lower().startswith("r="):
+        value = value[2:]
+    try:
+        return tokens[1].lower(), tokens[2].lower(), quantity(value)
+    except (SetupError, IndexError):
+        raise SetupError(f"loop: the reduction cannot read the resistor line {line.strip()!r}") from None
+
+
+def capacitance(line):
+    """Nodes and value in farad of a C line"""
+    tokens = line.split()
+    value = tokens[3] if len(tokens) >= 4 else ""
+    if value.lower().startswith("c="):
+        value = value[2:]
+    try:
+        return tokens[1].lower(), tokens[2].lower(), quantity(value)
+    except (SetupError, IndexError):
+        raise SetupError(f"loop: the reduction cannot read the capacitor line {line.strip()!r}") from None
+
+
+def node_positions(line):
+    """Positions of the node tokens of an element line inside the subcircuit"""
+    tokens = line.split()
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        positional = [k for k, token in enumerate(tokens) if "=" not in token]
+        return positional[1:-1]
+    if kind in NODE_COUNTS and len(tokens) > NODE_COUNTS[kind]:
+        return list(range(1, 1 + NODE_COUNTS[kind]))
+    raise SetupError(f"loop: the reduction cannot read the line {line.strip()!r}")
+
+
+def merged_names(resistors, fixed, shorting):
+    """The net each node becomes once the chosen resistors are shorted, and the indices of those shorted
+
+    Two groups that each hold a fixed name (a port or ground) are never joined, so the resistor between
+    them stays in the netlist.
+    """
+    parent, holder = {}, {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for name in fixed:
+        holder[root(name)] = name
+    shorted = set()
+    for index, (first, second, _) in enumerate(resistors):
+        if not shorting[index]:
+            continue
+        a, b = root(first), root(second)
+        if a != b and a in holder and b in holder:
+            continue
+        if a != b:
+            parent[b] = a
+            if b in holder:
+                holder[a] = holder.pop(b)
+        shorted.add(index)
+
+    # name each group by its fixed name, else by a whole net name, else by its shortest piece name
+    groups = {}
+    for node in list(parent):
+        groups.setdefault(root(node), []).append(node)
+    names = {}
+    for top, members in groups.items():
+        name = holder.get(top) or preferred(members)
+        names.update((member, name) for member in members)
+    return names, shorted
+
+
+def preferred(nodes):
+    """A whole net name among the nodes, else their shortest piece name"""
+    whole = [node for node in nodes if "__" not in node]
+    return min(whole) if whole else min(nodes, key=lambda node: (len(node), node))
+
+
+def fresh_name(base, taken):
+    """A piece name of the net that no node has, taken from then on"""
+    serial = 0
+    while f"{base}__m{serial}" in taken:
+        serial += 1
+    taken.add(f"{base}__m{serial}")
+    return f"{base}__m{serial}"
+
+
+def parameter_key(value):
+    """A device parameter in a form that compares equal for equal values"""
+    try:
+        return quantity(value)
+    except SetupError:
+        return value.strip("'\"").lower()
+
+
+def finger_key(model, nets, params, mesh_of):
+    """The group of a finger: its model, the mesh of each terminal and every parameter but m"""
+    return repr((model, tuple(mesh_of(net) for net in nets),
+                 sorted((name, parameter_key(value)) for name, value in params.items() if name != "m")))
+
+
+def oriented(model, nets, params, mesh_of):
+    """The group key, nets and parameters of a finger, with drain and source swapped where that gives the
+    smaller key, and whether they were swapped
+
+    The kit's MOS model is symmetric, so a finger with its drain and source swapped, and their areas and
+    perimeters with them, is the same device. The two fingers on either side of a shared diffusion column
+    can only join one group this way. A finger with a zero drain or source area is never swapped, because
+    the kit's subcircuit computes both areas when the source area is zero and takes them as given otherwise.
+    """
+    first = finger_key(model, nets, params, mesh_of)
+    areas = [parameter_key(params.get(name, "0")) for name in ("ad", "as")]
+    if not all(isinstance(area, float) and area > 1e-50 for area in areas):
+        return first, nets, params, False
+    swapped = [nets[2], nets[1], nets[0], nets[3]]
+    exchanged = {SWAPPED.get(name, name): value for name, value in params.items()}
+    second = finger_key(model, swapped, exchanged, mesh_of)
+    return (first, nets, params, False) if first <= second else (second, swapped, exchanged, True)
+
+
+def joined_ports(inverse, vectors, ranks, bound):
+    """The ports of a mesh joined where they lie less than the bound apart, with ranks, vectors and impedances
+
+    A port of rank 2 holds a port name of the subcircuit or ground, one of rank 1 a whole net name, and two
+    ports that both hold such a name are never joined. The closest ports are joined first, and a joined
+    port keeps the vector of its single node of the highest rank, if it has one, else the mean vector.
+    """
+    clusters, ranks = [[k] for k in range(vectors.shape[1])], list(ranks)
+    single = np.isclose(vectors.max(axis=0), 1.0)
+    while True:
+        columns = []
+        for cluster in clusters:
+            nodes = [k for k in cluster if single[k]]
+            chosen = [max(nodes, key=lambda k: ranks[k])] if nodes else cluster
+            columns.append(vectors[:, chosen].mean(axis=1))
+        columns = np.array(columns).T
+        impedance = columns.T @ inverse @ columns
+        diagonal = np.diag(impedance)
+        distance = diagonal[:, None] + diagonal[None, :] - 2 * impedance
+        parent, rank = list(range(len(clusters))), [max(ranks[k] for k in cluster) for cluster in clusters]
+
+        def root(k):
+            while parent[k] != k:
+                k = parent[k]
+            return k
+
+        pairs = sorted(zip(*np.nonzero(np.triu(distance < bound, 1))), key=lambda pair: distance[pair])
+        for a, b in pairs:
+            a, b = root(a), root(b)
+            if a != b and not (rank[a] and rank[b]):
+                parent[max(a, b)] = min(a, b)
+                rank[min(a, b)] = max(rank[a], rank[b])
+        if all(parent[k] == k for k in range(len(clusters))):
+            return clusters, rank, columns, impedance
+        joined = {}
+        for k, cluster in enumerate(clusters):
+            joined.setdefault(root(k), []).extend(cluster)
+        clusters = list(joined.values())
+
+
+def dense_links(impedance, single):
+    """The resistors between every two ports that give exactly the impedances between the ports
+
+    Each port that is not a single node gets a series milliohm first. A port whose vector is a mix of
+    other ports' (a group on two exact nodes) is then held at their mean by milliohm resistors, and the
+    matrix stays regular.
+    """
+    count = len(impedance)
+    spread = np.eye(count) - 1.0 / count
+    series = np.diag(np.where(single, 0.0, SERIES))
+    conductance = np.linalg.inv(spread @ (impedance + series) @ spread + 1.0 / count) - 1.0 / count
+    return [(a, b, -conductance[a, b]) for a in range(count) for b in range(a + 1, count)
+            if abs(conductance[a, b]) > LEAST_CONDUCTANCE]
+
+
+def tree_links(impedance, reference):
+    """A tree of resistors from the reference port that keeps each port's resistance to it
+
+    Grounded at the reference, the transfer resistance between two ports is the resistance of the path
+    they share. The two ports (or subtrees) that share the most are joined at a new inner node, and the
+    shared resistance of a joined pair to the rest is the mean over its ports. Returns the links, with the
+    inner nodes numbered on from the ports, and the count of inner nodes.
+    """
+    count = len(impedance)
+    grounded = impedance - impedance[:, [reference]] - impedance[[reference], :] + impedance[reference, reference]
+    height = {k: grounded[k, k] for k in range(count) if k != reference}
+    size = dict.fromkeys(height, 1)
+    shared = {(a, b): grounded[a, b] for a in height for b in height if a != b}
+    alive, links, inner = list(height), [], count
+    while len(alive) > 1:
+        a, b = max(((a, b) for i, a in enumerate(alive) for b in alive[i + 1:]), key=shared.get)
+        height[inner] = min(max(shared[(a, b)], 0.0), height[a], height[b])
+        size[inner] = size[a] + size[b]
+        links += [(child, inner, 1.0 / max(height[child] - height[inner], SERIES)) for child in (a, b)]
+        alive = [k for k in alive if k not in (a, b)]
+        for k in alive:
+            mean = (size[a] * shared[(a, k)] + size[b] * shared[(b, k)]) / size[inner]
+            shared[(inner, k)] = shared[(k, inner)] = mean
+        alive.append(inner)
+        inner += 1
+    if alive:
+        links.append((alive[0], reference, 1.0 / max(height[alive[0]], SERIES)))
+    return links, inner - count
+
+
+def mesh_network(size, edges, weights, ranks, bound):
+    """Resistors between the ports of one connected resistor mesh, and the port nearest each node
+
+    A port is a weight vector over the mesh nodes, one node for an exact port or the terminals of a group
+    of fingers. Its current enters spread by the weights and its voltage is the weighted mean, which is
+    exact for a current the same in every finger. Ports less than the bound apart are joined. A mesh of up
+    to TREE_PORTS joined ports becomes the resistors between every two of them, which is exact. A larger
+    one (a supply) becomes a tree from its port of the highest rank, because a dense block of resistors
+    between twenty or more supply ports made ngspice spend three times as long factoring the matrix.
+
+    Returns the joined ports as lists of port indices, the links as (node, node, siemens) with the inner
+    nodes of a tree numbered on from the joined ports, the count of inner nodes and, for every mesh node,
+    the index of the joined port with the least resistance to it.
+    """
+    laplacian = np.zeros((size, size))
+    for first, second, conductance in edges:
+        laplacian[[first, second], [first, second]] += conductance
+        laplacian[first, second] -= conductance
+        laplacian[second, first] -= conductance
+    mean = np.full((size, size), 1.0 / size)
+    inverse = np.linalg.inv(laplacian + mean) - mean
+    vectors = weights.T / weights.sum(axis=1)
+    clusters, ranks, columns, impedance = joined_ports(inverse, vectors, ranks, bound)
+    distance = np.diag(inverse)[:, None] - 2 * inverse @ columns + np.diag(impedance)[None, :]
+    nearest = np.argmin(distance, axis=1)
+    if len(clusters) <= TREE_PORTS:
+        return clusters, dense_links(impedance, np.isclose(columns.max(axis=0), 1.0)), 0, nearest
+    links, inner = tree_links(impedance, int(np.argmax(ranks)))
+    return clusters, links, inner, nearest
+
+
+def reduce(text, bound=WIRE_BOUND, mesh_bound=MESH_BOUND):
+    """The netlist with its wire meshes reduced to the device terminals and the fingers of each device merged
+
+    A resistor under the bound is shorted, and the resistors under mesh_bound form meshes. The fingers of
+    one model and one set of parameters whose terminals lie on the same meshes become one instance with m
+    summed. Each mesh is then replaced by resistors between its ports (see mesh_network): the ports, whole
+    net names and terminals of other devices stay as nodes, and each terminal of a merged instance gets a
+    node that takes the mean voltage of its fingers. A device with every terminal on one mesh (a dummy)
+    makes no port. A capacitor, a larger resistor or a dummy on a node that goes is moved to the nearest
+    port of its mesh, and capacitors left in parallel are summed. Returns the netlist text and counts of
+    what was done.
+    """
+    lines = logical_lines(text)
+    start, end = subcircuit(lines)
+    fixed = [token.lower() for token in lines[start].split()[2:] if "=" not in token] + ["0"]
+    body = [line for line in lines[start + 1:end] if line.split() and not line.lstrip().startswith("*")]
+    elements = [line for line in body if not line.lstrip().startswith(".")]
+
+    # short the resistors under the bound
+    resistors = [resistor(line) for line in elements if line.split()[0][0].lower() == "r"]
+    names, shorted = merged_names(resistors, fixed, [value < bound for _, _, value in resistors])
+    counts = {"resistors": len(resistors), "shorted": len(shorted), "capacitors_dropped": 0, "resistors_dropped": 0}
+
+    # sort the elements, on their nodes after the shorts, into mesh resistors, wires, fingers and the rest
+    meshes, wires, fingers, others, index = [], [], [], [], 0
+    for place, line in enumerate(body):
+        tokens = line.split()
+        if line.lstrip().startswith("."):
+            others.append((place, tokens, [], []))
+            continue
+        kind = tokens[0][0].lower()
+        if kind == "r":
+            index += 1
+            if index - 1 in shorted:
+                continue
+        positions = node_positions(line)
+        nodes = [names.get(tokens[k].lower(), tokens[k].lower()) for k in positions]
+        parsed = transistor(line)
+        if kind in "rc":
+            value = (resistor if kind == "r" else capacitance)(line)[2]
+            if nodes[0] == nodes[1]:
+                counts["resistors_dropped" if kind == "r" else "capacitors_dropped"] += 1
+            elif kind == "r" and value < mesh_bound:
+                meshes.append((nodes[0], nodes[1], value))
+            else:
+                wires.append((place, tokens, nodes, value))
+        elif parsed is not None:
+            fingers.append((place, tokens, nodes, parsed[1], parsed[2]))
+        else:
+            others.append((place, tokens, positions, nodes))
+    every = {node for first, second, _ in meshes for node in (first, second)}
+    every |= {node for *_, nodes, _ in wires for node in nodes} | {node for *_, nodes in others for node in nodes}
+    every |= {node for _, _, nodes, _, _ in fingers for node in nodes}
+    counts["nodes_before"] = len(every)
+
+    # find the meshes
+    parent = {}
+
+    def mesh_of(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second, _ in meshes:
+        a, b = mesh_of(first), mesh_of(second)
+        if a != b:
+            parent[b] = a
+
+    def idle(nodes):
+        return len({mesh_of(node) for node in nodes}) == 1
+
+    # group the fingers
+    groups = {}
+    for place, tokens, nets, model, params in fingers:
+        key, nets, params, swapped = oriented(model, nets, params, mesh_of)
+        groups.setdefault(key, []).append((place, tokens, nets, model, params, swapped))
+    groups = list(groups.values())
+    counts["devices_before"], counts["devices_after"] = len(fingers), len(groups)
+
+    # collect the ports of each mesh: the exact nodes, then each terminal of each group that is no dummy
+    exact = {node for node in every if node in fixed or "__" not in node}
+    exact |= {node for *_, nodes in others if nodes and not idle(nodes) for node in nodes}
+    ports_of = {}
+    for node in sorted(exact):
+        rank = 2 if node in fixed else 1 if "__" not in node else 0
+        ports_of.setdefault(mesh_of(node), []).append((node, {node: 1.0}, rank))
+    for number, members in enumerate(groups):
+        if idle(members[0][2]):
+            continue
+        for terminal in range(4):
+            weights = {}
+            for _, _, nets, _, params, _ in members:
+                weights[nets[terminal]] = weights.get(nets[terminal], 0.0) + quantity(params.get("m", "1"))
+            ports_of.setdefault(mesh_of(members[0][2][terminal]), []).append(((number, terminal), weights, 0))
+
+    # reduce each mesh to its ports
+    nodes_of, edges_of = {}, {}
+    for node in sorted(every):
+        nodes_of.setdefault(mesh_of(node), []).append(node)
+    for first, second, value in meshes:
+        edges_of.setdefault(mesh_of(first), []).append((first, second, 1.0 / value))
+    renamed, network, taken = {}, [], set(every)
+    for top, members in nodes_of.items():
+        found = ports_of.get(top, [])
+        if len(members) == 1 or not found:
+            renamed.update((member, preferred(members)) for member in members)
+            renamed.update((label, preferred(members)) for label, _, _ in found)
+            continue
+        position = {node: k for k, node in enumerate(members)}
+        edges = [(position[a], position[b], conductance) for a, b, conductance in edges_of[top]]
+        weights = np.zeros((len(found), len(members)))
+        for k, (_, spread, _) in enumerate(found):
+            for node, weight in spread.items():
+                weights[k, position[node]] += weight
+        clusters, links, inner, nearest = mesh_network(len(members), edges, weights, [rank for *_, rank in found],
+                                                      bound)
+
+        # name each joined port by its exact node of the highest rank, else by a new piece name of the net
+        base, labels = preferred(members).partition("__")[0], []
+        for cluster in clusters:
+            exacts = [found[k] for k in cluster if isinstance(found[k][0], str)]
+            labels.append(max(exacts, key=lambda port: (port[2], -len(port[0])))[0] if exacts
+                          else fresh_name(base, taken))
+            renamed.update((found[k][0], labels[-1]) for k in cluster)
+        labels += [fresh_name(base, taken) for _ in range(inner)]
+        for member in members:
+            renamed.setdefault(member, labels[nearest[position[member]]])
+        network += [(labels[a], labels[b], 1.0 / conductance) for a, b, conductance in links]
+
+    # write the merged fingers and the other lines in their places
+    written = {}
+    for place, tokens, positions, nodes in others:
+        for k, node in zip(positions, nodes):
+            tokens[k] = renamed[node]
+        written[place] = " ".join(tokens)
+    for number, members in enumerate(groups):
+        place, tokens, nets, model, params, swapped = members[0]
+        terminals = [renamed.get((number, terminal), renamed[nets[terminal]]) for terminal in range(4)]
+        if len(members) == 1 and not swapped:
+            positions = [k for k, token in enumerate(tokens) if "=" not in token][1:5]
+            written[place] = " ".join(terminals[positions.index(k)] if k in positions else token
+                                      for k, token in enumerate(tokens))
+            continue
+        settings = [f"{key}={value}" for key, value in params.items() if key != "m"]
+        total = sum(quantity(member[4].get("m", "1")) for member in members)
+        written[place] = " ".join([tokens[0], *terminals, model, *settings, f"m={total:g}"])
+
+    # move the wires, summing the capacitors left in parallel
+    capacitors = {}
+    for place, tokens, nodes, value in wires:
+        a, b = (renamed[node] for node in nodes)
+        kind = tokens[0][0].lower()
+        if a == b:
+            counts["resistors_dropped" if kind == "r" else "capacitors_dropped"] += 1
+        elif kind == "r":
+            written[place] = " ".join([tokens[0], a, b, *tokens[3:]])
+        elif (min(a, b), max(a, b)) in capacitors:
+            capacitors[(min(a, b), max(a, b))][1] += value
+        else:
+            capacitors[(min(a, b), max(a, b))] = [place, value, tokens[0]]
+    written.update((place, f"{name} {a} {b} {value:.6g}") for (a, b), (place, value, name) in capacitors.items())
+
+    # append the mesh resistors under names that no element has
+    used = {line.split()[0].lower() for line in elements}
+    serials = (k for k in range(len(used) + len(network) + 1) if f"rmesh{k}" not in used)
+    added = [f"Rmesh{next(serials)} {a} {b} {value:.9g}" for a, b, value in network]
+    counts["nodes_after"] = len(set(renamed[node] for node in every) | {node for a, b, _ in network for node in (a, b)})
+    counts["resistors_after"] = len(added) + sum(line[0].lower() == "r" for line in written.values())
+    counts["capacitors_after"] = len(capacitors)
+    body = [written[place] for place in sorted(written)] + added
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", counts
+
+
 def cut(text, schematic):
     """The netlist with each cut's gates moved to net cut_NET, and the cut and network nets as extra ports
 
@@ -132,8 +561,8 @@ def deck(header, netlist, vdd, tail, icm, vcm):
     """Testbench of the cut filter, with Tian probes at every cut and every AC source at zero"""
     bits = {"trim_tail0": tail & 1, "trim_tail1": tail >> 1 & 1, "trim_icm0": icm & 1, "trim_icm1": icm >> 1 & 1}
     extra = [f"cut_{name}" for name in CUTS] + [name for name in CUTS if name not in PORTS]
-    lines = ["* loop gain of the filter", f".include {header}", f".include {netlist}", ".option num_threads=1",
-             f"vdd vdd 0 {vdd}", f"iref ibias 0 {IREF}"]
+    lines = ["* loop gain of the filter", f".include {header}", f".include {netlist}",
+             ".option num_threads=1 keepopinfo", f"vdd vdd 0 {vdd}", f"iref ibias 0 {IREF}"]
     lines += [f"v{pin} {pin} 0 {vdd if bit else 0}" for pin, bit in bits.items()]
     lines += [f"xdut {' '.join(PORTS).replace('vss', '0', 1)} {' '.join(extra)} aaf",
               f"rsp vinp sp {RS}", "csp sp 0 1", f"rsn vinn sn {RS}", "csn sn 0 1",
@@ -144,14 +573,16 @@ def deck(header, netlist, vdd, tail, icm, vcm):
         lines += [f"vprobe_{name} cut_{name} {name} dc 0 ac 0", f"iprobe_{name} 0 {name} dc 0 ac 0"]
     lines.append(f".nodeset v(voutp)={vcm:.4f} v(voutn)={vcm:.4f} v(vinp)={vcm:.4f} v(vinn)={vcm:.4f}")
 
-    control = [".control", "set wr_singlescale wr_vecnames", "op", "let idd = -i(vdd)", "let outp = v(voutp)",
-               "let outn = v(voutn)", "print idd outp outn"]
+    # every ac solves the operating point again, so the first one's (kept as plot op1) is printed and no op is run
+    control = [".control", "set wr_singlescale wr_vecnames"]
     sweep = f"ac dec {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}"
     for loop, sides in LOOPS.items():
         control += [f"alter vprobe_{name} ac = {amplitude}" for name, amplitude in sides]
         control += [sweep, f"wrdata {loop}_voltage.txt " + " ".join(f"v({name}) v(cut_{name})" for name, _ in sides)
                     + (" v(voutp) v(voutn)" if loop == "dm" else "")]
         if loop == "dm":
+            control += ["setplot op1", "let idd = -i(vdd)", "let outp = v(voutp)", "let outn = v(voutn)",
+                        "print idd outp outn"]
             control += [f"ac lin 1 {SPOT_FREQUENCY:g} {SPOT_FREQUENCY:g}",
                         "wrdata dm_spot.txt v(voutp) v(voutn) v(cut_vinp) v(cut_vinn)"]
         control += [f"alter vprobe_{name} ac = 0" for name, _ in sides]
@@ -275,28 +706,44 @@ def environment(name):
     return value
 
 
+def run(folder, header, netlist, vdd, tail, icm, reduced=True, timeout=1800):
+    """Figures and notes of one run of the bench in its folder, on the netlist reduced or as it is"""
+    folder, netlist = Path(folder), Path(netlist)
+    for path in (netlist, SIZING, SCHEMATIC):
+        if not path.is_file():
+            raise SetupError(f"loop: {path} not found")
+    sizing = json.loads(SIZING.read_text())
+    nominal = sizing["predicted"]["nominal"]
+    vcm = nominal["output_cm_v"] - sizing["nominal"]["vdd"] + vdd
+    least_idd = sizing["predicted"]["least_idd_ma"] * 1e-3
+
+    # reduce, cut, write and run
+    text = netlist.read_text()
+    if reduced:
+        text, counts = reduce(text)
+        print(f"loop: reduction shorts {counts['shorted']} of {counts['resistors']} resistors under {WIRE_BOUND:g} "
+              f"ohm, reduces the wire meshes from {counts['nodes_before']} to {counts['nodes_after']} nodes with "
+              f"{counts['resistors_after']} resistors and {counts['capacitors_after']} capacitors, and merges "
+              f"{counts['devices_before']} transistors into {counts['devices_after']}")
+    else:
+        print("loop: no reduction, the netlist is simulated as it is")
+    (folder / "cut.spice").write_text(cut(text, SCHEMATIC.read_text()))
+    (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm))
+    simulation = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    (folder / "loop.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode != 0:
+        raise SetupError(f"loop: ngspice exited {simulation.returncode}; see {folder / 'loop.log'}")
+    return figures(folder, simulation.stdout, vdd, least_idd)
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), Path(environment("SIGNOFF_NETLIST"))
         vdd = float(environment("SIGNOFF_VDD"))
         tail, icm = int(environment("SIGNOFF_TRIM_TAIL")), int(environment("SIGNOFF_TRIM_ICM"))
-        for path in (netlist, SIZING, SCHEMATIC):
-            if not path.is_file():
-                raise SetupError(f"loop: {path} not found")
-        sizing = json.loads(SIZING.read_text())
-        nominal = sizing["predicted"]["nominal"]
-        vcm = nominal["output_cm_v"] - sizing["nominal"]["vdd"] + vdd
-        least_idd = sizing["predicted"]["least_idd_ma"] * 1e-3
-
-        # cut, write and run
-        (folder / "cut.spice").write_text(cut(netlist.read_text(), SCHEMATIC.read_text()))
-        (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm))
-        run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "loop.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise SetupError(f"loop: ngspice exited {run.returncode}; see {folder / 'loop.log'}")
-        result, notes = figures(folder, run.stdout, vdd, least_idd)
+        result, notes = run(folder, header, netlist, vdd, tail, icm)
     except (SetupError, KeyError, ValueError, OSError, json.JSONDecodeError) as error:
         print(error if isinstance(error, SetupError) else f"loop: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

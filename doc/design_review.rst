@@ -1,7 +1,7 @@
 Design review
 =============
 
-The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U2 and U4 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. Every device of the filter lies in one of nine cells (the input pair, three more device pairs, the mirror bank, the trim logic, the start-up devices and the resistor and capacitor banks), each drawn from the sizing and passing DRC, LVS, extraction and the guard-ring check, and the sizer judges every row with a wiring budget for the layout. The matched resistor pair is signed off. The filter's top cell, its extraction and the views are not built yet, so every run on the extracted filter waits for them and the filter's rows stay in ``signoff/pending``.
+The anti-aliasing filter and the matched resistor pair were taken through a design review of the architecture before any design work began, and three later reviews of the plan found the cases S1 to S4, T1 to T5 and U1 to U5, of which U1, U2, U4 and U5 are listed so far. The tables give each finding, the fix or rule adopted for it and its present status, and the first and fourth tables also name the test or run that covers it. No limit, corner or grid point of the specification was eased by any fix. The project now holds the gm/ID tables with their lookup, the design equations, the worst-case sizer with its predictions and the agreement run, and the Hdl21 generator of the filter schematic with its plain fallback. The loop, closed, start-up, trim and Monte Carlo benches judge the filter schematic over the locked grid, and every planted fault of ``signoff/aaf.toml`` must be caught by a bench, the agreement run or the guard-ring check. Every device of the filter lies in one of nine cells (the input pair, three more device pairs, the mirror bank, the trim logic, the start-up devices and the resistor and capacitor banks), each drawn from the sizing and passing DRC, LVS, extraction and the guard-ring check, and the sizer judges every row with a wiring budget for the layout. The filter's top cell places and routes those cells and passes DRC, LVS and RC extraction, and every row of the specification is judged on its extracted netlist. The matched resistor pair is signed off. The views are not built yet.
 
 Findings
 --------
@@ -138,7 +138,7 @@ A third review read the plan of the benches, the faults and the whole-filter lay
 Fourth review
 -------------
 
-A fourth review read the plan of the whole-filter layout, its extraction and the views, with the locked specification, the present sizing and the sign-off command's documents and source. Of its five findings, U2 and U4 are listed here. U1, U3 and U5 are added with the parts they guard.
+A fourth review read the plan of the whole-filter layout, its extraction and the views, with the locked specification, the present sizing and the sign-off command's documents and source. Of its five findings, U1, U2, U4 and U5 are listed here. U3 is added with the views that it guards.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +149,11 @@ A fourth review read the plan of the whole-filter layout, its extraction and the
      - Fix
      - Covered by
      - Status
+   * - U1
+     - signoff gives each of the 15 faults one core, so a fault's runs go one after another. On the extracted top, with about 550 transistors against 40, a loop run of more than about 12 s makes one loop fault of 192 runs outlast CI's hour.
+     - The fault step is budgeted by its longest fault. Every bench was timed on one core on the extracted first placement before it was routed, and the steps of the CI time budget were taken in order: 500 direct Newton steps and no operating point of its own in the loop bench, a reduced netlist (wire resistors under 1 Ω shorted, parallel fingers merged), no shared DM and CM sweeps, and pytest in parallel workers beside the fault step. The closed, start-up and trim decks run on the same reduced netlist.
+     - ``make reduction`` after each sign-off run: the loop margins at each row's worst point on each corner within 0.5° and the closed figures within 1 % of the unreduced netlist. The wall time of the fault step that ``.ci/run`` prints.
+     - Built. On the first placement at tt, 3.3 V, 27 °C and codes 0/0 a loop run took 12.9 s, a closed run 16.0 s (9.1 s with 500 direct steps) and a start-up run about 92 s. On the routed top the closed runs of ``make reduction`` took 9 to 16 s reduced against 40 to 62 s unreduced, all four figures within 0.07 %.
    * - U2
      - If the sizer faults ran ``make predictions agreement`` on the clean sizing, sizer_w_l_swapped would never run the patched writer. The predictions and the netlist would then agree, and nothing would be caught.
      - A fault that leaves the writer alone is judged on predictions made from the sizing that the unpatched sizer wrote. A fault in the writer is caught by comparing the netlist with the sizing before anything is simulated.
@@ -159,3 +164,8 @@ A fourth review read the plan of the whole-filter layout, its extraction and the
      - None in the project. The architecture (section Sign-off and CI) now states that the locked list keeps the wildcards.
      - ``signoff lock``, which every sign-off run makes.
      - Refuted by a run. A clean clone with the rows agreement:gds:M7:ss:125, miss:test_x and aaf:faults:rcm_open_pm_cm added passes ``signoff lock`` (LOCK PASS), because the lock compares the list with the locked list, which keeps the wildcards. ``signoff lock`` also passes on the present list.
+   * - U5
+     - The start-up row read the tail current, which no extracted netlist exposes, so every start-up run on the extracted top would be void and startup_path_removed would catch nothing.
+     - The start-up reference is judged by the vdd source current (at least half the least predicted supply current) and by both outputs at least 0.5 V below vdd. The tail current stays in the schematic's start-up tests.
+     - The start-up bench on the extracted top at its 12 points, and startup_path_removed, which leaves the start-up devices out of the schematic and the layout.
+     - Built. The extracted top settled at all 12 points of the row.

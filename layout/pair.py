@@ -67,13 +67,14 @@ def port(cell, net, x1, y1, x2, y2):
     kit.label(cell, "Metal2.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
-def draw(top, model, fingers, finger_w, length, gates, drains, source, well=None, substrate="vss"):
+def draw(top, model, fingers, finger_w, length, gates, drains, source, well=None, substrate="vss", tied=True):
     """Draws devices A and B in ABBA order between two shorted dummy units, inside their rings.
 
     An NMOS pair sits in a ptap ring at the substrate net; a PMOS pair sits in an ntap ring at
     the well net, and its n-well in a ptap ring at the substrate net. The ring around the row
-    shares the source strap, so its net must be the source. Equal gate nets leave by one port.
-    Returns the unit order and the outer box.
+    shares the source strap, so its net must be the source; an NMOS ring that is not tied
+    carries its own label and is joined to the source strap by the level above. Equal gate nets
+    leave by one port. Returns the unit order and the outer box.
     """
     if model not in PCELLS:
         raise ValueError(f"no PCell for model {model}")
@@ -155,7 +156,7 @@ def draw(top, model, fingers, finger_w, length, gates, drains, source, well=None
         outer = guard_ring.ring(top, "ptap", *tap_box, net=substrate)
     oxide_x, oxide_y = THICK_OXIDE[model]
     kit.rect(top, "ThickGateOx", -oxide_x, bottom_y - oxide_y, right + oxide_x, top_y + STRAP + oxide_y)
-    for x in (tap_box[0] - guard_ring.WIDTH / 2, tap_box[2] + guard_ring.WIDTH / 2):
+    for x in (tap_box[0] - guard_ring.WIDTH / 2, tap_box[2] + guard_ring.WIDTH / 2) if tied or pmos else ():
         kit.via1_line(top, straps[source] - height / 2, straps[source] + height / 2, x, vertical=True)
 
     # ring the well with substrate taps
@@ -209,7 +210,7 @@ def size_of(transistors, names, model, path):
     return fingers, kit.snap(finger_w), kit.snap(length)
 
 
-def main(cell, names, model, gates, drains, source, well=None, sizing="build/sizing/aaf.json", gds=None):
+def main(cell, names, model, gates, drains, source, well=None, sizing="build/sizing/aaf.json", gds=None, tied=True):
     """Draws a cell of one pair from the sizing, or stops with the reason and writes nothing."""
     try:
         transistors, _ = schematic.read_sizing(sizing)
@@ -219,7 +220,7 @@ def main(cell, names, model, gates, drains, source, well=None, sizing="build/siz
         fingers, finger_w, length = size_of(transistors, names, model, sizing)
         print(f"{cell}: {names[0]} and {names[1]} each {fingers} fingers of {finger_w:g} um / {length:g} um")
         layout, top = kit.new_layout(cell)
-        placement = draw(top, model, fingers, finger_w, length, gates, drains, source, well=well)
+        placement = draw(top, model, fingers, finger_w, length, gates, drains, source, well=well, tied=tied)
     except ValueError as error:
         kit.fail(f"{cell}: {error}")
     print(f"{cell}: units {placement['order']}")

@@ -29,7 +29,17 @@ def main():
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(properties)
-    view.max_hier()
+    # show every level, or the cells as named frames above the given depth
+    depth = globals().get("depth")
+    if depth is None:
+        view.max_hier()
+    else:
+        view.set_config("cell-box-visible", "true")
+        view.set_config("cell-box-color", "#000000")
+        view.set_config("cell-box-text-font", "3")
+        view.set_config("cell-box-text-transform", "false")
+        view.min_hier_levels = 0
+        view.max_hier_levels = int(depth)
     view.zoom_fit()
 
     # follow the cell's own aspect, with a margin, so a long row stays readable

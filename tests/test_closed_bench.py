@@ -150,17 +150,20 @@ def where(text):
     return words[0], int(pairs["temp"]), int(pairs["trim_tail"]), int(pairs["trim_icm"]), round(float(pairs["vdd"]), 2)
 
 
-def test_bench_against_the_sizer_over_the_grid():
+def test_bench_against_the_sizer_over_the_grid(tmp_path):
     # signoff simulates every point of the four rows on the schematic; a figure more than 10 % from the sizer's
     # prediction at the same point must stand in signoff/pending as agreement:closed:ROW:CORNER:TEMPERATURE
     built()
-    print("running signoff sim signoff/aaf.toml closed --schematic")
-    result = subprocess.run(["signoff", "sim", "signoff/aaf.toml", "closed", "--schematic"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=3600)
+
+    # give signoff a folder in tmp_path, since another sim of the same bench would hold the lock on build/signoff
+    out = tmp_path / "signoff"
+    print(f"running signoff sim signoff/aaf.toml closed --schematic --out {out}")
+    result = subprocess.run(["signoff", "sim", "signoff/aaf.toml", "closed", "--schematic", "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=3600)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     grid = json.loads(GRID.read_text())["points"]
     predicted = {(p["corner"], p["temperature"], p["trim_tail"], p["trim_icm"], round(p["vdd"], 2)): p for p in grid}
-    with open(ROOT / "build" / "signoff" / "aaf.sim.closed" / "spec" / "values.csv", newline="") as handle:
+    with open(out / "spec" / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
     rows = {"zin", "noise", "f3db", "idd"}
     compared, missed = 0, {}

@@ -1,13 +1,13 @@
 """Input pair schematic and layout tests"""
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from modules import draw_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
@@ -35,15 +35,10 @@ def generate(design, output, sizing=None):
 
 
 def draw(design, output, sizing=None):
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the folder that holds ihp-sg13g2"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    env = {**os.environ, "KLAYOUT_PATH": str(kit)}
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "input_pair.py"),
-               "-rd", f"design={design}", "-rd", f"gds={output}"]
+    settings = {"design": design, "gds": output}
     if sizing is not None:
-        command += ["-rd", f"sizing={sizing}"]
-    print("running", " ".join(command))
-    return subprocess.run(command, capture_output=True, text=True, timeout=120, env=env)
+        settings["sizing"] = sizing
+    return draw_layout(ROOT / "layout" / "input_pair.py", timeout=120, **settings)
 
 
 def write_design(folder, sizing, dummy=2):

@@ -200,3 +200,274 @@ def test_loop_gain_of_the_sized_filter_against_its_gain_and_feedback_factor(tmp_
     assert result["loop_dm_db"] == pytest.approx(expected, abs=0.5)
     assert result["gain_dc_db"] == pytest.approx(sizing["predicted"]["nominal"]["gain_dc_db"], abs=1.0)
     assert result["pm_dm_deg"] == pytest.approx(sizing["predicted"]["nominal"]["pm_dm_deg"], abs=3)
+
+
+# reduction
+
+REDUCE_CASES = ROOT / "tests" / "cases" / "loop_reduce"
+
+
+def devices(text):
+    """Transistor lines of the aaf subckt of a netlist"""
+    lines = loop.logical_lines(text)
+    start, end = loop.subcircuit(lines)
+    return [line for line in lines[start + 1:end] if loop.transistor(line)]
+
+
+def elements(text, kind):
+    lines = loop.logical_lines(text)
+    start, end = loop.subcircuit(lines)
+    return [line.split() for line in lines[start + 1:end] if line.split() and line.split()[0][0].lower() == kind]
+
+
+def test_two_parallel_fingers_merge_into_m_2():
+    reduced, counts = loop.reduce((REDUCE_CASES / "two_fingers.spice").read_text())
+    print(f"two fingers: {counts}")
+    kept = devices(reduced)
+    assert len(kept) == 1 and counts["devices_before"] == 2 and counts["devices_after"] == 1
+    assert loop.transistor(kept[0])[2]["m"] == "2"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("w=4.82u", "w=4.83u"), ("l=0.5u", "l=0.6u"), ("as=0.9158p", "as=0"), ("pd=5.2u", "pd=10.32u"),
+    ("sg13_hv_pmos", "sg13_hv_nmos"), ("X1 o1p", "X1 o1n"), ("o1p vinp", "o1p vinn"), ("tail tail", "tail vdd"),
+    ("pre_layout=0", "pre_layout=0 ng=2"),
+])
+def test_fingers_differing_in_one_parameter_or_net_stay_apart(old, new):
+    lines = (REDUCE_CASES / "two_fingers.spice").read_text().splitlines()
+    lines[3] = lines[3].replace(old, new, 1)
+    assert lines[3].startswith("X1") and new in lines[3]
+    reduced, counts = loop.reduce("\n".join(lines))
+    print(f"{old} -> {new}: {counts['devices_after']} devices")
+    assert counts["devices_after"] == 2
+    assert all("m=" not in line for line in devices(reduced))
+
+
+def case(name):
+    return (REDUCE_CASES / name).read_text()
+
+
+def terminals(text, name):
+    """Nets and m of one transistor of a netlist"""
+    line = next(line for line in devices(text) if line.split()[0] == name)
+    nets, _, params = loop.transistor(line)
+    return nets, params.get("m", "1")
+
+
+def resistance(text, first, second):
+    """Resistance between two nodes of the aaf subckt through its resistors alone"""
+    pairs = [(tokens[1].lower(), tokens[2].lower(), loop.quantity(tokens[3])) for tokens in elements(text, "r")]
+    nodes = sorted({node for a, b, _ in pairs for node in (a, b)} | {first, second})
+    index = {node: k for k, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, value in pairs:
+        i, j = index[a], index[b]
+        laplacian[[i, j], [i, j]] += 1 / value
+        laplacian[[i, j], [j, i]] -= 1 / value
+    pseudo = np.linalg.pinv(laplacian)
+    i, j = index[first], index[second]
+    return pseudo[i, i] + pseudo[j, j] - 2 * pseudo[i, j]
+
+
+@pytest.mark.parametrize("second, expected", [(100, 50.0), (300, 100.0)])
+def test_fingers_behind_their_own_gate_resistors_merge_with_one_resistor(second, expected):
+    # the gate current is the same in both fingers, so the merged resistor keeps their mean drop, R/2 for two
+    # equal resistors and (100 + 300)/4 = 100 ohm for unequal ones, where the 75 ohm of the two in parallel
+    # would hold only for fingers whose gates sit at one voltage
+    text = case("gate_fingers.spice").replace("cm2__t1 cm2 100", f"cm2__t1 cm2 {second}")
+    reduced, counts = loop.reduce(text)
+    nets, multiple = terminals(reduced, "X0")
+    resistors = elements(reduced, "r")
+    print(f"gate resistors 100 and {second} ohm: {counts['devices_after']} device of m={multiple}, "
+          f"resistors {[tokens[1:] for tokens in resistors]}")
+    assert counts["devices_before"] == 2 and counts["devices_after"] == 1 and multiple == "2"
+    assert len(resistors) == 1 and sorted(resistors[0][1:3]) == sorted([nets[1], "cm2"])
+    assert float(resistors[0][3]) == pytest.approx(expected, abs=0.01)
+
+
+def test_device_on_the_node_of_a_finger_keeps_its_own_resistance():
+    line = "X2 voutn cm2__t0 vdd vdd sg13_hv_pmos w=1u l=0.5u"
+    text = case("gate_fingers.spice").replace(".ends aaf", f"{line}\n.ends aaf")
+    reduced, counts = loop.reduce(text)
+    merged, multiple = terminals(reduced, "X0")
+    other, _ = terminals(reduced, "X2")
+    through = {name: resistance(reduced, nets[1], "cm2") for name, nets in (("X0", merged), ("X2", other))}
+    print(f"another device on a finger's gate node: {counts['devices_after']} devices, to cm2 {through}")
+    assert counts["devices_after"] == 2 and multiple == "2" and merged[1] != other[1]
+    assert through["X2"] == pytest.approx(100.0, abs=0.01)
+    assert through["X0"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_capacitors_follow_the_merged_terminal_and_add_up():
+    reduced, counts = loop.reduce(case("gate_fingers.spice"))
+    nets, _ = terminals(reduced, "X0")
+    capacitors = elements(reduced, "c")
+    print(f"capacitors on the two gate nodes: {capacitors}")
+    assert len(capacitors) == 1 and sorted(capacitors[0][1:3]) == sorted([nets[1], "vss"])
+    assert loop.quantity(capacitors[0][3]) == pytest.approx(4e-15)
+
+
+def test_dummy_on_one_mesh_makes_no_port():
+    dummy = "X3 cm2__t2 cm2__t2 cm2__t2 cm2__t2 sg13_hv_pmos w=1u l=0.5u\nRw2 cm2__t2 cm2 500\n.ends aaf"
+    reduced, counts = loop.reduce(case("gate_fingers.spice").replace(".ends aaf", dummy))
+    nets, _ = terminals(reduced, "X3")
+    resistors = elements(reduced, "r")
+    print(f"dummy on the gate mesh: its nets {nets}, resistors {[tokens[1:] for tokens in resistors]}")
+    assert nets == ["cm2"] * 4
+    assert len(resistors) == 1 and float(resistors[0][3]) == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("old, new, devices_after", [
+    (None, None, 1), ("voutp__t0 vdd sg13_hv_pmos ad=0.9253p", "voutp__t0 vdd sg13_hv_pmos ad=0", 2),
+])
+def test_fingers_on_either_side_of_a_shared_column_merge(old, new, devices_after):
+    # a finger with a zero area is never turned round, because the kit's subcircuit reads as=0 as "compute both"
+    text = case("shared_column.spice")
+    if old:
+        assert old in text
+        text = text.replace(old, new)
+    reduced, counts = loop.reduce(text)
+    print(f"shared drain column, {new or 'both areas given'}: {devices(reduced)}")
+    assert counts["devices_after"] == devices_after
+    if devices_after == 1:
+        nets, multiple = terminals(reduced, "X0")
+        drain, source = sorted((nets[0], nets[2]), key=lambda net: not loop.on_net(net, "voutp"))
+        assert multiple == "2" and loop.on_net(source, "vdd")
+        assert resistance(reduced, drain, "voutp") == pytest.approx(10.0, abs=1e-6)
+        assert resistance(reduced, source, "vdd") == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("strap", ["0.6", "1.01"])
+def test_mesh_between_other_devices_keeps_every_resistance(strap):
+    # the strap under 1 ohm is shorted, and every other resistance between device pins and ports stays exact
+    text = case("exact_mesh.spice").replace("voutp__n2 0.6", f"voutp__n2 {strap}")
+    reduced, counts = loop.reduce(text)
+    expected = text if strap != "0.6" else "\n".join(
+        line for line in text.splitlines() if not line.startswith("Rw6")).replace("voutp__n2", "voutp__n1")
+    print(f"strap of {strap} ohm: {counts}")
+    assert counts["shorted"] == (strap == "0.6")
+    for first, second in (("voutp__t0", "voutp"), ("voutp__t1", "voutp"), ("voutp__t0", "voutp__t1"), ("zp__t0", "zp")):
+        found, wanted = resistance(reduced, first, second), resistance(expected, first, second)
+        print(f"  {first} to {second}: {found:.4f} ohm reduced, {wanted:.4f} ohm in the mesh")
+        assert found == pytest.approx(wanted, rel=1e-7)
+    assert counts["nodes_after"] == 6 and counts["resistors_after"] == 4
+
+    # each capacitor moves to the pin or port with the least resistance to its node
+    capacitors = {tokens[0]: sorted(tokens[1:3]) for tokens in elements(reduced, "c")}
+    pins = ("voutp__t0", "voutp__t1", "voutp")
+    strapped = "voutp__n1" if strap == "0.6" else "voutp__n2"
+    for name, node, other in (("Cw0", "voutp__n0", "vss"), ("Cw1", strapped, "zp")):
+        nearest = min(pins, key=lambda pin: resistance(expected, node, pin))
+        print(f"  {name} from {node} to {nearest}")
+        assert capacitors[name] == sorted([nearest, other])
+
+
+def test_ports_under_the_bound_apart_are_never_joined():
+    # four resistors of 3 ohm in parallel put vinp 0.75 ohm from vinn, and both must stay
+    parallel = "".join(f"Rw{k} vinp vinn 3\n" for k in range(4))
+    text = case("two_fingers.spice").replace(".ends aaf", f"{parallel}.ends aaf")
+    reduced, counts = loop.reduce(text)
+    resistors = [tokens[1:] for tokens in elements(reduced, "r")]
+    print(f"vinp and vinn 0.75 ohm apart: {resistors}")
+    assert len(resistors) == 1 and sorted(resistors[0][:2]) == ["vinn", "vinp"]
+    assert float(resistors[0][2]) == pytest.approx(0.75, rel=1e-6)
+
+
+def test_supply_mesh_of_many_ports_becomes_a_tree_that_keeps_each_resistance_to_the_port():
+    count = loop.TREE_PORTS + 4
+    lines = ["* case of the loop reduction: a supply mesh under many devices",
+             ".subckt aaf vdd vss vinp vinn voutp voutn ibias trim_tail0 trim_tail1 trim_icm0 trim_icm1"]
+    lines += [f"X{k} o{k} ibias vss__s{k} vss sg13_hv_nmos w=5u l=0.5u" for k in range(count)]
+    lines += [f"Rw{k} vss__s{k} vss__n0 {10 + k}" for k in range(count)]
+    lines += [f"Rs{k} vss__s{k} vss__s{k + 1} 40" for k in range(count - 1)]
+    lines += ["Rv vss__n0 vss 5", ".ends aaf"]
+    text = "\n".join(lines) + "\n"
+    reduced, counts = loop.reduce(text)
+    print(f"{count} devices on one supply mesh: {counts}")
+    assert counts["resistors_after"] <= 2 * count
+    for k in range(count):
+        nets, _ = terminals(reduced, f"X{k}")
+        found, wanted = resistance(reduced, nets[2], "vss"), resistance(text, f"vss__s{k}", "vss")
+        print(f"  X{k} source to vss: {found:.4f} ohm reduced, {wanted:.4f} ohm in the mesh")
+        assert found == pytest.approx(wanted, abs=0.01)
+
+
+def test_three_fingers_merge_behind_their_contacts_and_strap():
+    reduced, counts = loop.reduce(case("three_fingers.spice"))
+    nets, multiple = terminals(reduced, "X0")
+    print(f"three fingers: {counts}, nets {nets}")
+    assert counts["devices_after"] == 1 and multiple == "3" and counts["shorted"] == 2
+    assert resistance(reduced, nets[0], "voutp") == pytest.approx(12.5 / 3 + 2.5, abs=0.01)
+    assert resistance(reduced, nets[1], "cm2") == pytest.approx(30.2 / 3, abs=0.01)
+    assert nets[2] == nets[3] and resistance(reduced, nets[2], "vdd") == pytest.approx(4.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("line, kind", [
+    ("Rw10 voutp__n0 voutp", "resistor"), ("Rw10 voutp__n0 voutp 2.5x", "resistor"),
+    ("Rw10 voutp__n0 voutp {rwire}", "resistor"), ("Cw10 voutp__n0 vss 2.5x", "capacitor"),
+])
+def test_garbled_resistor_or_capacitor_line_stops_the_bench(line, kind):
+    text = (REDUCE_CASES / "three_fingers.spice").read_text().replace(".ends aaf", f"{line}\n.ends aaf")
+    with pytest.raises(loop.SetupError, match=f"cannot read the {kind} line"):
+        loop.reduce(text)
+
+
+def stand_in_text(pair):
+    import stand_in
+    pair_text = None
+    if pair:
+        extracted = ROOT / stand_in.EXTRACTED_PAIR
+        if not extracted.is_file():
+            pytest.fail(f"no {extracted}; run signoff extract signoff/aaf.toml input_pair")
+        pair_text = extracted.read_text()
+    return stand_in.stand_in(schematic_text(), pair_text)
+
+
+@pytest.mark.parametrize("pair", [False, True], ids=["split", "extracted_pair"])
+def test_cut_after_the_reduction_finds_the_schematic_fingers_and_width(pair):
+    text = stand_in_text(pair)
+    reduced, counts = loop.reduce(text)
+    print(f"stand-in: {counts}")
+    assert counts["devices_after"] < counts["devices_before"] / 10
+    lines, reference = loop.logical_lines(reduced), loop.logical_lines(schematic_text())
+    start, end = loop.subcircuit(lines)
+    reference_start, reference_end = loop.subcircuit(reference)
+    for name, model in loop.CUTS.items():
+        _, fingers, width = loop.gates_on(lines, start, end, name, model)
+        _, expected_fingers, expected_width = loop.gates_on(reference, reference_start, reference_end, name, model)
+        print(f"{name}: {fingers:g} fingers and {width * 1e6:.2f} um against {expected_fingers:g} and "
+              f"{expected_width * 1e6:.2f} um")
+        assert fingers == expected_fingers
+        assert width == pytest.approx(expected_width, rel=1e-9)
+    loop.cut(reduced, schematic_text())
+
+
+def test_deck_runs_no_operating_point_of_its_own():
+    # each ac solves the operating point again, and the bench prints the first one's
+    text = loop.deck("header.spice", "cut.spice", 3.3, 0, 0, 1.65)
+    control = text.split(".control")[1].splitlines()
+    assert "op" not in control and "keepopinfo" in text
+    assert sum(line.startswith("ac ") for line in control) == 2 * len(loop.LOOPS) + 1
+    assert control.index("setplot op1") > next(k for k, line in enumerate(control) if line.startswith("ac "))
+
+
+def test_reduced_stand_in_keeps_every_margin(tmp_path):
+    # the stand-in with the extracted input pair, run as it is and reduced, at tt 3.3 V 27 C with codes 0/0
+    if not SIZING.is_file():
+        pytest.fail(f"no {SIZING}; run make sizing")
+    sizing = json.loads(SIZING.read_text())
+    vcm = sizing["predicted"]["nominal"]["output_cm_v"]
+    header = [f".lib {KIT / 'models' / 'cornerMOShv.lib'} mos_tt", f".lib {KIT / 'models' / 'cornerRES.lib'} res_typ",
+              f".lib {KIT / 'models' / 'cornerCAP.lib'} cap_typ", ".temp 27"]
+    text = stand_in_text(pair=True)
+    reduced, counts = loop.reduce(text)
+    results = {}
+    for name, netlist in (("whole", text), ("reduced", reduced)):
+        cut = tmp_path / f"{name}.spice"
+        cut.write_text(loop.cut(netlist, schematic_text()))
+        results[name], _ = run_case(tmp_path / name, cut, header, 3.3, 0, 0, vcm,
+                                    sizing["predicted"]["least_idd_ma"] * 1e-3)
+    for row in ("pm_dm_deg", "pm_cm1_deg", "pm_cm2_deg"):
+        print(f"{row}: {results['whole'][row]:.3f} whole, {results['reduced'][row]:.3f} reduced")
+        assert results["whole"]["alive"] == 1
+        assert results["reduced"][row] == pytest.approx(results["whole"][row], abs=0.5)

@@ -72,17 +72,20 @@ def signoff_values(path):
     return rows
 
 
-def test_sample_sigma_against_the_sizer():
+def test_sample_sigma_against_the_sizer(tmp_path):
     # signoff runs the bench's 200 fixed-seed samples on the extracted pair, a second simulation of the sizer's σ
     if not SIZING.is_file():
         pytest.fail(f"no {SIZING}; run make sizing first")
     predicted = json.loads(SIZING.read_text())["predicted"]
-    print("running signoff sim signoff/rpair.toml match")
-    result = subprocess.run(["signoff", "sim", "signoff/rpair.toml", "match"], cwd=ROOT, capture_output=True,
-                            text=True, timeout=1800)
+
+    # give signoff a folder in tmp_path, since another sim of the same bench would hold the lock on build/signoff
+    out = tmp_path / "signoff"
+    print(f"running signoff sim signoff/rpair.toml match --out {out}")
+    result = subprocess.run(["signoff", "sim", "signoff/rpair.toml", "match", "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     print(result.stdout[-1500:])
-    rows = signoff_values(ROOT / "build" / "signoff" / "rpair.sim.match" / "spec" / "values.csv")
+    rows = signoff_values(out / "spec" / "values.csv")
     sigma, share = float(rows["match_sigma"]["value"]), float(rows["match_yield"]["value"])
     assert rows["match_sigma"]["netlist"] == "layout", rows["match_sigma"]
     print(f"pair sigma: sizer {predicted['sigma_pct']:.4f} %, 200 samples {sigma:.4f} %")

@@ -103,12 +103,15 @@ def where(text):
             (int(pairs["trim_tail"]), int(pairs["trim_icm"])))
 
 
-def test_filter_starts_at_every_corner_and_extreme_code():
+def test_filter_starts_at_every_corner_and_extreme_code(tmp_path):
     # second review S2: both cases at 3.0 and 3.6 V, -40 and 125 C, in tt, ss and ff, at trim codes 0 and 3 of
     # both trims, on the schematic through the bench itself
     built()
+
+    # give signoff a folder in tmp_path, since another sim of the same bench would hold the lock on build/signoff
+    out = tmp_path / "signoff"
     command = ["signoff", "sim", "signoff/aaf.toml", "startup", "--schematic", "--corner", "tt,ss,ff",
-               "--at", "vdd=3.0,3.6", "--at", "temp=-40,125"]
+               "--at", "vdd=3.0,3.6", "--at", "temp=-40,125", "--out", str(out)]
     print("running " + " ".join(command))
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
@@ -118,7 +121,7 @@ def test_filter_starts_at_every_corner_and_extreme_code():
             print(line)
 
     # signoff sim exits non-zero when the row misses, and then the values name the points
-    values = ROOT / "build" / "signoff" / "aaf.sim.startup" / "spec" / "values.csv"
+    values = out / "spec" / "values.csv"
     assert values.is_file(), result.stdout[-3000:] + result.stderr[-3000:]
     with open(values, newline="") as handle:
         settled = {where(row["where"]): float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "startup"}

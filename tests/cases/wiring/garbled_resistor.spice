@@ -1,0 +1,9 @@
+* a wiring resistor whose value is no number
+.subckt aaf cm1 o1n vss
+X0 cm1__label9xt0 o1n__label4xt0 vss__label0xt0 rppd l=48.955u w=0.5u b=0 postsim=1
+Rw0 cm1 cm1__label9xt0 28.45.59
+Rw1 o1n o1n__label4xt0 24.7152
+Cw0 cm1__label9xt0 o1n__label4xt0 3e-14
+Cw1 cm1__label9xt0 vss 6e-14
+Cw2 o1n__label4xt0 vss 1e-13
+.ends aaf

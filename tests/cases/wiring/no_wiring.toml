@@ -1,0 +1,3 @@
+# a design file without its [wiring] table
+[fingers]
+width_um = 5.0

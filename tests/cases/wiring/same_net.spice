@@ -1,0 +1,12 @@
+* 0.05 pF between two pieces of cm1, which would put cm1 past its budget if it were counted
+.subckt aaf cm1 o1n vss
+X0 cm1__label9xt0 o1n__label4xt0 vss__label0xt0 rppd l=48.955u w=0.5u b=0 postsim=1
+X1 cm1__label9xt1 o1n__label4xt0 vss__label0xt0 rppd l=48.955u w=0.5u b=0 postsim=1
+Rw0 cm1 cm1__label9xn0 0.111233
+Rw1 cm1__label9xn0 cm1__label9xt0 28.4559
+Rw2 cm1__label9xn0 cm1__label9xt1 28.2366
+Rw3 o1n o1n__label4xt0 24.7152
+Cw0 cm1__label9xt0 cm1__label9xt1 5e-14
+Cw1 cm1__label9xt0 vss 6e-14
+Cw2 o1n__label4xt0 vss 1e-13
+.ends aaf

@@ -1,0 +1,14 @@
+* cm1 at 0.0999 pF, just under its budget, with upper-case pieces and a continued line
+.subckt aaf cm1 o1n vss
+X0 CM1__label9xt0 o1n__label4xt0 vss__label0xt0 rppd l=48.955u w=0.5u b=0 postsim=1
+Rw0 cm1 CM1__label9xn0 0.111233
+Rw1 CM1__label9xn0 CM1__label9xt0 28.4559
+Rw2 o1n o1n__label4xt0 24.7152
+Cw0 CM1__label9xn0 net_n24_48_28_645
++ 9.9e-15
+Cw1 CM1__label9xn0 o1n__label4xt0 2e-14
+Cw2 CM1__label9xt0 VSS 7e-14
+Cw3 net_n24_48_28_645 o1n__label4xt0 5e-15
+Cw4 o1n__label4xt0 vss 1e-13
+Rfloat0 net_n24_48_28_645 0 1e15
+.ends aaf

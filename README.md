@@ -164,10 +164,10 @@ The layout's wiring loads the filter's nodes before any cell is placed, so the s
 | o1p, o1n | 0.20 pF each |
 | voutp, voutn | 0.50 pF each |
 | cm1 | 0.10 pF |
-| cm2 | 0.20 pF |
+| cm2 | 0.30 pF |
 | tail | 0.30 pF |
 
-Each capacitance is placed on its node of both half circuits. A net that both halves share (cm1, cm2 and tail) gives each common-mode half circuit half of its capacitance, and it carries no signal in the differential half circuit. The two nets of a pair must have the same budget, because the half circuits take one value for both sides. The predictions for the agreement points and over the grid (`aaf_points.json` and `aaf_grid.json`) and the figures of the nominal point leave the wiring out, because the schematic has none.
+cm2 was budgeted at 0.20 pF until the first extraction of the top cell read 0.254 pF on it, 0.120 pF of it between the M7/M8 gate straps and their vdd source strap inside `pmos_load_pair`. That coupling belongs to the pair's finger pattern, so the budget was raised to 0.30 pF and the filter sized again, which left every device as it was. Each capacitance is placed on its node of both half circuits. A net that both halves share (cm1, cm2 and tail) gives each common-mode half circuit half of its capacitance, and it carries no signal in the differential half circuit. The two nets of a pair must have the same budget, because the half circuits take one value for both sides. The predictions for the agreement points and over the grid (`aaf_points.json` and `aaf_grid.json`) and the figures of the nominal point leave the wiring out, because the schematic has none.
 
 `tests/test_wiring.py` checks the budget against ngspice. At the point of the pm_cm row's grid where the sizer's first-stage CM margin is least (ff/bcs, 3.6 V, -40 °C, codes 0/0), 0.3 pF on cm1 alone lowers the sizer's pm_cm1 from 73.83° to 62.99°, and the loop bench's Tian probe on the schematic with a 0.3 pF capacitor from cm1 to vss reads 79.46° and 68.37°. The fall of 10.84° agrees with the simulated 11.09° within the test's 1.5°. The sizer's pm_cm1 itself reads about 5.5° under the simulation with and without the capacitor, more than the 3° that the test allows, so that test is a listed miss in `signoff/pending`. The error lies on the safe side, and the same loop at the nominal point reads 82.9° against 87.6°.
 
@@ -508,6 +508,25 @@ The four pairs are drawn by one module, `layout/pair.py`, which places two-finge
 
 The tests draw each cell in a temporary folder and read the GDS back: in each pair the centroids of the A and B fingers coincide within 5 nm and a dummy unit stands at each end, each device's finger count, finger width and length equal the sizing's, every finger of MR lies within the span of MT's fingers, each resistor's segments and each capacitor's units equal the sizing's, no shape of another net lies under a capacitor plate, and bad sizings are refused. `tests/test_cells_netlist.py` compares every device of each cell's schematic with the filter schematic in nets, W, L and fingers.
 
+## Top cell
+
+`layout/aaf.py` places the nine cells as `make layout` drew them and routes the filter into `build/gds/aaf.gds`. It reads each cell's GDS and its labelled pins, so a new sizing that changes a cell's size moves the floorplan with it. Every cell is centred on the vertical axis except the start-up cell and the trim logic, which have no P and N sides. From the bottom up the rows are the capacitor bank, turned over so that its pins face up, the resistor bank, the first-stage load with the start-up cell beside it, the second stage, the input pair, the second-stage load and the mirror bank with the trim logic. `make pictures` renders the floorplan from the GDS with each cell named:
+
+![floorplan](doc/aaf.png)
+
+| Port | Metal | Edge |
+|---|---|---|
+| vinp, vinn | Metal3 | left, carried on from the input pair's gates |
+| voutp, voutn | Metal3 | right, carried on from the second stage's drains |
+| ibias, trim_tail0, trim_tail1, trim_icm0, trim_icm1 | Metal4 | top |
+| vdd, vss | TopMetal1 | right, at each supply's star |
+
+Cell wiring stays on Metal1 and Metal2. Between the cells every net runs on one vertical Metal4 trunk beside the widest cell, the inputs, cm2 and the quiet ground on the left and the other nets on the right, with Metal3 branches across. P and N nets run side by side on the same layers. No top-level wire of another net enters the capacitor bank's area, so nothing passes under a MIM capacitor. The capacitor bank's pins rise on their own TopMetal1 or Metal5 into a channel of six Metal3 levels under the resistor bank. cm1 runs as one Metal4 line from the capacitor bank over the resistor bank's tap to the first-stage load, so the RCM1 junction sits beside the M3/M4 gates. The top cell labels every port and the inner nets cm1, cm2, tail, o1p and o1n on metal.
+
+The supplies are drawn as stars. The source straps of the first-stage load, the second stage, the second-stage load and the mirror bank are covered with Metal3 and Via2 along their length, and each reaches its supply port on a TopMetal1 route of its own. The two NMOS pairs keep their guard rings off their source straps, and the rings reach the port through the quiet ground trunks. On the first extraction, where both NMOS stages shared their ground wiring, the first-stage common-mode loop read as positive feedback at every -40 °C point of tt. A solve of that netlist's vss resistor network put 0.49 Ω in the ground path of both M3/M4 and M5/M6, so the second stage's current moved the sources of M3 and M4, and that loop through gm5, the shared ground and gm3 outweighed the first-stage common-mode loop. Shorting the vss wiring of that netlist gave back the schematic's loop. With the stars and the untied rings, the same solve finds 9.5 mΩ shared, the port's own tap.
+
+`make wiring` reads the extracted top of the last sign-off run and sums the wiring capacitance of each budgeted net to ground and to every other net (`amethyst_sizer/wiring.py`). It writes `build/layout/wiring.md` and `wiring.json` and fails when a net exceeds its budget in `design/aaf.toml`. It also compares the two sides of each pair.
+
 ## Matched resistor pair
 
 The matched pair (cell `rpair`) holds two 250 Ω rppd resistors, A and B, that must match within 0.3 % in at least 95 % of 200 fixed-seed mismatch samples (row match_yield of `signoff/rpair.limits.toml`). Each resistor is made of equal rppd strips in parallel, and the strips of both resistors are interdigitated in one row, so A and B share one centroid.
@@ -586,19 +605,19 @@ The planted fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
 
 ## Tests
 
-`make test` runs pytest on the built tables, passives, junctions and sizing. Beside the tests of each step, `tests/test_planted_faults.py` checks that the tests can catch the faults they are written for. Each patch in `tests/faults/suite/` plants one fault, begins with a line that says it is a deliberate test bug and names the tests that must fail in `Caught by:` lines. The test copies the Python sources into a temporary folder, applies the patch, re-sizes the filter where a `Build:` line asks for it, and requires every named test to fail there. A build that fails counts as no catch.
+`make test` runs pytest on the built tables, passives, junctions and sizing, with one pytest-xdist worker a core (the `test` extra of `pyproject.toml`). Every test that draws a layout or starts `signoff sim` works in a folder of its own, so the workers never share a file. Beside the tests of each step, `tests/test_planted_faults.py` checks that the tests can catch the faults they are written for. Each patch in `tests/faults/suite/` plants one fault, begins with a line that says it is a deliberate test bug and names the tests that must fail in `Caught by:` lines. The test copies the Python sources into a temporary folder, applies the patch, re-sizes the filter where a `Build:` line asks for it, and requires every named test to fail there. A build that fails counts as no catch.
 
 A test that fails on the product as it is stays in and is listed in `signoff/pending` as a row `miss:NODE` with its figures, where NODE is the test's pytest node id (for example `miss:tests/test_nominal_point.py::test_return_ratios[cm1]`). `tests/conftest.py` marks each listed test as an expected failure, strictly, so a listed miss does not fail `make test`, and a listed test that starts to pass fails until its row is removed. `tests/test_listed_misses.py` requires every row to name a test that exists and to give its figures.
 
 ## Sign-off, pending list and release
 
-`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The whole filter is listed with no layout yet, so DRC, LVS and extraction note it as not checked, and its schematic is held to gain_dc, pm_dm and pm_cm by the loop bench, to zin, noise, f3db and idd by the closed bench and to startup by the start-up bench, as the rows' /schematic items. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
+`signoff/aaf.toml` and `signoff/rpair.toml` include the locked limits and add the cells, benches and faults. The filter's top cell `aaf` is laid out, so DRC, LVS and RC extraction check it like its cells, and every row of the specification is judged on its extracted netlist: gain_dc, pm_dm and pm_cm by the loop bench, zin, noise, f3db and idd by the closed bench, startup by the start-up bench, and the stretch rows by the trim and Monte Carlo benches and the cell's area. The resistor pair is built whole, and its run ends in `SIGNOFF PASS`.
 
 `signoff/pending` is the one list of what is not built or not met. A row is dropped only when its item is built and met. A row that waits for the layout names the layout's item alone (`aaf:spec:gain_dc`, never `aaf:spec:gain_dc*`), so the /schematic item stays judged, and a schematic that stops meeting its row ends the run in `SIGNOFF FAIL`. The rows of the design review that wait for a bench carry their rule in the bench's row. A release is cut only when `signoff/pending` is empty. A row that stays unmet after three recorded attempts is printed as unmet with its best figure, and it still blocks the release. The rows of the next release stay in the list, so they are built before any release.
 
 ## CI
 
-`.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, runs the guard-ring check, `make op`, `make agreement` and the tests, runs both sign-off commands whole and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+`.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, and runs the guard-ring check, `make op` and `make agreement`. It then runs the tests on one worker a core beside `signoff run signoff/aaf.toml`, whose fault step gives each fault one core. After the filter's sign-off it runs `make wiring` and `make reduction` on that run's extracted netlist and figures, then signs off the resistor pair and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
 
 ## Repository
 
