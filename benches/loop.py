@@ -35,6 +35,8 @@ LEAST_CONDUCTANCE = 1e-12
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd", "sa": "sb", "sb": "sa"}
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
 SIZING = Path("build/sizing/aaf.json")
+NODE_LINE = re.compile(r"(\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+NODESET_LINE = 8
 SCHEMATIC = Path("build/netlist/aaf.spice")
 QUANTITY = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -557,8 +559,12 @@ def cut(text, schematic):
 
 # testbench
 
-def deck(header, netlist, vdd, tail, icm, vcm):
-    """Testbench of the cut filter, with Tian probes at every cut and every AC source at zero"""
+def deck(header, netlist, vdd, tail, icm, vcm, nodeset=None):
+    """Testbench of the cut filter, with Tian probes at every cut and every AC source at zero
+
+    With nodeset, every node starts from the voltage given, so that the operating point that each ac solves again
+    converges at once.
+    """
     bits = {"trim_tail0": tail & 1, "trim_tail1": tail >> 1 & 1, "trim_icm0": icm & 1, "trim_icm1": icm >> 1 & 1}
     extra = [f"cut_{name}" for name in CUTS] + [name for name in CUTS if name not in PORTS]
     lines = ["* loop gain of the filter", f".include {header}", f".include {netlist}",
@@ -571,7 +577,12 @@ def deck(header, netlist, vdd, tail, icm, vcm):
     # probes: a 0 V source from the gate side to the network side and a 0 A source into the network side
     for name in CUTS:
         lines += [f"vprobe_{name} cut_{name} {name} dc 0 ac 0", f"iprobe_{name} 0 {name} dc 0 ac 0"]
-    lines.append(f".nodeset v(voutp)={vcm:.4f} v(voutn)={vcm:.4f} v(vinp)={vcm:.4f} v(vinn)={vcm:.4f}")
+    if nodeset:
+        names = sorted(nodeset)
+        lines += [".nodeset " + " ".join(f"v({name})={nodeset[name]:.10g}" for name in names[k:k + NODESET_LINE])
+                  for k in range(0, len(names), NODESET_LINE)]
+    else:
+        lines.append(f".nodeset v(voutp)={vcm:.4f} v(voutn)={vcm:.4f} v(vinp)={vcm:.4f} v(vinn)={vcm:.4f}")
 
     # every ac solves the operating point again, so the first one's (kept as plot op1) is printed and no op is run
     control = [".control", "set wr_singlescale wr_vecnames"]
@@ -590,6 +601,26 @@ def deck(header, netlist, vdd, tail, icm, vcm):
         control += [sweep, f"wrdata {loop}_current.txt " + " ".join(f"i(vprobe_{name})" for name, _ in sides)]
         control += [f"alter iprobe_{name} ac = 0" for name, _ in sides]
     return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def operating_deck(text):
+    """The bench's deck with its control block replaced by one operating point that prints every node"""
+    start = text.find(".control")
+    if start < 0:
+        raise SetupError("loop: the deck has no control block")
+    return text[:start] + ".control\nop\nprint all\n.endc\n.end\n"
+
+
+def node_voltages(log):
+    """Every node voltage that an operating point printed, branch currents left out"""
+    voltages = {}
+    for line in log.splitlines():
+        match = NODE_LINE.fullmatch(line.strip())
+        if match and "#" not in match.group(1):
+            voltages[match.group(1)] = float(match.group(2))
+    if not voltages:
+        raise SetupError("loop: the operating point printed no node voltage")
+    return voltages
 
 
 def columns(path, count):
@@ -728,7 +759,16 @@ def run(folder, header, netlist, vdd, tail, icm, reduced=True, timeout=1800):
     else:
         print("loop: no reduction, the netlist is simulated as it is")
     (folder / "cut.spice").write_text(cut(text, SCHEMATIC.read_text()))
-    (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm))
+
+    # solve the operating point once, then start every ac's operating point from it
+    (folder / "op.sp").write_text(operating_deck(deck(header, folder / "cut.spice", vdd, tail, icm, vcm)))
+    operating = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                               timeout=timeout)
+    (folder / "op.log").write_text(operating.stdout + operating.stderr)
+    if operating.returncode != 0:
+        raise SetupError(f"loop: ngspice exited {operating.returncode} on the operating point; see {folder / 'op.log'}")
+    nodeset = node_voltages(operating.stdout)
+    (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm, nodeset))
     simulation = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
     (folder / "loop.log").write_text(simulation.stdout + simulation.stderr)

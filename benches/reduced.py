@@ -38,8 +38,8 @@ def header_parameters(header):
 
 
 def deck(template, header, netlist, parameters):
-    """A deck with the corner's header and the netlist given in place of its own models, cells and the parameters
-    that the header sets"""
+    """A deck with the corner's header and the netlist given in place of its own models, cells and the settings
+    of the parameters that the header sets"""
     lines = template.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise SetupError("reduced: the deck has no title line")
@@ -49,11 +49,12 @@ def deck(template, header, netlist, parameters):
         if words and words[0].lower() in DROPPED:
             continue
         if words and words[0].lower() == ".param":
-            names = {word.split("=", 1)[0].lower() for word in words[1:] if "=" in word}
-            if names and names <= parameters:
-                continue
-            if names & parameters:
-                raise SetupError(f"reduced: the deck line {line.strip()!r} sets a parameter of the header beside its own")
+            if any("=" not in word for word in words[1:]):
+                raise SetupError(f"reduced: the deck line {line.strip()!r} is not a list of name=value settings")
+            own = [word for word in words[1:] if word.split("=", 1)[0].lower() not in parameters]
+            if own:
+                kept.append(" ".join([words[0], *own]))
+            continue
         kept.append(line)
     if not any(line.split()[:1] == [".control"] for line in kept):
         raise SetupError("reduced: the deck has no control block")

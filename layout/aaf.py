@@ -249,8 +249,8 @@ def end_pin(top, net, box, side, reach=REACH, layer="Metal4"):
 
 def cap_pin(top, net, box, y, layer):
     """Carries a capacitor bank pin up on its own metal to height y and drops to Metal3 there"""
-    x = box.center().x
-    top.wire(net, layer, (x, box.bottom), (x, y), box.width())
+    x, half = box.center().x, box.width() / 2
+    top.rect(net, layer, x - half, box.bottom, x + half, y + half)
     top.via(net, x, y, "Metal3", layer)
     return (x, y)
 
@@ -400,8 +400,8 @@ def main():
     verticals = {}
     for net in ("zp", "zn", "cm1"):
         box = cap.pin(net)
-        x = box.center().x
-        top.wire(net, "TopMetal1", (x, box.bottom), (x, levels[0]), box.width())
+        x, half = box.center().x, box.width() / 2
+        top.rect(net, "TopMetal1", x - half, box.bottom, x + half, levels[0] + half)
         top.via(net, x, levels[0], "Metal4", "TopMetal1")
         verticals[net] = (x, levels[0])
 
@@ -542,7 +542,7 @@ def main():
         trunks.extend(net, middle)
         top.via(net, trunks.x[net], middle, "Metal4", "TopMetal1", RAIL, RAIL)
         top.rect(net, "TopMetal1", trunks.x[net], middle - TOP_PAD / 2, star_x, middle + TOP_PAD / 2)
-        top.label(net, "TopMetal1", right_edge - 1.0, middle,
+        top.label(net, "TopMetal1", right_edge - 0.5, middle,
                   (star_x - POWER_WIRE / 2, middle - POWER_WIRE / 2, right_edge, middle + POWER_WIRE / 2))
         top.rect(net, "TopMetal1", star_x, middle - POWER_WIRE / 2, right_edge, middle + POWER_WIRE / 2)
     trunks.draw()

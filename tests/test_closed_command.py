@@ -131,3 +131,21 @@ def test_run_on_the_schematic_gives_the_figures_of_the_deck_alone(tmp_path, monk
         assert abs(relative) <= MOST_RELATIVE
     assert any(line.startswith(".include") and "header.spice" in line
                for line in (folder / "run.sp").read_text().splitlines())
+
+
+def test_deck_keeps_the_settings_that_the_header_leaves_to_it(tmp_path):
+    # the trim bench's header sets vdd alone, since the deck sweeps both trim codes itself
+    header = tmp_path / "header.spice"
+    header.write_text("* ff temp=-40 vdd=3.0\n.temp -40\n.param vdd=3.0\n")
+    text = closed.deck((ROOT / "benches" / "trim.sp").read_text(), header, tmp_path / "reduced.spice")
+    settings = [line for line in text.splitlines() if line.split()[:1] == [".param"]]
+    print(settings)
+    assert settings[0] == ".param trim_tail=1 trim_icm=1"
+    assert not any("vdd=" in line for line in settings)
+
+
+def test_deck_with_a_garbled_parameter_line_is_refused(tmp_path):
+    header = write_header(tmp_path)
+    template = DECK.read_text().replace(DECK_PARAMETERS, ".param vdd 3.3 trim_tail=1")
+    with pytest.raises(closed.SetupError, match="not a list of name=value settings"):
+        closed.deck(template, header, tmp_path / "reduced.spice")

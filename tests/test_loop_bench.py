@@ -451,6 +451,46 @@ def test_deck_runs_no_operating_point_of_its_own():
     assert control.index("setplot op1") > next(k for k, line in enumerate(control) if line.startswith("ac "))
 
 
+def test_operating_point_starts_every_ac_and_changes_no_figure(tmp_path):
+    # the schematic at tt 3.3 V 27 C with codes 0/0, once from the bench's own nodeset and once from the full one
+    if not SIZING.is_file():
+        pytest.fail(f"no {SIZING}; run make sizing")
+    vcm = json.loads(SIZING.read_text())["predicted"]["nominal"]["output_cm_v"]
+    header = [f".lib {KIT / 'models' / 'cornerMOShv.lib'} mos_tt", f".lib {KIT / 'models' / 'cornerRES.lib'} res_typ",
+              f".lib {KIT / 'models' / 'cornerCAP.lib'} cap_typ", ".temp 27"]
+    cut = tmp_path / "cut.spice"
+    cut.write_text(loop.cut(schematic_text(), schematic_text()))
+    plain, _ = run_case(tmp_path / "plain", cut, header, vcm=vcm)
+
+    # solve the operating point alone and start the bench from every node of it
+    folder = tmp_path / "started"
+    folder.mkdir()
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    shutil.copy(KIT / ".spiceinit", folder)
+    (folder / "op.sp").write_text(loop.operating_deck(loop.deck(folder / "header.spice", cut, 3.3, 0, 0, vcm)))
+    environment = {**os.environ, "PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env=environment)
+    nodeset = loop.node_voltages(result.stdout)
+    print(f"{len(nodeset)} nodes, cm1 at {nodeset['cm1']:.4f} V")
+    assert {"cm1", "cm2", "voutp", "cut_vinp"} <= set(nodeset) and not any("#" in name for name in nodeset)
+    text = loop.deck(folder / "header.spice", cut, 3.3, 0, 0, vcm, nodeset)
+    assert sum(len(line.split()) - 1 for line in text.splitlines() if line.startswith(".nodeset")) == len(nodeset)
+    (folder / "loop.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env=environment)
+    started, _ = loop.figures(folder, result.stdout, 3.3, LEAST_IDD)
+    for name in ("gain_dc_db", "pm_dm_deg", "pm_cm1_deg", "pm_cm2_deg"):
+        print(f"{name}: {plain[name]:.4f} plain, {started[name]:.4f} started")
+        assert started[name] == pytest.approx(plain[name], abs=1e-3)
+
+
+@pytest.mark.parametrize("log", ["", "Doing analysis at TEMP = 27\nvdd#branch = -1e-3\n"])
+def test_operating_point_with_no_node_voltage_fails(log):
+    with pytest.raises(loop.SetupError, match="printed no node voltage"):
+        loop.node_voltages(log)
+
+
 def test_reduced_stand_in_keeps_every_margin(tmp_path):
     # the stand-in with the extracted input pair, run as it is and reduced, at tt 3.3 V 27 C with codes 0/0
     if not SIZING.is_file():

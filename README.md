@@ -340,7 +340,7 @@ The schematic of the input pair cell also refuses the interchanged sizing (`gene
 | cm1 | sg13_hv_nmos with the gate on cm1 (M3, M4 and MS_SENSE) | first-stage common mode |
 | cm2 | sg13_hv_pmos with the gate on cm2 (M7, M8) | second-stage common mode |
 
-A gate net also matches its extracted pieces (`NET__n`). On each cut net the bench sums the fingers (ng·m) and the width of the devices it moves and compares them with `build/netlist/aaf.spice`. It exits non-zero when a cut finds no device or either sum differs by more than 1 %. The moved gates go to new ports of a copy of the subcircuit, where a Tian probe (a 0 V source from the gate side to the network side and a 0 A source into the network side) sits at each cut. One ngspice process on one thread runs one operating point and every AC run at 10 points a decade from 1 kHz to 10 GHz, with every other AC source at zero. The testbench is the specification's: 250 Ω per side to a 1 F block, 1 pF loads, the 20 µA reference sink and the trim pins at vdd or vss.
+A gate net also matches its extracted pieces (`NET__n`). On each cut net the bench sums the fingers (ng·m) and the width of the devices it moves and compares them with `build/netlist/aaf.spice`. It exits non-zero when a cut finds no device or either sum differs by more than 1 %. The moved gates go to new ports of a copy of the subcircuit, where a Tian probe (a 0 V source from the gate side to the network side and a 0 A source into the network side) sits at each cut. One ngspice run on one thread solves the operating point alone, and a second runs every AC run at 10 points a decade from 1 kHz to 10 GHz, with every other AC source at zero. ngspice solves the operating point again before each AC run, so the second run starts from a `.nodeset` of every node voltage of the first, which converges at once. On the extracted top at ff/bcs, 3.6 V, -40 °C, codes 3/3 this took a reduced run from 8.2 s to 1.4 s of ngspice time with the same margins. The testbench is the specification's: 250 Ω per side to a 1 F block, 1 pF loads, the 20 µA reference sink and the trim pins at vdd or vss.
 
 The bench first checks the operating point. The supply current must be at least half the least supply current that the sizing predicts over its grid (`least_idd_ma` in `aaf.json`), and both outputs must sit at least 0.5 V below vdd. A dead run prints `alive = 0` and figures of 0, which fail their rows, with a line that says why. A loop that starts under 0 dB, starts as positive feedback or never crosses 0 dB inside the sweep prints its margin as 0° with the reason.
 
@@ -356,15 +356,15 @@ The bench first checks the operating point. The supply current must be at least 
 
 `tests/test_loop_bench.py` runs the bench's deck on ideal amplifiers in `tests/cases/loop/` whose answers are known by hand: a 48.0 dB amplifier reads 48.00 dB behind the mixer branch and its 1 F block, and a 47.9 dB one fails the row; 1000 V/V with β = 250/2750 reads 39.17 dB of loop gain; a two-pole loop with a zero reads its analytic margin within 1°; a loop of 0.5 and a loop that crosses above 10 GHz read 0° with their reasons; and outputs at the rail read `alive = 0`. It also cuts the extracted input pair (84 one-finger devices on the pieces of each gate net against 84 fingers in the schematic), and a schematic with no device on cm2 or with one finger of M1 missing, which both stop the bench.
 
-In `signoff run signoff/aaf.toml -v` on this machine (10 min 52 s wall and 41.3 CPU-minutes on 8 cores for the whole run, 102 s for the spec step over 192 loop points and the other benches) the schematic gave:
+On the extracted top cell, in the clean-clone CI run of `signoff run signoff/aaf.toml -v`, the loop bench gave the figures below. The schematic's figures come from the last run that judged the schematic, before the layout existed.
 
-| Row | Limit | Measured worst | Where | Sizer's predicted worst of the schematic | Where |
+| Row | Limit | Extracted worst | Where | Schematic worst | Where |
 |---|---|---|---|---|---|
-| gain_dc | ≥ 48 dB | 49.46 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 | 49.48 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 |
-| pm_dm | ≥ 50° | 64.91° | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 63.73° | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
-| pm_cm | ≥ 50° | 64.10° | ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3 | 65.63° | ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3 |
+| gain_dc | ≥ 48 dB | 49.72 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 | 49.46 dB | ff/bcs, 3.0 V, 125 °C, codes 0/0 |
+| pm_dm | ≥ 50° | 61.06° | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 64.91° | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
+| pm_cm | ≥ 50° | 68.84° | ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3 | 64.10° | ff/bcs, 3.6 V, -40 °C, tail code 0, ICM code 3 |
 
-The sizer judges codes 0 and 3 of each trim and the bench all 16 pairs. The rows stay pending until the filter is laid out.
+The sizer judges codes 0 and 3 of each trim and the bench all 16 pairs. The extracted top reads pm_dm 3.9° lower and pm_cm 4.7° higher than the schematic. The cause of the rise in pm_cm was not traced.
 
 ### Loop faults
 
@@ -393,16 +393,16 @@ ngspice allows no measure on a noise analysis, so the deck averages a linear swe
 
 `tests/test_closed_bench.py` runs the deck on ideal amplifiers in `tests/cases/closed/`: |Zin| of a 100 V/V amplifier is |Zf|/101 = 20.91 Ω, the noise of Rf alone is sqrt(4kT/Rf) = 2.575 pA/√Hz at 27 °C, integrating OTAs of 120 and 270 MHz around 2.5 kΩ and 8.6 pF give 4.51 and 5.78 MHz (design review R5), unequal feedback capacitors report the larger |Zin| in either order, and outputs at the rail read `alive = 0`. It checks `idd_ma` of the sized filter at tt, 3.3 V and 27 °C against the sum of the sizing's branch currents within 1 %. It also runs the bench through `signoff sim` over the rows' grid and compares every figure with the sizer's prediction at the same point (from `build/sizing/aaf_grid.json`). A figure more than 10 % away must stand in `signoff/pending` as `agreement:closed:ROW:CORNER:TEMPERATURE`, and a listed row that no longer misses fails the test.
 
-In `signoff run signoff/aaf.toml -v` on this machine the schematic gave, at every point of each row's grid:
+On the extracted top cell, in the clean-clone CI run of `signoff run signoff/aaf.toml -v`, the closed bench gave the figures below at every point of each row's grid. The schematic's figures come from the last run that judged the schematic.
 
-| Row | Limit | Measured worst | Where | Sizer's predicted worst of the schematic | Where |
+| Row | Limit | Extracted worst | Where | Schematic worst | Where |
 |---|---|---|---|---|---|
-| zin | ≤ 100 Ω | 41.70 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 41.80 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
-| noise | ≤ 23.2 pA/√Hz | 21.09 pA/√Hz | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 20.79 pA/√Hz | fs/typ, 3.0 V, 125 °C, codes 0/0 |
-| f3db | 5.6 to 11 MHz | 6.138 to 9.918 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) | 6.135 to 9.910 MHz | ss/wcs, 3.0 V, 125 °C and ff/bcs, 3.6 V, -40 °C |
-| idd | ≤ 3.5 mA | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
+| zin | ≤ 100 Ω | 44.37 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 41.70 Ω | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+| noise | ≤ 23.2 pA/√Hz | 19.51 pA/√Hz | ss/wcs, 3.0 V, 125 °C, codes 0/0 | 21.09 pA/√Hz | ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+| f3db | 5.6 to 11 MHz | 5.728 to 9.086 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) | 6.138 to 9.918 MHz | ss/wcs, 3.0 V, 125 °C, codes 0/0 (low) |
+| idd | ≤ 3.5 mA | 2.489 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 | 2.584 mA | ff/bcs, 3.6 V, -40 °C, codes 3/3 |
 
-The sizer's noise worst lies at fs, a corner that the sizer judges and the specification does not. In the closed bench's comparison of `tests/test_closed_bench.py` (`signoff sim signoff/aaf.toml closed --schematic`) the largest difference of the 225 figures of the four rows from the prediction at the same point is -2.1 %, in noise at ff/bcs, 3.0 V, 125 °C, so no agreement row is listed. The rows stay pending until the filter is laid out.
+The extracted noise lies below the schematic's, because the kit's model gives 84 one-finger instances less drain-current noise than one instance of 84 fingers. The low end of f3db falls from 6.138 to 5.728 MHz and keeps 2.3 % to its limit. In the closed bench's comparison of `tests/test_closed_bench.py` (`signoff sim signoff/aaf.toml closed --schematic`) the largest difference of the 225 figures of the four rows from the prediction at the same point is -2.1 %, in noise at ff/bcs, 3.0 V, 125 °C, so no agreement row is listed.
 
 ### Tail faults
 
@@ -521,7 +521,7 @@ The tests draw each cell in a temporary folder and read the GDS back: in each pa
 | ibias, trim_tail0, trim_tail1, trim_icm0, trim_icm1 | Metal4 | top |
 | vdd, vss | TopMetal1 | right, at each supply's star |
 
-Cell wiring stays on Metal1 and Metal2. Between the cells every net runs on one vertical Metal4 trunk beside the widest cell, the inputs, cm2 and the quiet ground on the left and the other nets on the right, with Metal3 branches across. P and N nets run side by side on the same layers. No top-level wire of another net enters the capacitor bank's area, so nothing passes under a MIM capacitor. The capacitor bank's pins rise on their own TopMetal1 or Metal5 into a channel of six Metal3 levels under the resistor bank. cm1 runs as one Metal4 line from the capacitor bank over the resistor bank's tap to the first-stage load, so the RCM1 junction sits beside the M3/M4 gates. The top cell labels every port and the inner nets cm1, cm2, tail, o1p and o1n on metal.
+Cell wiring stays on Metal1 and Metal2. Between the cells every net runs on one vertical Metal4 trunk beside the widest cell, the inputs, cm2 and the quiet ground on the left and the other nets on the right, with Metal3 branches across. P and N nets run side by side on the same layers, but not at equal length: where a cell brings both sides out on one edge (the pairs) or on opposite edges (the banks), one side crosses the block and the other does not. In `make wiring` on the extraction of `signoff run signoff/aaf.toml` the N side's total differs from the P side's by +7.7 % on vin, -3.9 % on o1 and -7.0 % on vout (17, 6 and 22 fF). No top-level wire of another net enters the capacitor bank's area, so nothing passes under a MIM capacitor. The capacitor bank's pins rise on their own TopMetal1 or Metal5 into a channel of six Metal3 levels under the resistor bank. cm1 runs as one Metal4 line from the capacitor bank over the resistor bank's tap to the first-stage load, so the RCM1 junction sits beside the M3/M4 gates. The top cell labels every port and the inner nets cm1, cm2, tail, o1p and o1n on metal.
 
 The supplies are drawn as stars. The source straps of the first-stage load, the second stage, the second-stage load and the mirror bank are covered with Metal3 and Via2 along their length, and each reaches its supply port on a TopMetal1 route of its own. The two NMOS pairs keep their guard rings off their source straps, and the rings reach the port through the quiet ground trunks. On the first extraction, where both NMOS stages shared their ground wiring, the first-stage common-mode loop read as positive feedback at every -40 °C point of tt. A solve of that netlist's vss resistor network put 0.49 Ω in the ground path of both M3/M4 and M5/M6, so the second stage's current moved the sources of M3 and M4, and that loop through gm5, the shared ground and gm3 outweighed the first-stage common-mode loop. Shorting the vss wiring of that netlist gave back the schematic's loop. With the stars and the untied rings, the same solve finds 9.5 mΩ shared, the port's own tap.
 
@@ -618,6 +618,21 @@ A test that fails on the product as it is stays in and is listed in `signoff/pen
 ## CI
 
 `.ci/run` installs the Python packages (in `.venv` and, for Hdl21, `.venv-hdl21`), builds the gm/ID tables, the sizing, the schematics and the layouts from source, and runs the guard-ring check, `make op` and `make agreement`. It then runs the tests on one worker a core beside `signoff run signoff/aaf.toml`, whose fault step gives each fault one core. After the filter's sign-off it runs `make wiring` and `make reduction` on that run's extracted netlist and figures, then signs off the resistor pair and prints `signoff/pending`. It fails when a step fails or a sign-off verdict is FAIL, and it prints the wall and CPU time of each step.
+
+### CI time budget
+
+CI must end within an hour on the project's 8-core machine, and signoff gives each of the 15 faults one core, so the fault step lasts as long as its longest fault. On the extracted top, with 550 one-finger transistors and about 3900 wire resistors against 35 devices in the schematic, every deck spent most of its time in ngspice's gmin stepping. These steps were taken in order, each timed on one ngspice thread:
+
+| Step | What was done | Measured |
+|---|---|---|
+| First placement | the benches on the extracted top before the supply stars, tt, 3.3 V, 27 °C, codes 0/0, `signoff sim` | loop 12.9 s, closed 16.0 s, start-up about 92 s and trim about 73 s a run (the last three side by side) |
+| 1 | 500 direct Newton steps (`[spice] options`), and no `op` of the loop bench's own (`keepopinfo`) | closed 16.0 s to 9.1 s with the same figures; the loop bench could not skip the operating point that each AC run solves again, since ngspice skips it only for a linear circuit |
+| 2 | `reduce()` of `benches/loop.py`: resistors under 1 Ω shorted, each wire mesh replaced by resistors between its ports, fingers on the same meshes merged (515 transistors into 46) | loop runs of 1.6 to 7.1 s on an idle core against 71 to 146 s extracted; a closed run of 3.6 s at ff/bcs, 3.6 V, -40 °C against 103 s; a start-up run of 11.4 s |
+| 3 | the differential and common-mode injections in shared sweeps | dropped: it saved 0.15 s a run after step 2, and a 5 % lopsided stand-in read pm_dm up to 0.47° high |
+| 2b | the loop bench's operating point solved once and every AC run started from all its node voltages | a reduced loop run at ff/bcs, 3.6 V, -40 °C, codes 3/3 from 8.2 s to 1.4 s of ngspice time, the same figures |
+| 4 | pytest on one worker a core (414 s against 1034 s serial on an idle machine), beside `signoff run` | see the CI log |
+
+The closed, start-up and trim benches run their decks on the same reduced netlist through `benches/reduced.py`. The Monte Carlo bench never merges fingers, because each finger carries its own mismatch, so it runs on the extracted netlist as it is. `make reduction` (`benches/reduction.py`) checks the reduction after every sign-off run. At the worst point of pm_dm and pm_cm on each corner it runs the loop bench on the reduced and on the extracted netlist and fails where pm_dm, pm_cm1 or pm_cm2 moves by more than 0.5°. At the worst points of zin, noise, idd and both ends of f3db it does the same for the closed bench with a band of 1 %. On the first run of the check, the wire meshes of vss and vdd shorted whole had moved pm_cm1 by -1.0 to -1.3°, which is why the supply meshes keep each port's resistance to the supply pin. With the present reduction the six loop points agreed within 0.024° and the six closed points within 0.07 %.
 
 ## Repository
 
