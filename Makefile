@@ -149,6 +149,18 @@ histograms: | $(PYTHON)
 wiring: | $(PYTHON)
 	$(PYTHON) -m amethyst_sizer.wiring build/signoff/aaf/netlists/aaf.spice design/aaf.toml build/layout
 
+# predictions of the sizing as it stands with the extracted wiring of make wiring in place of the budget, and their
+# worst figures against the worst layout figures of the last sign-off run; phony and without prerequisites, so that
+# neither sizes again nor starts a sign-off run
+.PHONY: predictions-extracted extracted-agreement
+predictions-extracted: | $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m amethyst_sizer.predictions build/sizing/aaf.json \
+		--wiring build/layout/wiring.json
+
+extracted-agreement: | $(PYTHON)
+	$(PYTHON) -m amethyst_sizer.extracted build/signoff/aaf/spec/values.csv build/sizing/aaf_extracted.json \
+		signoff/pending build/layout
+
 # loop margins of the reduced extracted filter against the unreduced one, at the worst pm_dm and pm_cm point of
 # each corner of the last sign-off run; phony and without prerequisites, so that it never starts a sign-off run
 .PHONY: reduction

@@ -9,8 +9,11 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 from amethyst_sizer import measure
-from amethyst_sizer.design_input import CORNERS, ROWS, TEMPERATURES, SizingError, add_inputs
+from amethyst_sizer.design_input import (CORNERS, ROWS, TEMPERATURES, WIRING_NODES, WIRING_NETS, SizingError,
+                                         add_inputs)
 from amethyst_sizer.equations import EquationError
 from amethyst_sizer.evaluation import Evaluation, compute
 from amethyst_sizer.junctions import JunctionError
@@ -24,6 +27,11 @@ SIZING_FORMAT = "amethyst-sizing-1"
 POINTS_FORMAT = "amethyst-points-1"
 GRID_FORMAT = "amethyst-grid-1"
 OUTPUTS = ("aaf_points.json", "aaf_grid.json")
+WIRING_FORMAT = "amethyst-wiring-1"
+EXTRACTED_FORMAT = "amethyst-extracted-1"
+EXTRACTED_OUTPUT = "aaf_extracted.json"
+# binding rows, with the two ends of the f3db window apart
+BINDING = ("gain_dc", "zin", "noise", "pm_dm", "pm_cm", "f3db_low", "f3db_high", "idd")
 
 AGREEMENT_CORNERS = ("tt", "ss", "ff")
 AGREEMENT_SUPPLIES = (3.0, 3.6)
@@ -206,6 +214,103 @@ def write(folder, sizer, circuit, generator, source):
     return evaluation
 
 
+# extracted wiring
+
+def read_extracted_wiring(path):
+    """Total capacitance in pF of every budgeted net of a wiring file, and the node capacitances in F
+
+    The half circuits take one node for both sides of a pair, so the node gets the mean of the two nets.
+    """
+    data = measure.read_json(path, "wiring file", WIRING_FORMAT, PredictionError,
+                             "write it with make wiring after a sign-off run")
+    nets = data.get("nets")
+    if not isinstance(nets, dict):
+        raise PredictionError(f"wiring file {path} has no nets table")
+    totals = {}
+    for net in WIRING_NETS:
+        entry = nets.get(net)
+        if not isinstance(entry, dict):
+            raise PredictionError(f"wiring file {path} lacks net {net}")
+        value = entry.get("total_pf")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value < 0:
+            raise PredictionError(f"wiring file {path} gives {net} total_pf = {value!r}, not a capacitance in pF")
+        totals[net] = float(value)
+    wiring = {node: sum(totals[net] for net in pair) / len(pair) * 1e-12 for node, pair in WIRING_NODES.items()}
+    return totals, wiring
+
+
+def budget_wiring(data, path):
+    """Node capacitances in F of the wiring budget that the sizing file was judged with"""
+    table = data.get("wiring_pf")
+    if not isinstance(table, dict):
+        raise PredictionError(f"sizing file {path} has no wiring_pf table")
+    wiring = {}
+    for node in WIRING_NODES:
+        value = table.get(node)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value < 0:
+            raise PredictionError(f"sizing file {path} gives wiring_pf {node} = {value!r}, not a capacitance in pF")
+        wiring[node] = float(value) * 1e-12
+    return wiring
+
+
+def wiring_text(totals, wiring):
+    """One line for each node: the capacitance taken and the nets it comes from"""
+    lines = []
+    for node, pair in WIRING_NODES.items():
+        if len(pair) == 1:
+            lines.append(f"{node} takes {wiring[node] * 1e12:.5f} pF of {pair[0]}")
+        else:
+            sides = " and ".join(f"{net} {totals[net]:.5f} pF" for net in pair)
+            lines.append(f"{node} takes {wiring[node] * 1e12:.5f} pF, the mean of {sides}")
+    return lines
+
+
+def point_entry(point):
+    return {"corner": point.corner, "passive": point.passive, "vdd": point.vdd, "temperature": point.temperature,
+            "trim_tail": point.trim_tail, "trim_icm": point.trim_icm}
+
+
+def binding_rows(sizer, evaluation):
+    """Each binding row's worst figure over the grid and its point, with the least and greatest f3db apart"""
+    result = {}
+    for row in ROWS:
+        values = evaluation.values(row)
+        mask = evaluation.mask(row)
+        missing = np.nonzero(mask & ~np.isfinite(values))[0]
+        if len(missing):
+            raise PredictionError(f"row {row} has no figure at {evaluation.points[missing[0]].label()}")
+        if row == "f3db":
+            masked = np.where(mask, values, np.nan)
+            ends = (("f3db_low", int(np.nanargmin(masked))), ("f3db_high", int(np.nanargmax(masked))))
+        else:
+            ends = ((row, evaluation.worst(row).index),)
+        for name, index in ends:
+            point = evaluation.points[index]
+            result[name] = {"worst": float(values[index]), "at": point.label(), "unit": sizer.limits[row]["unit"],
+                            "point": point_entry(point)}
+    return {name: result[name] for name in BINDING}
+
+
+def write_extracted(folder, sizer, circuit, budget, totals, wiring, generator, sources):
+    """aaf_extracted.json: every binding row's worst over the grid with the extracted wiring and with the budget"""
+    script = generator.replace(".", "/") + ".py"
+    extracted = binding_rows(sizer, evaluate(sizer, replace(circuit, wiring=wiring), sizer.points,
+                                             ("loops", "corner", "rest")))
+    budgeted = binding_rows(sizer, evaluate(sizer, replace(circuit, wiring=budget), sizer.points,
+                                            ("loops", "corner", "rest")))
+    data = {"format": EXTRACTED_FORMAT, "generator": generator,
+            "about": f"written by {script} from {sources[0]} and {sources[1]}; the worst of every binding row over "
+                     "the grid with the extracted wiring in place of the budget; do not edit",
+            "sizing": str(sources[0]), "wiring_file": str(sources[1]),
+            "grid_points": len(sizer.points),
+            "nets_pf": totals,
+            "wiring_pf": {node: value * 1e12 for node, value in wiring.items()},
+            "budget_pf": {node: value * 1e12 for node, value in budget.items()},
+            "worst": extracted, "worst_with_budget": budgeted}
+    (Path(folder) / EXTRACTED_OUTPUT).write_text(json.dumps(data, indent=1) + "\n")
+    return extracted, budgeted
+
+
 def preload(sizer, circuit):
     """Slices of every length that the circuit uses, before the workers fork"""
     devices = [circuit.m1, circuit.m3, circuit.m5, circuit.m7, circuit.reference, circuit.tail.base, circuit.icm.base]
@@ -221,31 +326,54 @@ def main(argv=None):
     parser.add_argument("sizing", help="sizing file, such as build/sizing/aaf.json")
     parser.add_argument("--design", default="design/aaf.toml")
     parser.add_argument("--output", help="folder of the predictions; by default the sizing file's own")
+    parser.add_argument("--wiring", help="extracted wiring file, such as build/layout/wiring.json; its nets' "
+                                         f"capacitance takes the place of the budget, and only {EXTRACTED_OUTPUT} "
+                                         "is written")
     add_inputs(parser)
     args = parser.parse_args(argv)
     started, cpu = time.time(), cpu_seconds()
     output = Path(args.output or Path(args.sizing).parent)
+    outputs = (EXTRACTED_OUTPUT,) if args.wiring else OUTPUTS
 
     # stale predictions must never outlive a failed run
-    for name in OUTPUTS:
+    for name in outputs:
         (output / name).unlink(missing_ok=True)
     try:
+        if args.wiring:
+            totals, wiring = read_extracted_wiring(args.wiring)
+            print(f"predictions: extracted wiring of {args.wiring}, each net's ground and coupling capacitance "
+                  "taken to ground")
+            for line in wiring_text(totals, wiring):
+                print(f"predictions: {line}")
         data = read_sizing(args.sizing)
+        budget = budget_wiring(data, args.sizing) if args.wiring else None
         sizer = Sizer.from_arguments(args.design, args)
         circuit = circuit_of(data, sizer, args.sizing)
         preload(sizer, circuit)
         sizer.start()
         try:
             output.mkdir(parents=True, exist_ok=True)
-            write(output, sizer, circuit, "amethyst_sizer.predictions", args.sizing)
+            if args.wiring:
+                extracted, budgeted = write_extracted(output, sizer, circuit, budget, totals, wiring,
+                                                      "amethyst_sizer.predictions", (args.sizing, args.wiring))
+            else:
+                write(output, sizer, circuit, "amethyst_sizer.predictions", args.sizing)
         finally:
             sizer.stop()
     except (PredictionError, SizingError, TableError, PassiveError, JunctionError, EquationError,
             ModelError) as error:
-        for name in OUTPUTS:
+        for name in outputs:
             (output / name).unlink(missing_ok=True)
         print(f"predictions: {error}", file=sys.stderr)
         return 1
+    if args.wiring:
+        for row in BINDING:
+            entry, other = extracted[row], budgeted[row]
+            print(f"predictions: {row} {entry['worst']:.4g} {entry['unit']} at {entry['at']} with the extracted "
+                  f"wiring, {other['worst']:.4g} {other['unit']} at {other['at']} with the budget")
+        print(f"predictions: wrote {output / EXTRACTED_OUTPUT} from {args.sizing} and {args.wiring} in "
+              f"{time.time() - started:.1f} s wall, {cpu_seconds() - cpu:.1f} s CPU")
+        return 0
     print(f"predictions: wrote {output / OUTPUTS[0]} and {output / OUTPUTS[1]} from {args.sizing} in "
           f"{time.time() - started:.1f} s wall, {cpu_seconds() - cpu:.1f} s CPU")
     return 0

@@ -760,7 +760,11 @@ def run(folder, header, netlist, vdd, tail, icm, reduced=True, timeout=1800):
         print("loop: no reduction, the netlist is simulated as it is")
     (folder / "cut.spice").write_text(cut(text, SCHEMATIC.read_text()))
 
-    # solve the operating point once, then start every ac's operating point from it
+    # solve the reduced netlist's operating point once, then start every ac's operating point from it; the netlist
+    # as extracted runs as it is, since from a full nodeset its differential loop read 12 dB under the reduced one's
+    if not reduced:
+        (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm))
+        return simulate(folder, timeout, vdd, least_idd)
     (folder / "op.sp").write_text(operating_deck(deck(header, folder / "cut.spice", vdd, tail, icm, vcm)))
     operating = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
                                timeout=timeout)
@@ -769,6 +773,11 @@ def run(folder, header, netlist, vdd, tail, icm, reduced=True, timeout=1800):
         raise SetupError(f"loop: ngspice exited {operating.returncode} on the operating point; see {folder / 'op.log'}")
     nodeset = node_voltages(operating.stdout)
     (folder / "loop.sp").write_text(deck(header, folder / "cut.spice", vdd, tail, icm, vcm, nodeset))
+    return simulate(folder, timeout, vdd, least_idd)
+
+
+def simulate(folder, timeout, vdd, least_idd):
+    """Runs loop.sp in its folder and reads the figures"""
     simulation = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
     (folder / "loop.log").write_text(simulation.stdout + simulation.stderr)

@@ -151,7 +151,7 @@ A fourth review read the plan of the whole-filter layout, its extraction and the
      - Status
    * - U1
      - signoff gives each of the 15 faults one core, so a fault's runs go one after another. On the extracted top, with about 550 transistors against 40, a loop run of more than about 12 s makes one loop fault of 192 runs outlast CI's hour.
-     - The fault step is budgeted by its longest fault. Every bench was timed on one core on the extracted first placement before it was routed, and the steps of the CI time budget were taken in order: 500 direct Newton steps and no operating point of its own in the loop bench, a reduced netlist (wire resistors under 1 Ω shorted, parallel fingers merged), no shared DM and CM sweeps, and pytest in parallel workers beside the fault step. The closed, start-up and trim decks run on the same reduced netlist.
+     - The fault step is budgeted by its longest fault. Every bench was timed on one core on the extracted first placement before it was routed, and the steps of the CI time budget were taken in order: 500 direct Newton steps and no operating point of its own in the loop bench, whose AC runs then start from its solved operating point, a reduced netlist (wire resistors under 1 Ω shorted, parallel fingers merged), no shared DM and CM sweeps, and pytest in parallel workers beside the fault step. The closed, start-up and trim decks run on the same reduced netlist.
      - ``make reduction`` after each sign-off run: the loop margins at each row's worst point on each corner within 0.5° and the closed figures within 1 % of the unreduced netlist. The wall time of the fault step that ``.ci/run`` prints.
      - Built. On the first placement at tt, 3.3 V, 27 °C and codes 0/0 a loop run took 12.9 s, a closed run 16.0 s (9.1 s with 500 direct steps) and a start-up run about 92 s. On the routed top the closed runs of ``make reduction`` took 9 to 16 s reduced against 40 to 62 s unreduced, all four figures within 0.07 %.
    * - U2

@@ -316,9 +316,13 @@ def ring_tap(top, net, x, y):
     return (x, y)
 
 
-def pair_ring_tap(top, net, cell):
-    """Climbs from the outer ring of a pair cell near its lower left corner, clear of the source strap's vias"""
-    return ring_tap(top, net, cell.pin(net, "Metal1").center().x, cell.box.bottom + RING_TAP)
+def pair_ring_tap(trunks, net, cell):
+    """Climbs from the outer ring of a pair cell near its lower left corner, clear of the source strap's vias, and
+    joins it to the net's trunk; a cell drawn with no such ring gets no tap"""
+    if not any(pin[0] == net and pin[1] == "Metal1" for pin in cell.pins):
+        print(f"aaf: {cell.name} has no {net} ring, so it gets no ring tap")
+        return
+    trunks.branch(net, ring_tap(trunks.top, net, cell.pin(net, "Metal1").center().x, cell.box.bottom + RING_TAP))
 
 
 def main():
@@ -447,7 +451,7 @@ def main():
     # first-stage load and start-up cell
     for net in ("o1p", "o1n"):
         trunks.branch(net, side_pin(top, net, load.pin(net), "right"))
-    left.branch("vss", pair_ring_tap(top, "vss", load))
+    pair_ring_tap(left, "vss", load)
     stars["vss"].append(star_branch(top, "vss", stitch(top, "vss", load), star_x))
     trunks.branch("startup", end_pin(top, "startup", startup.pin("startup"), "down", layer="Metal3"))
     trunks.branch("vss", ring_tap(top, "vss", startup.pin("vss", "Metal1").center().x,
@@ -466,7 +470,7 @@ def main():
         trunks.branch(net, (x, y))
         top.wire(net, "Metal3", (trunks.x[net], y), (right_edge, y))
         top.label(net, "Metal3", right_edge - 0.5, y, (right_edge - 1.0, y - WIRE / 2, right_edge, y + WIRE / 2))
-    left.branch("vss", pair_ring_tap(top, "vss", stage))
+    pair_ring_tap(left, "vss", stage)
     stars["vss"].append(star_branch(top, "vss", stitch(top, "vss", stage), star_x))
 
     # input pair, its gates carried on to the left edge as the filter's inputs
@@ -479,14 +483,14 @@ def main():
         trunks.branch(net, side_pin(top, net, pair.pin(pin), "right"))
     box = stitch(top, "tail", pair, "source")
     trunks.branch("tail", (box.right, box.center().y), box.height())
-    left.branch("vss", pair_ring_tap(top, "vss", pair))
+    pair_ring_tap(left, "vss", pair)
 
     # second-stage load
     left.branch("cm2", side_pin(top, "cm2", pload.pin("cm2"), "left"))
     for net in ("voutp", "voutn"):
         trunks.branch(net, side_pin(top, net, pload.pin(net, "Metal2"), "right"))
     stars["vdd"].append(star_branch(top, "vdd", stitch(top, "vdd", pload), star_x))
-    left.branch("vss", pair_ring_tap(top, "vss", pload))
+    pair_ring_tap(left, "vss", pload)
 
     # mirror bank
     for net in ("tail", "startup"):

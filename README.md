@@ -330,6 +330,23 @@ Three planted faults of the sizer are [[fault]] entries of `signoff/aaf.toml`, e
 
 The schematic of the input pair cell also refuses the interchanged sizing (`generator/input_pair.py` finds a width of 0.5 µm for 84 fingers), which is why the writer fault builds only the filter's netlist before the agreement run.
 
+### Extracted figures against the predictions
+
+After each sign-off run `make wiring` measures the extracted wiring of every budgeted net, `make predictions-extracted` predicts the sizing as it stands with that wiring in place of the budget (`--wiring build/layout/wiring.json`, the mean of the P and N sides on each half-circuit node, written to `build/sizing/aaf_extracted.json`), and `make extracted-agreement` (`amethyst_sizer/extracted.py`) compares each row's predicted worst with its extracted worst. It fails where they differ by more than 10 %, 3° for a margin or 1 dB for the gain, unless the miss stands in `signoff/pending` as `agreement:extracted:ROW`, and it writes `build/layout/extracted_agreement.md`.
+
+| Row | Schematic | Extracted | Predicted with the budget | Predicted with the extracted wiring |
+|---|---|---|---|---|
+| gain_dc | 49.46 dB | 49.72 dB | 49.48 dB | 49.48 dB |
+| zin | 41.70 Ω | 44.37 Ω | 43.76 Ω | 43.35 Ω |
+| noise | 21.09 pA/√Hz | 19.51 pA/√Hz | 20.79 pA/√Hz (fs) | 20.79 pA/√Hz (fs) |
+| pm_dm | 64.91° | 61.06° | 60.08° | 61.10° |
+| pm_cm | 64.10° | 68.84° | 64.59° | 65.17° |
+| f3db, low end | 6.138 MHz | 5.728 MHz | 6.137 MHz | 6.135 MHz |
+| f3db, high end | 9.918 MHz | 9.086 MHz | 9.922 MHz | 9.917 MHz |
+| idd | 2.584 mA | 2.489 mA | 2.584 mA | 2.584 mA |
+
+The schematic column comes from `signoff run signoff/aaf.toml -v` while the filter had no layout (the loop and closed tables above give the points). The extracted column comes from `signoff run signoff/aaf.toml -v` in the clean-clone CI run, the two predicted columns from `make sizing` and `make predictions-extracted` on that run's `wiring.json`. Every worst point lies at the same corner, supply, temperature and codes in all four columns, with two exceptions. The predicted worst of noise lies at fs, a corner that the sizer judges and the specification does not, and that of pm_cm at 3.0 V against the measured 3.6 V (the extracted top reads 68.88° at 3.0 V). pm_cm is the one miss: the extracted top reads 3.67° more than the prediction, on the safe side, and the row `agreement:extracted:pm_cm` lists it. The low end of f3db is predicted 7.1 % high and the high end 9.1 % high, inside the band but close to it.
+
 ## Loop bench
 
 `benches/loop.py` is the `loop` bench of `signoff/aaf.toml`, a command bench that signoff runs once a grid point on the netlist it gives in `$SIGNOFF_NETLIST`, the schematic while the filter has no layout and the extracted filter once it has. It cuts the loops by device type and gate net, never by instance name, because an extraction renumbers the devices:
@@ -379,7 +396,7 @@ Both fail their rows, in `signoff run signoff/aaf.toml -v` on the sizing with th
 
 ## Closed bench
 
-`benches/closed.sp` is the `closed` bench of `signoff/aaf.toml`, a plain ngspice deck that also runs alone from `benches/` on `build/netlist/aaf.spice`. It drives the filter as the loop bench does (250 Ω per side behind a 1 F block, 1 pF loads, the 20 µA reference sink and static trims from the `trim_tail` and `trim_icm` parameters). The mixer resistors are noiseless, because the noise row limits the filter's own noise. A 0 V source in series with each input pin measures the current that enters the block, and a floating current source between the two inputs drives the AC and noise runs.
+`benches/closed.sp` is the deck of the `closed` bench of `signoff/aaf.toml`, a plain ngspice deck that also runs alone from `benches/` on `build/netlist/aaf.spice`. Under signoff, `benches/reduced.py closed` runs it on the reduced netlist with the corner's header in place of its own models and settings, and judges the run as `benches/closed_post.py` does. The start-up and trim decks run the same way. It drives the filter as the loop bench does (250 Ω per side behind a 1 F block, 1 pF loads, the 20 µA reference sink and static trims from the `trim_tail` and `trim_icm` parameters). The mixer resistors are noiseless, because the noise row limits the filter's own noise. A 0 V source in series with each input pin measures the current that enters the block, and a floating current source between the two inputs drives the AC and noise runs.
 
 | Figure | Definition |
 |---|---|
@@ -406,12 +423,12 @@ The extracted noise lies below the schematic's, because the kit's model gives 84
 
 ### Tail faults
 
-One patch, `tests/faults/tail_quartered.patch`, writes the tail MT and its legs at a quarter of their finger width into the sizing after the search (third review T3), and two [[fault]] entries judge it on noise and zin. With the same change in the sizer's model of the present sizing, the predictions and the measured figures are:
+One patch, `tests/faults/tail_quartered.patch`, writes the tail MT with a quarter of its fingers into the sizing after the search (third review T3), and two [[fault]] entries judge it on noise and zin. The trim legs keep their fingers, so at tail code 0, where both rows are worst, the tail carries a quarter of its current. An earlier version quartered the finger width of MT and its legs, which the mirror bank cannot draw, because every finger of its row shares the reference's width. The rebuilt layout of the present patch passes LVS against its schematic (53 devices).
 
-| Fault | Sizer's prediction | `signoff run signoff/aaf.toml -v` |
-|---|---|---|
-| tail_quartered_noise | 33.85 pA/√Hz at fs/typ, 3.0 V, 125 °C, codes 0/0 | 33.67 pA/√Hz at ss/wcs, 3.0 V, 125 °C, codes 0/0; 48 of 72 points over 23.2 |
-| tail_quartered_zin | 169.0 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3 | 168.4 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3; 29 of 72 points over 100 Ω |
+| Fault | Sizer's prediction (width quartered, schematic) | Schematic, width quartered | Extracted top, fingers quartered, reduced closed bench at ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+|---|---|---|---|
+| tail_quartered_noise | 33.85 pA/√Hz at fs/typ, 3.0 V, 125 °C, codes 0/0 | 33.67 pA/√Hz at ss/wcs, 3.0 V, 125 °C, codes 0/0; 48 of 72 points over 23.2 | 32.92 pA/√Hz |
+| tail_quartered_zin | 169.0 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3 | 168.4 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3; 29 of 72 points over 100 Ω | 184.8 Ω |
 
 Both fail their rows. zin fails by far more than the 105 to 120 Ω that the third review estimated, because M5 and M6 mirror M3 and lose three quarters of their current with the tail.
 
