@@ -153,7 +153,7 @@ A fourth review read the plan of the whole-filter layout, its extraction and the
      - signoff gives each of the 15 faults one core, so a fault's runs go one after another. On the extracted top, with about 550 transistors against 40, a loop run of more than about 12 s makes one loop fault of 192 runs outlast CI's hour.
      - The fault step is budgeted by its longest fault. Every bench was timed on one core on the extracted first placement before it was routed, and the steps of the CI time budget were taken in order: 500 direct Newton steps and no operating point of its own in the loop bench, whose AC runs then start from its solved operating point, a reduced netlist (wire resistors under 1 Ω shorted, parallel fingers merged), no shared DM and CM sweeps, and pytest in parallel workers beside the fault step. The closed, start-up and trim decks run on the same reduced netlist.
      - ``make reduction`` after each sign-off run: the loop margins at each row's worst point on each corner within 0.5° and the closed figures within 1 % of the unreduced netlist. The wall time of the fault step that ``.ci/run`` prints.
-     - Built. On the first placement at tt, 3.3 V, 27 °C and codes 0/0 a loop run took 12.9 s, a closed run 16.0 s (9.1 s with 500 direct steps) and a start-up run about 92 s. On the routed top the closed runs of ``make reduction`` took 9 to 16 s reduced against 40 to 62 s unreduced, all four figures within 0.07 %.
+     - Built. On the first placement at tt, 3.3 V, 27 °C and codes 0/0 a loop run took 12.9 s, a closed run 16.0 s (9.1 s with 500 direct steps) and a start-up run about 92 s. In the clean-clone CI run the fault step took 818 s of wall time, its longest fault cc_halved 771 s (140 s of rebuild and extraction and 192 loop runs), and ``make reduction`` found every loop margin within 0.026° and every closed figure within 0.072 % of the extracted netlist. The whole CI run took about 36 minutes.
    * - U2
      - If the sizer faults ran ``make predictions agreement`` on the clean sizing, sizer_w_l_swapped would never run the patched writer. The predictions and the netlist would then agree, and nothing would be caught.
      - A fault that leaves the writer alone is judged on predictions made from the sizing that the unpatched sizer wrote. A fault in the writer is caught by comparing the netlist with the sizing before anything is simulated.

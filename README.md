@@ -385,14 +385,15 @@ The sizer judges codes 0 and 3 of each trim and the bench all 16 pairs. The extr
 
 ### Loop faults
 
-Both faults patch what the sizer or the generators write, never the sizer's inputs, and are [[fault]] entries of `signoff/aaf.toml` judged on their row alone. The predictions come from the sizer's model of the present sizing with the change applied, over its own grid, without the wiring budget, as the schematic has none.
+Each fault patches what the sizer, the generators or the layout scripts write, never the sizer's inputs, and is a [[fault]] entry of `signoff/aaf.toml` judged on its row alone. Each rebuilds the layout from the patched sizing or scripts and is judged on the extracted top. The predictions come from the sizer's model of the present sizing with the change applied, over its own grid, without the wiring budget.
 
-| Fault | Patch | Sizer's prediction | `signoff run signoff/aaf.toml --only faults -v` |
-|---|---|---|---|
-| cc_halved | the sizing file gets a Cc of half the chosen capacitance | pm_dm 44.4° at ff/bcs, 3.6 V, -40 °C, codes 3/3 | pm_dm 47.65° at ff/bcs, 3.6 V, -40 °C, tail code 3, ICM code 2; 28 of 192 points under 50° |
-| ccm2_removed | both CCM2 left out of the schematic | pm_cm2 51.4° at ff/bcs, 3.6 V, -40 °C, codes 3/3 (pm_cm1 64.1°) | pm_cm 49.49° at ff/bcs, 3.6 V, -40 °C, codes 3/3; 9 of 192 points under 50° |
+| Fault | Patch | Sizer's prediction | Schematic, before the layout | Extracted top, clean-clone CI run |
+|---|---|---|---|---|
+| cc_halved | the sizing file gets a Cc of half the chosen capacitance | pm_dm 44.4° at ff/bcs, 3.6 V, -40 °C, codes 3/3 | pm_dm 47.65°; 28 of 192 points under 50° | caught: pm_dm 43.15° at ff/bcs, 3.6 V, -40 °C, tail code 3, ICM code 2; 64 of 192 points under 50° |
+| ccm2_removed | both CCM2 left out of the schematic and the capacitor bank | pm_cm2 51.4° at ff/bcs, 3.6 V, -40 °C, codes 3/3 | pm_cm 49.49°; 9 of 192 points under 50° | not caught: pm_cm2 53.0° at ff/bcs, 3.6 V, -40 °C, codes 3/3, listed as `aaf:faults:ccm2_removed` |
+| rcm_open_pm_cm | one RCM2 segment left open at its cm2 end in the resistor bank | | | not caught: pm_cm rises to 71.9° at ff/bcs, 3.6 V, -40 °C, codes 3/0, listed as `aaf:faults:rcm_open_pm_cm`; rcm_open_lvs catches the open |
 
-Both fail their rows, in `signoff run signoff/aaf.toml -v` on the sizing with the wiring budget. ccm2_removed fails by a small margin, because that sizing takes CCM2 of the ladder's least 0.1 pF, so its removal costs less margin than the 0.2 pF of the sizing before; the sizer predicts 51.4°, 1.9° above the measured 49.49°. ccm2_removed will also remove the capacitors from the layout once the filter is drawn.
+ccm2_removed failed its row narrowly on the schematic, because the sizing takes CCM2 of the ladder's least 0.1 pF. On the extracted top the same fault leaves pm_cm2 at 53.0°, 15.4° under the clean top, so the row still holds and the fault stands listed. An opened resistor of a bypassed pair halves both the pole and the zero of its sense network and leaves the loop's DC and high-frequency gain as they were, so rcm_open_pm_cm raises the margin, as the plan predicted.
 
 ## Closed bench
 
@@ -425,10 +426,10 @@ The extracted noise lies below the schematic's, because the kit's model gives 84
 
 One patch, `tests/faults/tail_quartered.patch`, writes the tail MT with a quarter of its fingers into the sizing after the search (third review T3), and two [[fault]] entries judge it on noise and zin. The trim legs keep their fingers, so at tail code 0, where both rows are worst, the tail carries a quarter of its current. An earlier version quartered the finger width of MT and its legs, which the mirror bank cannot draw, because every finger of its row shares the reference's width. The rebuilt layout of the present patch passes LVS against its schematic (53 devices).
 
-| Fault | Sizer's prediction (width quartered, schematic) | Schematic, width quartered | Extracted top, fingers quartered, reduced closed bench at ss/wcs, 3.0 V, 125 °C, codes 0/0 |
+| Fault | Sizer's prediction (width quartered, schematic) | Schematic, width quartered | Extracted top, fingers quartered (reduced closed bench at ss/wcs, 3.0 V, 125 °C, codes 0/0) |
 |---|---|---|---|
-| tail_quartered_noise | 33.85 pA/√Hz at fs/typ, 3.0 V, 125 °C, codes 0/0 | 33.67 pA/√Hz at ss/wcs, 3.0 V, 125 °C, codes 0/0; 48 of 72 points over 23.2 | 32.92 pA/√Hz |
-| tail_quartered_zin | 169.0 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3 | 168.4 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3; 29 of 72 points over 100 Ω | 184.8 Ω |
+| tail_quartered_noise | 33.85 pA/√Hz at fs/typ, 3.0 V, 125 °C, codes 0/0 | 33.67 pA/√Hz at ss/wcs, 3.0 V, 125 °C, codes 0/0; 48 of 72 points over 23.2 | 32.92 pA/√Hz; in the clean-clone CI run 33.03 pA/√Hz at ff/bcs, 3.0 V, 125 °C, codes 0/0, 36 of 72 points over 23.2 |
+| tail_quartered_zin | 169.0 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3 | 168.4 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3; 29 of 72 points over 100 Ω | 184.8 Ω; in the clean-clone CI run 189.1 Ω at ss/wcs, 3.0 V, 125 °C, tail code 0, ICM code 3, 28 of 72 points over 100 Ω |
 
 Both fail their rows. zin fails by far more than the 105 to 120 Ω that the third review estimated, because M5 and M6 mirror M3 and lose three quarters of their current with the tail.
 
@@ -649,7 +650,7 @@ CI must end within an hour on the project's 8-core machine, and signoff gives ea
 | 2b | the loop bench's operating point solved once and every AC run started from all its node voltages | a reduced loop run at ff/bcs, 3.6 V, -40 °C, codes 3/3 from 8.2 s to 1.4 s of ngspice time, the same figures |
 | 4 | pytest on one worker a core (414 s against 1034 s serial on an idle machine), beside `signoff run` | see the CI log |
 
-The closed, start-up and trim benches run their decks on the same reduced netlist through `benches/reduced.py`. The Monte Carlo bench never merges fingers, because each finger carries its own mismatch, so it runs on the extracted netlist as it is. `make reduction` (`benches/reduction.py`) checks the reduction after every sign-off run. At the worst point of pm_dm and pm_cm on each corner it runs the loop bench on the reduced and on the extracted netlist and fails where pm_dm, pm_cm1 or pm_cm2 moves by more than 0.5°. At the worst points of zin, noise, idd and both ends of f3db it does the same for the closed bench with a band of 1 %. On the first run of the check, the wire meshes of vss and vdd shorted whole had moved pm_cm1 by -1.0 to -1.3°, which is why the supply meshes keep each port's resistance to the supply pin. With the present reduction the six loop points agreed within 0.024° and the six closed points within 0.07 %.
+The closed, start-up and trim benches run their decks on the same reduced netlist through `benches/reduced.py`. The Monte Carlo bench never merges fingers, because each finger carries its own mismatch, so it runs on the extracted netlist as it is. `make reduction` (`benches/reduction.py`) checks the reduction after every sign-off run. At the worst point of pm_dm and pm_cm on each corner it runs the loop bench on the reduced and on the extracted netlist and fails where pm_dm, pm_cm1 or pm_cm2 moves by more than 0.5°. At the worst points of zin, noise, idd and both ends of f3db it does the same for the closed bench with a band of 1 %. On the first run of the check, the wire meshes of vss and vdd shorted whole had moved pm_cm1 by -1.0 to -1.3°, which is why the supply meshes keep each port's resistance to the supply pin. In `make reduction` of the clean-clone CI run the six loop points agreed within 0.026° (reduced runs of 4.4 to 8.0 s against 24.5 to 130.5 s extracted, eight side by side) and the six closed points within 0.072 %.
 
 ## Repository
 
